@@ -1,0 +1,54 @@
+# Vitra build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON := /usr/bin/python3
+CELLS := rx_core bias lo_div2 lo_pulse cal_div bb_buffer offset_dac strongarm
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/vitra_cal_cosim.so
+CONFIG := signoff/vitra.toml
+
+.PHONY: all netlists cosim typical test unit signoff clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Netlist a leaf cell as a subcircuit
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlisting $*"
+	@xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem \
+		--tcl 'set top_is_subckt 1; set undo_type memory' $< > build/xschem/$*.log 2>&1
+	@grep -q "^\.subckt $* " $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# Build the calibration logic for d_cosim
+# vlnggen names the library after the first Verilog file and works in the current folder.
+cosim: $(COSIM)
+
+$(COSIM): benches/cosim/vitra_cal_cosim.v rtl/vitra_cal.sv
+	@mkdir -p build/cosim
+	@echo "building the co-simulation library"
+	@cd build/cosim && rm -rf vitra_cal_cosim_obj_dir vitra_cal_cosim.so && \
+		ngspice vlnggen $(CURDIR)/benches/cosim/vitra_cal_cosim.v $(CURDIR)/rtl/vitra_cal.sv \
+		< /dev/null > vlnggen.log 2>&1
+	@test -f $(COSIM) || { echo "vlnggen made no library"; tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# Run the receive path and the whole circuit at the typical corner
+typical: all
+	signoff sim $(CONFIG) rx433 --corner tt
+	signoff sim $(CONFIG) rx960 --corner tt
+	signoff sim $(CONFIG) chip --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all unit signoff
+	@echo "open items in signoff/pending:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+// Co-simulation top of vitra_cal
+
+// vlnggen reorders ports, so the logic sees one input vector and one output vector.
+// d_cosim lists a vector's bits from the most significant down, so the concatenations below
+// read in the order of the instance's node lists.
+// PRESET_I and PRESET_Q put the search at bit 1 with bits 5 to 2 already decided.
+`ifndef PRESET_I
+`define PRESET_I 6'b100010
+`endif
+`ifndef PRESET_Q
+`define PRESET_Q 6'b100010
+`endif
+
+module vitra_cal_cosim (
+    input  wire [4:0]  pins_in,
+    output wire [18:0] pins_out
+);
+
+    wire [5:0] daci;
+    wire [5:0] dacq;
+    wire mute, fast, loen, cmpen, diven, ready, on;
+
+    vitra_cal cal (
+        .CALCLK(pins_in[4]),
+        .PD    (pins_in[3]),
+        .EN    (pins_in[2]),
+        .CMPI  (pins_in[1]),
+        .CMPQ  (pins_in[0]),
+        .DACI  (daci),
+        .DACQ  (dacq),
+        .MUTE  (mute),
+        .FAST  (fast),
+        .LOEN  (loen),
+        .CMPEN (cmpen),
+        .DIVEN (diven),
+        .READY (ready),
+        .ON    (on)
+    );
+
+    assign pins_out = {daci, dacq, mute, fast, loen, cmpen, diven, ready, on};
+
+    // Preset the state two steps before the end of the search
+    initial begin
+        cal.sync      = 2'b11;
+        cal.settled   = 1'b1;
+        cal.searching = 1'b1;
+        cal.trial     = 6'b000010;
+        cal.done      = 1'b0;
+        cal.DACI      = `PRESET_I;
+        cal.DACQ      = `PRESET_Q;
+    end
+
+endmodule

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases at the worst corner and reported only faults they could show. A second reading of the plan
+added the cases marked R2. The table gives each failing case, its severity, the fix as built, the
+test or run that covers it and where that stands. Figures name their run in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+     - Result
+   * - DR1
+     - A tied-gate inverter at ss, 1.08 V, -40 C draws 0.1 to 0.19 mA instead of 2 mA, because Vtn plus
+       \|Vtp\| is 0.99 V, so S11 and gain fail.
+     - fatal
+     - Every inverter gm stage splits its gates. The NMOS gate is biased from VBN through rppd, the
+       PMOS gate by feedback (RF in rx_core, Rf in bb_buffer).
+     - rx433, rx960 at slow
+     - RESULT_DR1
+   * - DR2
+     - EN high, READY, EN low, EN high: the synchroniser still holds 1 and no search runs.
+     - serious
+     - EN low or PD high clears the synchroniser, the sequencer and READY asynchronously and keeps the
+       codes. cal_div runs on DIVEN, which is EN and not done.
+     - startup pulses EN twice; the logic bench is pending
+     - RESULT_DR2
+   * - DR3
+     - Two synchroniser periods and one wait period put the first strobe at 321 to 385 ns at 7.8 MHz.
+     - serious
+     - One settle step after the synchroniser puts the first strobe 3.5 periods after EN at the
+       earliest, 448 ns at the shortest CALCLK period of 128 ns.
+     - logic bench (pending)
+     - RESULT_DR3
+   * - DR4
+     - With a source open at DC only Rb discharges about 100 pF, so the common mode needs 0.7 to 3.5 us.
+     - serious
+     - FAST closes an NMOS clamp from RFIN to VSS while the LO runs.
+     - startup, DC-coupled and behind 100 pF
+     - RESULT_DR4
+   * - DR5
+     - A -30 dBm in-band tone leaves 4.4 mV at the output through the mute switch, so the residual
+       reaches 10.4 mV.
+     - serious
+     - HOLD (LOEN low) keeps LO1 to LO4 low during the search, and MUTE stays closed.
+     - chip with a -30 dBm tone; loops with all paths off
+     - RESULT_DR5
+   * - DR6
+     - AND-formed 25% pulses overlap for about 65 ps of a 260 ps pulse at fast.
+     - serious
+     - lo_pulse builds in a gap, so a gate rises only after its neighbour is below the switch threshold.
+     - rx960 prints overlap_ps and width_ps
+     - RESULT_DR6
+   * - DR7
+     - At fast the core pole reaches 8.4 to 11.4 MHz and gives only 12.6 to 14.7 dB of rejection.
+     - serious
+     - Rejection is budgeted at fast, and the buffer's second pole is set by rppd and cmim.
+     - rx433, rx960 rejection at fast
+     - RESULT_DR7
+   * - DR8
+     - No half-LSB shift and 1 um2 DAC units put the residual at about 9.8 mV.
+     - serious
+     - offset_dac has an always-on half unit and units of at least 10 um2.
+     - offset bench (pending, needs the model)
+     - RESULT_DR8
+   * - DR9
+     - A purely resistive LPTV model sits 1.6 to 5 dB above the transistors.
+     - serious
+     - The model is to take the Gm stage's complex admittance and the measured LO width.
+     - model915 (pending, needs the model)
+     - pending
+   * - DR10
+     - The first bench table came to about 620 CPU-minutes.
+     - serious
+     - Benches start near steady state and record at most one 500 ns window.
+     - CPU time of each bench in the datasheet
+     - RESULT_DR10
+   * - DR11
+     - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
+     - minor
+     - A thin co-simulation top with one input vector and one output vector. The chip bench replays
+       the two search steps from the comparator levels and fails on any other code or READY.
+     - chip at every corner; the logic fault is pending
+     - RESULT_DR11
+   * - DR12
+     - The kit's bondpad model is empty, so S11 would miss the pad.
+     - minor
+     - Every RF bench adds 150 fF of pad capacitance beside the ESD diode pair.
+     - rx433, rx960
+     - built
+   * - R2.1
+     - With both buffer gates AC-coupled, a DAC step seen at the strobe reverses sign once the gates
+       return to bias, so a nulled offset drifts after READY.
+     - serious
+     - Each half's summing node is its PMOS gate and Rf closes the DC loop. Only the NMOS gate is
+       AC-coupled.
+     - DAC step at 74 ns and settled, in the buffer's block run (see the design notes)
+     - RESULT_R21
+   * - R2.2
+     - No row is held on an extracted core and the plan has no layout, so extra wiring on OUT could
+       pass unseen.
+     - serious
+     - Not built yet. The layout of the core, its configuration of kind analog and the extracted
+       runs of rx433, rx960, startup and chip are listed as open.
+     - signoff/pending (layout_core)
+     - pending
+   * - R2.3
+     - PD pulsed with EN high leaves READY high on mid-scale codes, and PD during a search resumes
+       at a lower bit.
+     - serious
+     - PD high clears the synchroniser, the sequencer and READY as EN low does, and resets the codes.
+     - logic bench (pending, its cases are listed)
+     - RESULT_R23

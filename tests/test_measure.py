@@ -1,0 +1,260 @@
+"""Tests of the baseband measurements"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from vitra import measure, post_rx
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+LO = 433e6
+NEAR = 4e6
+FAR = 50e6
+EMF = 2e-3
+START, STOP = 100e-9, 600e-9
+RX_STOP = 350e-9
+
+
+def write_wrdata(path, time, columns):
+    with open(path, "w") as handle:
+        for index, value in enumerate(time):
+            handle.write(" ".join(f"{value:.12e} {column[index]:.12e}" for column in columns) + "\n")
+
+
+def baseband(time, amplitude_i, amplitude_q, far_i=0.0, far_q=0.0, q_phase=-90.0, offset=0.0):
+    """Differential outputs around 0.6 V with tones at NEAR and FAR."""
+    shift = math.radians(q_phase)
+    i_diff = amplitude_i * np.cos(2 * math.pi * NEAR * time) + far_i * np.cos(2 * math.pi * FAR * time) + offset
+    q_diff = amplitude_q * np.cos(2 * math.pi * NEAR * time + shift) + far_q * np.cos(2 * math.pi * FAR * time + shift)
+    return {"bbip": 0.6 + i_diff / 2, "bbin": 0.6 - i_diff / 2, "bbqp": 0.6 + q_diff / 2, "bbqn": 0.6 - q_diff / 2}
+
+
+def uneven_time(stop=620e-9, step=20e-12, seed=3):
+    generator = np.random.default_rng(seed)
+    steps = step * (0.5 + generator.random(int(stop / step)))
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def port_waves(time, impedance):
+    source = EMF * np.cos(2 * math.pi * (LO + NEAR) * time)
+    return {"vs": source, "vp": source * impedance / (impedance + 50.0)}
+
+
+def test_gain_of_known_tones():
+    time = uneven_time()
+    signals = {"time": time, **baseband(time, 10e-3, 20e-3)}
+    gain_i, gain_q, quadrature = measure.channel_gains(signals, NEAR, EMF, START, STOP)
+    assert gain_i == pytest.approx(20.0, abs=0.02)
+    assert gain_q == pytest.approx(20 * math.log10(20.0), abs=0.02)
+    assert quadrature == pytest.approx(-90.0, abs=0.5)
+
+
+def test_quadrature_sign_follows_the_sideband():
+    time = uneven_time()
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3, q_phase=90.0)}
+    assert measure.channel_gains(signals, NEAR, EMF, START, STOP)[2] == pytest.approx(90.0, abs=0.5)
+
+
+def test_swapped_channels_give_the_same_weaker_gain():
+    time = uneven_time()
+    straight = {"time": time, **baseband(time, 8e-3, 12e-3)}
+    swapped = dict(straight)
+    swapped["bbip"], swapped["bbqp"] = straight["bbqp"], straight["bbip"]
+    swapped["bbin"], swapped["bbqn"] = straight["bbqn"], straight["bbin"]
+    first = measure.channel_gains(straight, NEAR, EMF, START, STOP)
+    second = measure.channel_gains(swapped, NEAR, EMF, START, STOP)
+    assert first[0] == pytest.approx(second[1], abs=1e-6)
+    assert measure.weaker(first[0], first[1]) == pytest.approx(measure.weaker(second[0], second[1]), abs=1e-6)
+    assert first[2] == pytest.approx(-second[2], abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(18.0, 23.0), (23.0, 18.0)])
+def test_weaker_in_both_orders(first, second):
+    assert measure.weaker(first, second) == 18.0
+
+
+def test_tones_fitted_on_a_window_of_one_period():
+    time = uneven_time(stop=400e-9)
+    signals = {"time": time, **baseband(time, 10e-3, 12e-3, far_i=2e-3, far_q=1e-3, offset=30e-3)}
+    drift = 5e-3 * time / 400e-9
+    signals["bbip"] = signals["bbip"] + drift
+    gain_i, gain_q, _ = measure.channel_gains(signals, NEAR, EMF, START, RX_STOP, others=[FAR])
+    far_i, _, _ = measure.channel_gains(signals, FAR, EMF, START, RX_STOP, others=[NEAR])
+    assert gain_i == pytest.approx(20.0, abs=0.02)
+    assert gain_q == pytest.approx(20 * math.log10(12.0), abs=0.02)
+    assert far_i == pytest.approx(20 * math.log10(2.0), abs=0.05)
+
+
+def test_tones_closer_than_the_window_resolves_fail():
+    time = uneven_time(stop=400e-9)
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3)}
+    with pytest.raises(measure.MeasureError):
+        measure.channel_gains(signals, NEAR, EMF, START, RX_STOP, others=[NEAR + 1e4])
+
+
+def test_tone_far_from_the_window_does_not_leak():
+    time = uneven_time()
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3, far_i=30e-3, far_q=30e-3, offset=50e-3)}
+    gain_i, _, _ = measure.channel_gains(signals, NEAR, EMF, START, STOP)
+    assert gain_i == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("impedance, expected", [(100.0, 20 * math.log10(1 / 3)), (25.0, 20 * math.log10(1 / 3)),
+                                                 (75.0, 20 * math.log10(0.2))])
+def test_s11_of_known_loads(impedance, expected):
+    time = uneven_time(step=5e-12)
+    signals = {"time": time, **port_waves(time, impedance)}
+    assert measure.s11_db(signals, LO + NEAR, START, STOP) == pytest.approx(expected, abs=0.05)
+    leaky = dict(signals)
+    leaky["vp"] = signals["vp"] + 5e-3 * np.cos(2 * math.pi * LO * time) + 1e-3 * np.cos(2 * math.pi * 2 * LO * time)
+    assert measure.s11_db(leaky, LO + NEAR, START, RX_STOP, others=[LO, 2 * LO]) == pytest.approx(expected, abs=0.05)
+
+
+def test_projection_window_must_hold_whole_periods():
+    time = uneven_time()
+    signals = baseband(time, 10e-3, 10e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(time, signals["bbip"], NEAR, START, START + 300e-9)
+
+
+def test_truncated_waveform_fails():
+    time = uneven_time(stop=400e-9)
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3)}
+    with pytest.raises(measure.MeasureError):
+        measure.channel_gains(signals, NEAR, EMF, START, STOP)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_line.txt", "backwards.txt", "empty.txt", "missing.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
+
+
+def test_good_file_reads():
+    signals = measure.read_wrdata(os.path.join(CASES, "two_signals.txt"), ["a", "b"])
+    assert signals["b"][2] == pytest.approx(0.3)
+    assert signals["time"][-1] == pytest.approx(4e-9)
+
+
+def trapezoid_pulse(time, period, delay, width, edge):
+    """Pulses of the given width at half height, starting at delay in each period."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - width) / edge, 0, 1)
+    return 1.2 * (rise - fall)
+
+
+def test_pulse_width_and_overlap():
+    period = 1 / 960e6
+    time = np.arange(0, 620e-9, 2e-12)
+    first = trapezoid_pulse(time, period, 0.0, 240e-12, 30e-12)
+    second = trapezoid_pulse(time, period, 230e-12, 240e-12, 30e-12)
+    assert measure.pulse_width(time, first, 0.6, START, STOP) == pytest.approx(240e-12, abs=2e-12)
+
+    # Check the overlap above 0.25 V
+    # first falls below 0.25 V at 240 ps + 0.792 * 30 ps, second rises above it at 230 ps + 0.208 * 30 ps
+    assert measure.overlap(time, first, second, 0.25, START, STOP) == pytest.approx(27.5e-12, abs=1e-12)
+    later = trapezoid_pulse(time, period, 300e-12, 240e-12, 30e-12)
+    assert measure.overlap(time, first, later, 0.25, START, STOP) == 0.0
+
+
+def test_post_rx_prints_figures(tmp_path, capsys):
+    time = uneven_time(stop=360e-9, step=5e-12)
+    waves = {**port_waves(time, 100.0), **baseband(time, 10e-3, 12e-3, far_i=1e-3, far_q=0.5e-3)}
+    write_wrdata(tmp_path / "rx.txt", time, [waves[name] for name in post_rx.SIGNALS])
+    period = 1 / LO
+    lo = [trapezoid_pulse(time, period, k * period / 4, 0.23 * period, 30e-12) for k in range(4)]
+    write_wrdata(tmp_path / "lo.txt", time, lo)
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path), "--supply", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(printed["rejection_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(printed["s11_db"]) == pytest.approx(20 * math.log10(1 / 3), abs=0.05)
+    assert float(printed["overlap_ps"]) == 0.0
+    assert float(printed["width_ps"]) == pytest.approx(0.23 * period * 1e12, abs=2.0)
+
+
+def test_post_rx_fails_on_a_truncated_run(tmp_path):
+    time = uneven_time(stop=250e-9, step=5e-12)
+    waves = {**port_waves(time, 100.0), **baseband(time, 10e-3, 12e-3)}
+    write_wrdata(tmp_path / "rx.txt", time, [waves[name] for name in post_rx.SIGNALS])
+    write_wrdata(tmp_path / "lo.txt", time, [waves["vs"]] * 4)
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)]) == 1
+
+
+def second_order_step(time, damping, natural):
+    """Unit step response of a second-order system, starting at 50 ns."""
+    shifted = np.clip(time - 50e-9, 0, None)
+    if damping < 1:
+        damped = natural * math.sqrt(1 - damping ** 2)
+        phase = math.acos(damping)
+        response = 1 - np.exp(-damping * natural * shifted) * np.sin(damped * shifted + phase) / math.sqrt(1 - damping ** 2)
+    else:
+        response = 1 - (1 + natural * shifted) * np.exp(-natural * shifted)
+    return 0.5 + 0.1 * response
+
+
+@pytest.mark.parametrize("damping, margin", [(0.5, 51.8), (0.3, 33.3), (0.7, 65.2)])
+def test_phase_margin_of_known_loops(damping, margin):
+    time = np.linspace(0, 600e-9, 60001)
+    value = second_order_step(time, damping, 2 * math.pi * 30e6)
+    found = measure.phase_margin_from_overshoot(measure.overshoot(time, value, 50e-9, 600e-9))
+    assert found == pytest.approx(margin, abs=0.5)
+
+
+def test_falling_step_gives_the_same_margin():
+    time = np.linspace(0, 600e-9, 60001)
+    value = 1.0 - second_order_step(time, 0.5, 2 * math.pi * 30e6)
+    assert measure.phase_margin_from_overshoot(measure.overshoot(time, value, 50e-9, 600e-9)) == pytest.approx(51.8, abs=0.5)
+
+
+def test_undamped_loop_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_from_overshoot(1.0)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 800e-9, 80001)
+    value = 0.6 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 40e-9))
+    # 1% of final is reached after 40 ns * ln(100)
+    assert measure.settle_time(time, value, 100e-9, 800e-9) == pytest.approx(40e-9 * math.log(100), abs=0.5e-9)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.linspace(0, 800e-9, 80001)
+    value = 0.6 * (1 + 0.1 * np.sin(2 * math.pi * 20e6 * time))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 100e-9, 800e-9)
+
+
+def startup_file(path, taus, pulses=((20e-9, 620e-9), (820e-9, 1420e-9))):
+    """Enable pulses with exponential settling of the bias and the common modes."""
+    from vitra import post_startup
+    time = np.linspace(0, 1440e-9, 14401)
+    enable = np.zeros(time.shape)
+    columns = {name: np.zeros(time.shape) for name in post_startup.SETTLED}
+    for rise, fall in pulses:
+        inside = (time >= rise) & (time < fall)
+        enable[inside] = 1.2
+        for name, tau, final in zip(post_startup.SETTLED, taus, (0.5, 0.6, 0.62)):
+            columns[name][inside] = final * (1 - np.exp(-(time[inside] - rise) / tau))
+    write_wrdata(path, time, [enable] + [columns[name] for name in post_startup.SETTLED])
+
+
+def test_startup_reports_the_slowest_signal(tmp_path, capsys):
+    from vitra import post_startup
+    startup_file(tmp_path / "startup_dc.txt", (20e-9, 30e-9, 40e-9))
+    startup_file(tmp_path / "startup_ac.txt", (20e-9, 60e-9, 30e-9))
+    assert post_startup.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(60 * math.log(100), abs=0.5)
+    assert float(printed["cm_q_dc_ns"]) == pytest.approx(40 * math.log(100), abs=0.5)
+
+
+def test_startup_fails_with_one_enable_pulse(tmp_path):
+    from vitra import post_startup
+    startup_file(tmp_path / "startup_dc.txt", (20e-9, 30e-9, 40e-9), pulses=((20e-9, 620e-9),))
+    startup_file(tmp_path / "startup_ac.txt", (20e-9, 30e-9, 40e-9))
+    assert post_startup.main(["--folder", str(tmp_path)]) == 1

@@ -1,0 +1,143 @@
+"""Tests of the loop and intercept figures"""
+
+import math
+
+import numpy as np
+import pytest
+
+from vitra import post_iip3, post_loops
+
+
+def write_wrdata(path, time, columns):
+    with open(path, "w") as handle:
+        for index, value in enumerate(time):
+            handle.write(" ".join(f"{value:.12e} {column[index]:.12e}" for column in columns) + "\n")
+
+
+def step(time, start, damping, size=1e-3, natural=2 * math.pi * 40e6):
+    shifted = np.clip(time - start, 0, None)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    decay = np.exp(-damping * natural * shifted) * np.sin(damped * shifted + math.acos(damping))
+    return size * (1 - decay / math.sqrt(1 - damping ** 2))
+
+
+def loops_file(path, dampings):
+    time = np.linspace(0, 700e-9, 70001)
+    columns = [0.02 + step(time, start, damping) for (start, _), damping in zip(post_loops.STEPS.values(), dampings)]
+    write_wrdata(path, time, columns)
+
+
+def test_loops_take_the_worse_of_both_states(tmp_path, capsys):
+    loops_file(tmp_path / "loops_off.txt", (0.5, 0.4, 0.3))
+    loops_file(tmp_path / "loops_on.txt", (0.3, 0.5, 0.45))
+    assert post_loops.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lna_pm_deg"]) == pytest.approx(33.3, abs=0.5)
+    assert float(printed["buffer_dm_pm_deg"]) == pytest.approx(43.1, abs=0.5)
+    assert float(printed["buffer_cm_pm_deg"]) == pytest.approx(33.3, abs=0.5)
+
+
+def test_loops_fail_on_a_missing_state(tmp_path):
+    loops_file(tmp_path / "loops_off.txt", (0.5, 0.4, 0.3))
+    assert post_loops.main(["--folder", str(tmp_path)]) == 1
+
+
+def intercept_outputs(time, intercept_i, intercept_q, gain=10.0, blocker_dbm=-30.0):
+    """Differential outputs with a 4 MHz reference and a 2 MHz product set by a known intercept."""
+    reference_emf = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (-60 / 10))
+    blocker_emf = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (blocker_dbm / 10))
+    columns = []
+    for intercept in (intercept_i, intercept_q):
+        product = gain * blocker_emf / 2 * 10 ** (2 * (blocker_dbm - intercept) / 20)
+        output = gain * reference_emf / 2 * np.cos(2 * math.pi * 4e6 * time) + product * np.cos(2 * math.pi * 2e6 * time)
+        output = output + 0.05 * np.cos(2 * math.pi * 12e6 * time) + 0.02 * np.cos(2 * math.pi * 22e6 * time)
+        columns += [0.6 + output / 2, 0.6 - output / 2]
+    return columns
+
+
+@pytest.mark.parametrize("intercepts", [(-10.0, -5.0), (-5.0, -10.0)])
+def test_intercept_of_the_weaker_channel(tmp_path, capsys, intercepts):
+    time = np.linspace(0, 600e-9, 60001)
+    write_wrdata(tmp_path / "iip3.txt", time, intercept_outputs(time, *intercepts))
+    assert post_iip3.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iip3_dbm"]) == pytest.approx(-10.0, abs=0.1)
+
+
+def test_intercept_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "iip3.txt").write_text("0 0.6 0 0.6 0 0.6 0 nan\n1e-9 0.6 1e-9 0.6 1e-9 0.6 1e-9 0.6\n")
+    assert post_iip3.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_noise_figure_of_a_known_density():
+    from vitra import post_noise
+    kelvin = 300.0
+    source = 4 * post_noise.BOLTZMANN * kelvin * 50
+    reference = 4 * post_noise.BOLTZMANN * post_noise.REFERENCE_KELVIN * 50
+    # Added noise of three times the reference gives 6.02 dB
+    density = math.sqrt(source + 3 * reference)
+    assert post_noise.noise_figure_db([density] * 4, kelvin) == pytest.approx(10 * math.log10(4), abs=0.01)
+
+
+def test_noise_figure_averages_power_not_density():
+    from vitra import post_noise
+    kelvin = 290.0
+    source = 4 * post_noise.BOLTZMANN * kelvin * 50
+    densities = [math.sqrt(source * 2), math.sqrt(source * 6), math.sqrt(source * 2), math.sqrt(source * 6)]
+    assert post_noise.noise_figure_db(densities, kelvin) == pytest.approx(10 * math.log10(4), abs=0.01)
+
+
+def test_noise_figure_reads_four_phases(tmp_path, capsys):
+    from vitra import post_noise
+    source = 4 * post_noise.BOLTZMANN * 300.15 * 50
+    reference = 4 * post_noise.BOLTZMANN * post_noise.REFERENCE_KELVIN * 50
+    for phase in range(1, 5):
+        (tmp_path / f"noise_phase{phase}.txt").write_text(f" 4.0e+06  {math.sqrt(source + 3 * reference):.6e}\n")
+    assert post_noise.main(["--folder", str(tmp_path), "--temp", "27"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(6.02, abs=0.01)
+
+
+def test_noise_figure_fails_on_three_phases(tmp_path):
+    from vitra import post_noise
+    for phase in range(1, 4):
+        (tmp_path / f"noise_phase{phase}.txt").write_text(" 4.0e+06  1.0e-09\n")
+    assert post_noise.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_ring_decay_gives_the_damping():
+    from vitra import measure
+    time = np.linspace(0, 300e-9, 30001)
+    peaks = measure.half_cycle_peaks(time, 0.5 + step(time, 50e-9, 0.3), 50e-9, 300e-9)
+    damping = measure.damping_from_peaks(peaks)
+    assert damping == pytest.approx(0.3, abs=0.01)
+    assert measure.phase_margin_from_damping(damping) == pytest.approx(33.3, abs=1)
+
+
+def test_feedforward_peak_never_flatters_the_margin():
+    from vitra import measure
+    time = np.linspace(0, 300e-9, 30001)
+    bump = 1e-3 * np.clip(time - 50e-9, 0, None) / 5e-9 * np.exp(-np.clip(time - 50e-9, 0, None) / 5e-9)
+    peaks = measure.half_cycle_peaks(time, 0.5 + step(time, 50e-9, 0.3) + bump, 50e-9, 300e-9)
+    assert measure.damping_from_peaks(peaks) <= 0.31
+
+
+def test_monotonic_step_counts_as_critical():
+    from vitra import measure
+    time = np.linspace(0, 300e-9, 30001)
+    value = 1e-3 * (1 - np.exp(-np.clip(time - 50e-9, 0, None) / 10e-9))
+    assert measure.damping_from_peaks(measure.half_cycle_peaks(time, value, 50e-9, 300e-9)) == 1.0
+
+
+def test_lone_overshoot_bounds_the_ring():
+    from vitra import measure
+    # No second peak reached 1% of the step, so the ring fell by at least 0.01 / 0.163 a half cycle
+    assert measure.damping_from_peaks([1.0, 0.163]) == pytest.approx(0.664, abs=0.01)
+
+
+def test_step_over_a_slower_correction_is_not_a_ring():
+    from vitra import measure
+    time = np.linspace(0, 300e-9, 30001)
+    shifted = np.clip(time - 50e-9, 0, None)
+    value = 1e-3 * (1 - np.exp(-shifted / 3e-9)) * (1 + 0.4 * np.exp(-shifted / 20e-9))
+    damping = measure.damping_from_peaks(measure.half_cycle_peaks(time, value, 50e-9, 300e-9))
+    assert measure.phase_margin_from_damping(damping) > 60

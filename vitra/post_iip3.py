@@ -1,0 +1,60 @@
+"""Out-of-band IIP3 from one level of two blockers"""
+
+import argparse
+import math
+import os
+import sys
+
+from vitra import measure
+
+SIGNALS = ["bbip", "bbin", "bbqp", "bbqn"]
+
+
+def iip3_dbm(signals, blocker_dbm, blocker_emf, reference_emf, near, far, reference, start, stop):
+    """Input-referred third-order intercept of the weaker channel, from the in-band gain at reference."""
+    time = signals["time"]
+    intermod = 2 * near - far
+    if intermod <= 0:
+        raise measure.MeasureError("the blockers put their product at a negative offset")
+    worst = None
+    tones = [intermod, reference, near, far]
+    for positive, negative in (("bbip", "bbin"), ("bbqp", "bbqn")):
+        fitted = measure.fit_tones(time, signals[positive] - signals[negative], tones, start, stop)
+        gain = abs(fitted[reference]) / (reference_emf / 2)
+        product = abs(fitted[intermod]) / gain
+        ratio_db = measure.db(product / (blocker_emf / 2))
+        intercept = blocker_dbm - ratio_db / 2
+        worst = intercept if worst is None else min(worst, intercept)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocker-dbm", type=float, default=-30.0)
+    parser.add_argument("--near", type=float, default=12e6)
+    parser.add_argument("--far", type=float, default=22e6)
+    parser.add_argument("--reference", type=float, default=4e6)
+    parser.add_argument("--reference-dbm", type=float, default=-60.0)
+    parser.add_argument("--start", type=float, default=100e-9)
+    parser.add_argument("--stop", type=float, default=600e-9)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    options = parser.parse_args(argv)
+
+    # Peak EMF of a tone of given available power from 50 ohm
+    def emf(dbm):
+        return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+    print(f"post_iip3: reading {options.folder}", file=sys.stderr)
+    try:
+        signals = measure.read_wrdata(os.path.join(options.folder, "iip3.txt"), SIGNALS)
+        value = iip3_dbm(signals, options.blocker_dbm, emf(options.blocker_dbm), emf(options.reference_dbm),
+                         options.near, options.far, options.reference, options.start, options.stop)
+    except measure.MeasureError as error:
+        print(f"post_iip3: {error}", file=sys.stderr)
+        return 1
+    print(f"iip3_dbm = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+"""Phase margins from the step responses of a loops bench run"""
+
+import argparse
+import os
+import sys
+
+from vitra import measure
+
+SIGNALS = ["rfin", "dm_i", "cm_q"]
+STEPS = {"rfin": (100e-9, 300e-9), "dm_i": (300e-9, 500e-9), "cm_q": (500e-9, 700e-9)}
+
+
+def margins(path):
+    """Phase margin of each loop from the decay of its step response's ring, as a second-order equivalent."""
+    signals = measure.read_wrdata(path, SIGNALS)
+    time = signals["time"]
+    result = {}
+    for name in SIGNALS:
+        peaks = measure.half_cycle_peaks(time, signals[name], *STEPS[name])
+        result[name] = measure.phase_margin_from_damping(measure.damping_from_peaks(peaks))
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    options = parser.parse_args(argv)
+
+    print(f"post_loops: reading {options.folder}", file=sys.stderr)
+    try:
+        off = margins(os.path.join(options.folder, "loops_off.txt"))
+        on = margins(os.path.join(options.folder, "loops_on.txt"))
+    except measure.MeasureError as error:
+        print(f"post_loops: {error}", file=sys.stderr)
+        return 1
+    result = {
+        "lna_off_pm_deg": off["rfin"],
+        "lna_on_pm_deg": on["rfin"],
+        "lna_pm_deg": min(off["rfin"], on["rfin"]),
+        "buffer_dm_pm_deg": min(off["dm_i"], on["dm_i"]),
+        "buffer_cm_pm_deg": min(off["cm_q"], on["cm_q"]),
+    }
+    for name, value in result.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
