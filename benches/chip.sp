@@ -35,8 +35,21 @@ acal [d_calclk d_pd d_en d_cmpi d_cmpq]
 .model vitra_cal d_cosim simulation="$ROOT/build/cosim/vitra_cal_cosim.so"
 adac [d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
 + d_mute d_fast d_loen d_cmpen d_diven d_ready d_on]
-+ [i5 i4 i3 i2 i1 i0 q5 q4 q3 q2 q1 q0 mute fast loen cmpen diven ready on] to_analog
++ [b_i5 i4 i3 i2 b_i1 i0 b_q5 q4 q3 q2 b_q1 q0 b_mute fast loen cmpen diven ready b_on] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+* hold the preset's high outputs at the operating point
+* d_cosim drives its outputs only from 1 ns on, so each output that the preset sets high gets a
+* source in series that carries its level at the operating point and steps to zero as the bridge
+* takes over. Without it the receiver would power up at the start of the run and the first
+* strobe would fall within its start-up. DIVEN is left low there, so cal_div starts from reset
+* with CALCLK low and the logic sees no false rising edge at time zero.
+vhold_i5 i5 b_i5 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold_i1 i1 b_i1 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold_q5 q5 b_q5 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold_q1 q1 b_q1 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold_mute mute b_mute pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold_on on b_on pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 xdut vdd 0 vp ck2p ck2n on pd_pin divsel bbip bbin bbqp bbqn
 + i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5
