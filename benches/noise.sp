@@ -1,5 +1,5 @@
 Vitra noise figure estimate with the switches frozen per phase
-.param lo1=0 lo2=0 lo3=0 lo4=0
+.param lo1=0 lo2=0 lo3=0 lo4=0 mute=0 dstep=0 tstep=1
 .include $ROOT/benches/frozen_body.sp
 
 .control
