@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/vitra_cal_cosim.so
 CONFIG := signoff/vitra.toml
 
-.PHONY: all netlists cosim typical test unit signoff clean
+.PHONY: all netlists cosim typical test unit signoff times clean
 
 all: netlists cosim
 
@@ -46,7 +46,11 @@ unit:
 signoff: all
 	signoff run $(CONFIG)
 
-test: all unit signoff
+# Minutes of each bench run in the last sign-off run, against the plan
+times:
+	$(PYTHON) -m vitra.run_times build/signoff/vitra
+
+test: all unit signoff times
 	@echo "open items in signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 

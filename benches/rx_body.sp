@@ -30,6 +30,9 @@ rcmpen 0 cmpen 1k
 rdac5 high dac5 1k
 rdac 0 daclow 1k
 
+* the divide-by-2 starts in the state that EN's reset leaves it, not at its symmetric operating point
+.nodeset v(xfront.xdiv.s1)=0 v(xfront.xdiv.s1b)=1
+
 * vitra_rx without cal_div, which is stopped after READY
 xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
 + sumip sumin sumqp sumqn irefi irefq loi rx_frontend

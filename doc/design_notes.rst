@@ -52,6 +52,13 @@ The drivers exceed their current budget
    usable pulse at slow. The supply budget carries the extra 0.8 mA, which still leaves the 6 mA
    limit met in the block runs.
 
+The divide-by-2 has a symmetric operating point
+   Each period the divider's two latch pairs swap their states, so a state with S1 equal to S1B
+   maps onto itself. The chip bench starts from an operating point with ON high, and at slow the
+   solver settled there (S1 and S1B both at 0.55 V): LOI never toggled, CALCLK never ran and
+   READY never rose. In the circuit EN low pulls S1 low and S1B high, so the divider always leaves
+   reset in a valid state. The benches that start with ON high now set that state by a nodeset.
+
 Baseband buffer
 ---------------
 

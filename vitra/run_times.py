@@ -1,0 +1,69 @@
+"""Minutes of each bench run in a signoff run folder, against the planned CPU minutes
+
+Each ngspice run is single-threaded, so with no more runs than cores its wall time stands for its
+CPU time. A run starts when signoff writes its command (run.log.cmd) and ends with the last write
+of its log (run.log); the post step is not counted.
+"""
+
+import argparse
+import collections
+import os
+import sys
+
+# CPU minutes per bench over all its corners and samples, from the architecture's bench table
+PLANNED = {
+    "rx433": 30, "rx960": 30, "startup": 12, "comparator": 25, "loops": 2, "chip": 45,
+    "noise": 2, "iip3": 12, "model915": 30, "offset": 40, "calibration": 6, "logic": 2, "flow": 10,
+}
+
+
+def run_minutes(folder):
+    """Minutes of every run below folder, keyed by bench, as (run, minutes) pairs."""
+    runs = collections.defaultdict(list)
+    for path, _, files in os.walk(folder):
+        if "run.log.cmd" not in files:
+            continue
+        if "run.log" not in files:
+            raise RuntimeError(f"{path}: a run without its log")
+        start = os.path.getmtime(os.path.join(path, "run.log.cmd"))
+        end = os.path.getmtime(os.path.join(path, "run.log"))
+        relative = os.path.relpath(path, folder).split(os.sep)
+        if len(relative) < 2:
+            raise RuntimeError(f"{path}: not a BENCH/RUN folder")
+        runs[relative[-2]].append(("/".join(relative[-2:]), (end - start) / 60))
+    if not runs:
+        raise RuntimeError(f"{folder}: no runs")
+    return runs
+
+
+def table(runs):
+    """RST list-table of each bench's runs, its total and the plan."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Bench", "     - Runs", "     - Longest run, min", "     - Total, min",
+             "     - Planned, min"]
+    for bench in sorted(runs):
+        minutes = [value for _, value in runs[bench]]
+        planned = PLANNED.get(bench)
+        lines += [f"   * - {bench}", f"     - {len(minutes)}", f"     - {max(minutes):.1f}",
+                  f"     - {sum(minutes):.1f}", f"     - {planned if planned is not None else 'not planned'}"]
+    total = sum(value for values in runs.values() for _, value in values)
+    lines += ["   * - all", f"     - {sum(len(values) for values in runs.values())}", "     -",
+              f"     - {total:.1f}", f"     - {sum(PLANNED[bench] for bench in runs if bench in PLANNED)}"]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="a signoff run folder, such as build/signoff/vitra")
+    options = parser.parse_args(argv)
+    try:
+        runs = run_minutes(options.folder)
+    except RuntimeError as error:
+        print(f"run_times: {error}", file=sys.stderr)
+        return 1
+    print(table(runs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
