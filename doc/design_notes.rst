@@ -97,6 +97,14 @@ The DAC reference length
    An L 2 um reference raised the slow-corner LSB by 17%, and L 10 um made the bias line slow
    enough to drag the output common mode for 300 ns. The reference is L 5 um.
 
+The DAC reference starves at slow (open)
+   The dacstep runs of the CI run give a step of 0.90 mV at slow against 3.07 mV at typical. The
+   operating points of the same deck show why: the enable switch between the reference diode and
+   IREF is a PMOS whose gate is at 0 V while it passes VBP, 0.61 V at slow. Its gate-source voltage
+   is then near the threshold, so it limits the current: IREFI falls to 0.04 V and the reference
+   current is 2.6 uA instead of the 10.2 uA of typical. The switch is to become a transmission gate; until then the
+   offset row, which is not built yet, carries this in its pending reason.
+
 The comparator pair is 24 um2
    An 18 um2 pair gave an offset sigma of about 1.7 mV at typical and 2.4 mV at fast over 12
    seeds, too close to the 2.5 mV limit. The pair is 24/1 um, a PMOS pair because the common mode

@@ -23,52 +23,52 @@ test or run that covers it and where that stands. Figures name their run in the 
      - Every inverter gm stage splits its gates. The NMOS gate is biased from VBN through rppd, the
        PMOS gate by feedback (RF in rx_core, Rf in bb_buffer).
      - rx433, rx960 at slow
-     - RESULT_DR1
+     - met at slow: gain 32.8 and 31.3 dB, S11 -11.9 and -8.6 dB at 433 and 960 MHz
    * - DR2
      - EN high, READY, EN low, EN high: the synchroniser still holds 1 and no search runs.
      - serious
      - EN low or PD high clears the synchroniser, the sequencer and READY asynchronously and keeps the
        codes. cal_div runs on DIVEN, which is EN and not done.
      - startup pulses EN twice; the logic bench is pending
-     - RESULT_DR2
+     - startup met after the second EN pulse at every corner (335 ns worst, slow); the logic bench is pending
    * - DR3
      - Two synchroniser periods and one wait period put the first strobe at 321 to 385 ns at 7.8 MHz.
      - serious
      - One settle step after the synchroniser puts the first strobe 3.5 periods after EN at the
        earliest, 448 ns at the shortest CALCLK period of 128 ns.
      - logic bench (pending)
-     - RESULT_DR3
+     - pending (logic bench)
    * - DR4
      - With a source open at DC only Rb discharges about 100 pF, so the common mode needs 0.7 to 3.5 us.
      - serious
      - FAST closes an NMOS clamp from RFIN to VSS while the LO runs.
      - startup, DC-coupled and behind 100 pF
-     - RESULT_DR4
+     - met: 222, 335 and 222 ns at tt, slow and fast against 400 ns, worse of the two sources
    * - DR5
      - A -30 dBm in-band tone leaves 4.4 mV at the output through the mute switch, so the residual
        reaches 10.4 mV.
      - serious
      - HOLD (LOEN low) keeps LO1 to LO4 low during the search, and MUTE stays closed.
      - chip with a -30 dBm tone; loops with all paths off
-     - RESULT_DR5
+     - met: chip codes and READY as the decisions imply at every corner, gain 31.6 dB worst; the Gm loop with all paths off shows no ring
    * - DR6
      - AND-formed 25% pulses overlap for about 65 ps of a 260 ps pulse at fast.
      - serious
      - lo_pulse builds in a gap, so a gate rises only after its neighbour is below the switch threshold.
      - rx960 prints overlap_ps and width_ps
-     - RESULT_DR6
+     - met: overlap 0 ps at every corner, width 163 to 229 ps at 960 MHz
    * - DR7
      - At fast the core pole reaches 8.4 to 11.4 MHz and gives only 12.6 to 14.7 dB of rejection.
      - serious
      - Rejection is budgeted at fast, and the buffer's second pole is set by rppd and cmim.
      - rx433, rx960 rejection at fast
-     - RESULT_DR7
+     - met at fast: 20.4 and 19.5 dB at 433 and 960 MHz against 15 dB
    * - DR8
      - No half-LSB shift and 1 um2 DAC units put the residual at about 9.8 mV.
      - serious
      - offset_dac has an always-on half unit and units of at least 10 um2.
      - offset bench (pending, needs the model)
-     - RESULT_DR8
+     - built; the offset row is pending, and the DAC step at slow is 0.90 mV against 3.07 mV at typical because the enable switch limits the reference (design notes)
    * - DR9
      - A purely resistive LPTV model sits 1.6 to 5 dB above the transistors.
      - serious
@@ -79,15 +79,15 @@ test or run that covers it and where that stands. Figures name their run in the 
      - The first bench table came to about 620 CPU-minutes.
      - serious
      - Benches start near steady state and record at most one 500 ns window.
-     - CPU time of each bench in the datasheet
-     - RESULT_DR10
+     - minutes of each bench in the CI run (Run time, below)
+     - missed: 312 CPU-minutes against 158 planned for the same benches, 64 minutes of CI against 30 (table below)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
      - A thin co-simulation top with one input vector and one output vector. The chip bench replays
        the two search steps from the comparator levels and fails on any other code or READY.
      - chip at every corner; the logic fault is pending
-     - RESULT_DR11
+     - met at tt, slow and fast: codes 32 and 32 and READY after the second step; the logic fault is pending
    * - DR12
      - The kit's bondpad model is empty, so S11 would miss the pad.
      - minor
@@ -100,8 +100,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - Each half's summing node is its PMOS gate and Rf closes the DC loop. Only the NMOS gate is
        AC-coupled.
-     - DAC step at 74 ns and settled, in the buffer's block run (see the design notes)
-     - RESULT_R21
+     - dacstep at every corner: the step 74 ns after the code change and 2 us later
+     - met: settled over strobe 0.93 to 0.95 with the same sign at every corner (row dac_step_settled)
    * - R2.2
      - No row is held on an extracted core and the plan has no layout, so extra wiring on OUT could
        pass unseen.
@@ -116,4 +116,84 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - PD high clears the synchroniser, the sequencer and READY as EN low does, and resets the codes.
      - logic bench (pending, its cases are listed)
-     - RESULT_R23
+     - fixed in the logic; its bench is pending
+
+Run time
+--------
+
+The CI run of commit af7392b on 2026-12-20 took 64 minutes on 8 cores. The minutes of each bench
+below come from that run's folder (`python3 -m vitra.run_times build/signoff/vitra`, which reads
+the time stamps of each run's command and log). Each ngspice run is single-threaded and no more
+runs than cores ran at once, so a run's minutes stand for its CPU minutes. The plan gives 60 minutes
+for rx433 and rx960 together; the table splits them evenly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run, min
+     - Total, min
+     - Planned, min
+   * - chip
+     - 3
+     - 52.5
+     - 140.7
+     - 45
+   * - comparator
+     - 90
+     - 0.1
+     - 8.8
+     - 25
+   * - dacstep
+     - 3
+     - 1.7
+     - 5.0
+     - not planned
+   * - iip3
+     - 1
+     - 11.7
+     - 11.7
+     - 12
+   * - loops
+     - 3
+     - 1.4
+     - 4.0
+     - 2
+   * - loops, fault buffer_cmfb_uncompensated
+     - 3
+     - 1.4
+     - 3.9
+     - not planned
+   * - noise
+     - 3
+     - 0.1
+     - 0.3
+     - 2
+   * - rx433
+     - 3
+     - 6.8
+     - 19.1
+     - 30
+   * - rx960
+     - 3
+     - 9.6
+     - 26.9
+     - 30
+   * - startup
+     - 3
+     - 33.9
+     - 91.3
+     - 12
+   * - all
+     - 115
+     -
+     - 311.7
+     - 158
+
+The receive-path benches, the comparator, the noise and the IIP3 run came in under the plan. The
+chip bench took three times its plan and startup almost eight times: both run the divider and the
+LO drivers, whose 40 ps edges set the time step over 600 ns (chip, with cal_div as well) and over
+two transients of 1040 ns (startup, one for each source). The longest single run, chip at fast with 52 minutes, bounds CI from below
+whatever the core count. Shorter windows or a lighter LO path in these two benches are still open.
+

@@ -10,6 +10,7 @@ from vitra import run_times
 def make_run(folder, bench, run, minutes):
     path = folder / bench / run
     path.mkdir(parents=True)
+    (path / "run.sp").write_text("deck\n")
     (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
     (path / "run.log").write_text("done\n")
     os.utime(path / "run.log.cmd", (1000.0, 1000.0))
@@ -36,3 +37,11 @@ def test_run_without_log_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_times.run_minutes(tmp_path)
+
+
+def test_fault_runs_apart(tmp_path):
+    make_run(tmp_path, "spec/loops", "tt", 2)
+    make_run(tmp_path, "faults/open_cap/run/spec/loops", "tt", 3)
+    runs = run_times.run_minutes(tmp_path)
+    assert [value for _, value in runs["loops"]] == pytest.approx([2])
+    assert [value for _, value in runs["loops, fault open_cap"]] == pytest.approx([3])

@@ -1,8 +1,9 @@
 """Minutes of each bench run in a signoff run folder, against the planned CPU minutes
 
 Each ngspice run is single-threaded, so with no more runs than cores its wall time stands for its
-CPU time. A run starts when signoff writes its command (run.log.cmd) and ends with the last write
-of its log (run.log); the post step is not counted.
+CPU time. A run is a folder with a deck (run.sp). It starts when signoff writes its command (run.log.cmd)
+and ends with the last write of its log (run.log); the post step is not counted. Runs of a planted
+fault are counted apart from the bench's own.
 """
 
 import argparse
@@ -21,16 +22,19 @@ def run_minutes(folder):
     """Minutes of every run below folder, keyed by bench, as (run, minutes) pairs."""
     runs = collections.defaultdict(list)
     for path, _, files in os.walk(folder):
-        if "run.log.cmd" not in files:
+        if "run.sp" not in files:
             continue
-        if "run.log" not in files:
-            raise RuntimeError(f"{path}: a run without its log")
+        if "run.log.cmd" not in files or "run.log" not in files:
+            raise RuntimeError(f"{path}: a run without its command or log")
         start = os.path.getmtime(os.path.join(path, "run.log.cmd"))
         end = os.path.getmtime(os.path.join(path, "run.log"))
         relative = os.path.relpath(path, folder).split(os.sep)
         if len(relative) < 2:
             raise RuntimeError(f"{path}: not a BENCH/RUN folder")
-        runs[relative[-2]].append(("/".join(relative[-2:]), (end - start) / 60))
+        bench = relative[-2]
+        if relative[0] == "faults":
+            bench = f"{bench}, fault {relative[1]}"
+        runs[bench].append(("/".join(relative[-2:]), (end - start) / 60))
     if not runs:
         raise RuntimeError(f"{folder}: no runs")
     return runs

@@ -22,7 +22,48 @@ SystemVerilog remove the baseband offset within 2 us of enable.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit af7392b on 2026-12-20
+(`signoff run signoff/vitra.toml`, ended SIGNOFF OPEN after 64 minutes; the table is that run's
+spec/table.md). Every figure comes from the schematics of the leaf cells with estimated wire loads,
+simulated in ngspice at the typical, slow and fast corners: no block is drawn or extracted yet,
+and the real-number model does not exist yet, so no figure comes from it. Worst is the worst corner
+or the sigma of 30 fixed-seed samples.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.848 | dB | slow | 32.848 | 33.643 | met on the schematic |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 31.287 | dB | slow | 31.287 | 32.372 | met on the schematic |
+| S11 at 433 MHz | at most -6 | -11.884 | dB | slow | -15.205 | -11.884 | met on the schematic |
+| S11 at 960 MHz | at most -6 | -8.6414 | dB | slow | -14.469 | -8.6414 | met on the schematic |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.393 | dB | fast | 20.393 | 25.557 | met on the schematic |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 19.5 | dB | fast | 19.5 | 25.147 | met on the schematic |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 335.02 | ns | slow | 222.07 | 335.02 | met on the schematic |
+| Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 4.8694 | mA | tt | 4.8694 | 4.8694 | met on the schematic |
+| StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.6374 | mV | fast, sigma of 30 samples | 0.83083 | 1.6374 | met on the schematic |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 32.269 | dB | tt | 32.269 | 32.269 | met on the schematic |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 31.556 | dB | slow | 31.556 | 32.561 | met on the schematic |
+| Phase margin of the Gm inverter's feedback loop | at least 45 | 54.58 | deg | slow | 54.58 | 56.41 | met on the schematic |
+| Phase margin of the baseband buffer's differential loop | at least 45 | 76.35 | deg | tt | 76.35 | 76.35 | met on the schematic |
+| Phase margin of the baseband buffer's common-mode loop | at least 45 | 65.85 | deg | slow | 65.85 | 68.01 | met on the schematic |
+| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 |  | mV |  |  |  | not measured |
+| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 |  | ns |  |  |  | not measured |
+| Model gain against transistors at fLO 915 MHz | at most 1 |  | dB |  |  |  | not measured |
+| Self-checking bench around the model and reset test with no unknown output | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed calibration logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed calibration logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
+| DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 30.58 | dB | fast | 27.78 | 30.58 | missed on the schematic (stretch) |
+| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -9.25 | dBm | tt | -9.25 | -9.25 | met on the schematic (stretch) |
+| DAC step at the buffer output fully settled over the step 74 ns after the code change, muted with the LO held | at least 0.9, at most 1.1 | 0.93343 |  | tt | 0.93343 | 0.94699 | met on the schematic |
+
+Not measured yet: the residual offset, the calibration time and the model's agreement wait for the
+real-number model; the logic bench and the OpenROAD flow of vitra_cal are not built. These rows,
+the core layout and the planted faults of the model, the layout and the logic stand in
+`signoff/pending` with their reasons. The noise figure row is a stretch row and gates nothing: its
+frozen-phase estimate reads far above the limit because it does not see the 4-path conversion gain
+(see the design notes), so the noise figure is not known yet. At slow the DAC step at the buffer
+output is 0.90 mV against 3.07 mV at typical, because the DAC's enable switch limits its reference
+current there (see the design notes); that is open and stands in the offset row's pending reason.
 
 ## Running it
 
