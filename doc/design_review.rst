@@ -123,8 +123,9 @@ Run time
 
 The CI run of commit af7392b on 2026-12-20 took 64 minutes on 8 cores. The minutes of each bench
 below come from that run's folder (`python3 -m vitra.run_times build/signoff/vitra`, which reads
-the time stamps of each run's command and log). Each ngspice run is single-threaded and no more
-runs than cores ran at once, so a run's minutes stand for its CPU minutes. The plan gives 60 minutes
+the time stamps of each run's command and log). Each ngspice run is single-threaded, and the load
+average read during the run stayed at or below about 8 on the 8 cores, so a run's minutes stand
+close to its CPU minutes. The plan gives 60 minutes
 for rx433 and rx960 together; the table splits them evenly.
 
 .. list-table::
