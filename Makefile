@@ -7,10 +7,11 @@ CELLS := rx_core bias lo_div2 lo_pulse cal_div bb_buffer offset_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/vitra_cal_cosim.so
 CONFIG := signoff/vitra.toml
+MODEL := build/model/offset_search.vvp
 
-.PHONY: all netlists cosim typical test unit signoff times clean
+.PHONY: all netlists cosim model typical test unit signoff times crossed clean
 
-all: netlists cosim
+all: netlists cosim model
 
 netlists: $(NETLISTS)
 
@@ -34,6 +35,14 @@ $(COSIM): benches/cosim/vitra_cal_cosim.v rtl/vitra_cal.sv
 		< /dev/null > vlnggen.log 2>&1
 	@test -f $(COSIM) || { echo "vlnggen made no library"; tail -20 build/cosim/vlnggen.log; exit 1; }
 
+# Build the calibration search on the offset model for the offset bench
+model: $(MODEL)
+
+$(MODEL): rtl/vitra_cal.sv model/baseband_offset.sv benches/offset/offset_search.sv
+	@mkdir -p build/model
+	@echo "building the offset model's search"
+	@iverilog -g2012 -o $@ $^
+
 # Run the receive path and the whole circuit at the typical corner
 typical: all
 	signoff sim $(CONFIG) rx433 --corner tt
@@ -53,6 +62,20 @@ times:
 test: all unit signoff times
 	@echo "open items in signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+# Run each block's shortest benches at the crossed corners and record the table, misses too
+CROSSED := ss_hot,ff_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
+CROSSED_BENCHES := rx960 loops dacstep comparator startup startup_dc
+
+crossed: all
+	@mkdir -p build
+	-signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed > build/crossed.log 2>&1
+	@{ echo "# Crossed corners"; echo; \
+	   echo "Made by make crossed on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
+	   echo "signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED)."; \
+	   echo "The table and the lines below are that run's own output, misses included."; echo; \
+	   cat build/crossed/spec/table.md; echo; echo '```'; cat build/crossed.log; echo '```'; } > runs/crossed.md
+	@echo "wrote runs/crossed.md"
 
 clean:
 	rm -rf build
