@@ -3,14 +3,17 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := rx_core bias lo_div2 lo_pulse cal_div bb_buffer offset_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/vitra_cal_cosim.so
 CONFIG := signoff/vitra.toml
+CORE_CONFIG := signoff/rx_core.toml
+LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists cosim typical test unit signoff times clean
+.PHONY: all netlists layout cosim typical test unit signoff times clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -21,6 +24,14 @@ build/xschem/%.spice: cells/%.sch
 	@xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem \
 		--tcl 'set top_is_subckt 1; set undo_type memory' $< > build/xschem/$*.log 2>&1
 	@grep -q "^\.subckt $* " $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# Draw the 4-path core with the kit's PCells
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/rx_core.py
+	@mkdir -p build/layout
+	@echo "drawing rx_core"
+	@$(PYTHON_EXE) layout/rx_core.py $@
 
 # Build the calibration logic for d_cosim
 # vlnggen names the library after the first Verilog file and works in the current folder.
@@ -44,6 +55,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # Minutes of each bench run in the last sign-off run, against the plan

@@ -6,22 +6,24 @@ S {}
 E {}
 T {W 4u: Ron a few 100 ohm,
 100 pF source settles in FAST} -680 560 0 0 0.2 0.2 {}
-T {2 kohm: DC path, 0.2 dB loss} -540 690 0 0 0.2 0.2 {}
+T {2 kohm: DC path,
+0.2 dB loss} -540 590 0 0 0.2 0.2 {}
 T {2 x 5 pF: 10 pF, its reactance times the gain
 stays well below RF at 433 MHz
 split for the largest MIM area} -400 -560 0 0 0.2 0.2 {}
 T {2 pF: large against
-gate and Miller load} -300 -20 0 0 0.2 0.2 {}
+gate and Miller load} -300 -110 0 0 0.2 0.2 {}
 T {W 80u: OUT 0.37 V at slow,
 NMOS stays saturated} 270 -360 0 0 0.2 0.2 {}
 T {W 40u L 0.13u: mirrors VBN
-at 50 uA/um, 2.0 mA at tt} 270 120 0 0 0.2 0.2 {}
+at 50 uA/um, 2.0 mA at tt} 270 150 0 0 0.2 0.2 {}
 T {RF 1.5 kohm: PMOS gate bias
-lowest Re(Zin) of 2k to 10k} -20 -200 0 0 0.2 0.2 {}
-T {EN low: PMOS gate to VDD} -10 -510 0 0 0.2 0.2 {}
+lowest Re(Zin) of 2k to 10k} -180 -250 0 0 0.2 0.2 {}
+T {EN low: PMOS gate to VDD} -40 -450 0 0 0.2 0.2 {}
 T {20 kohm: 40 ns with CGN,
-shorted by FAST at enable} -380 160 0 0 0.2 0.2 {}
-T {FAST shorts RBN} -20 250 0 0 0.2 0.2 {}
+shorted by FAST at enable} -420 130 0 0 0.2 0.2 {}
+T {FAST
+shorts RBN} -40 130 0 0 0.2 0.2 {}
 T {EN low: NMOS gate to VSS} 20 340 0 0 0.2 0.2 {}
 T {EN inverter, minimum} -880 -540 0 0 0.2 0.2 {}
 T {4 x 2.75 pF: 11 pF, core pole
@@ -29,37 +31,37 @@ below 11 MHz at fast
 bottom plates on B1} 540 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 860 270 0 0 0.2 0.2 {}
+built for} 940 270 0 0 0.2 0.2 {}
 T {4 x 2.75 pF: 11 pF, core pole
 below 11 MHz at fast
-bottom plates on B2} 920 -250 0 0 0.2 0.2 {}
+bottom plates on B2} 1020 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 1240 270 0 0 0.2 0.2 {}
+built for} 1420 270 0 0 0.2 0.2 {}
 T {4 x 2.75 pF: 11 pF, core pole
 below 11 MHz at fast
-bottom plates on B3} 1300 -250 0 0 0.2 0.2 {}
+bottom plates on B3} 1500 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 1620 270 0 0 0.2 0.2 {}
+built for} 1900 270 0 0 0.2 0.2 {}
 T {4 x 2.75 pF: 11 pF, core pole
 below 11 MHz at fast
-bottom plates on B4} 1680 -250 0 0 0.2 0.2 {}
+bottom plates on B4} 1980 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 2000 270 0 0 0.2 0.2 {}
+built for} 2380 270 0 0 0.2 0.2 {}
 T {rx_core} -880 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -880 -640 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -880 900 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -880 440 0 1 {name=p3 lab=RFIN}
-C {ipin.sym} 720 220 0 0 {name=p4 lab=LO1}
-C {ipin.sym} 1100 220 0 0 {name=p5 lab=LO2}
-C {ipin.sym} 1480 220 0 0 {name=p6 lab=LO3}
-C {ipin.sym} 1860 220 0 0 {name=p7 lab=LO4}
-C {iopin.sym} 860 60 0 0 {name=p8 lab=B1}
-C {iopin.sym} 1240 60 0 0 {name=p9 lab=B2}
-C {iopin.sym} 1620 60 0 0 {name=p10 lab=B3}
-C {iopin.sym} 2000 60 0 0 {name=p11 lab=B4}
+C {ipin.sym} 800 220 0 0 {name=p4 lab=LO1}
+C {ipin.sym} 1280 220 0 0 {name=p5 lab=LO2}
+C {ipin.sym} 1760 220 0 0 {name=p6 lab=LO3}
+C {ipin.sym} 2240 220 0 0 {name=p7 lab=LO4}
+C {iopin.sym} 940 60 0 0 {name=p8 lab=B1}
+C {iopin.sym} 1420 60 0 0 {name=p9 lab=B2}
+C {iopin.sym} 1900 60 0 0 {name=p10 lab=B3}
+C {iopin.sym} 2380 60 0 0 {name=p11 lab=B4}
 C {ipin.sym} -880 320 0 0 {name=p12 lab=VBN}
 C {ipin.sym} -880 -380 0 0 {name=p13 lab=EN}
 C {ipin.sym} -880 680 0 0 {name=p14 lab=FAST}
@@ -78,41 +80,41 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 60 240 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -440 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -280 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {sg13g2_pr/cap_cmim.sym} 560 -30 0 0 {name=C1A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 630 -30 0 0 {name=C1B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 -30 0 0 {name=C1C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 770 -30 0 0 {name=C1D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 2 1 {name=S1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
-C {sg13g2_pr/cap_cmim.sym} 940 -30 0 0 {name=C2A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1010 -30 0 0 {name=C2B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1080 -30 0 0 {name=C2C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1150 -30 0 0 {name=C2D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 220 2 1 {name=S2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
-C {sg13g2_pr/cap_cmim.sym} 1320 -30 0 0 {name=C3A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1390 -30 0 0 {name=C3B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1460 -30 0 0 {name=C3C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1530 -30 0 0 {name=C3D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 2 1 {name=S3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
-C {sg13g2_pr/cap_cmim.sym} 1700 -30 0 0 {name=C4A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1770 -30 0 0 {name=C4B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1840 -30 0 0 {name=C4C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1910 -30 0 0 {name=C4D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 220 2 1 {name=S4 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
+C {sg13g2_pr/cap_cmim.sym} 650 -30 0 0 {name=C1B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 -30 0 0 {name=C1C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 830 -30 0 0 {name=C1D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 220 2 1 {name=S1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
+C {sg13g2_pr/cap_cmim.sym} 1040 -30 0 0 {name=C2A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1130 -30 0 0 {name=C2B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 -30 0 0 {name=C2C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1310 -30 0 0 {name=C2D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 220 2 1 {name=S2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
+C {sg13g2_pr/cap_cmim.sym} 1520 -30 0 0 {name=C3A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1610 -30 0 0 {name=C3B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -30 0 0 {name=C3C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1790 -30 0 0 {name=C3D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 220 2 1 {name=S3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
+C {sg13g2_pr/cap_cmim.sym} 2000 -30 0 0 {name=C4A model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2090 -30 0 0 {name=C4B model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2180 -30 0 0 {name=C4C model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2270 -30 0 0 {name=C4D model=cap_cmim w=42.8174e-6 l=42.8174e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 220 2 1 {name=S4 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
 C {lab_pin.sym} -100 240 0 0 {name=l1 lab=FAST}
 C {lab_pin.sym} -60 240 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 40 240 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} -600 -360 0 1 {name=l4 lab=ENB}
 C {lab_pin.sym} -650 -200 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} -100 -500 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 820 220 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} 1200 220 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 1580 220 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 1960 220 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 900 220 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 1380 220 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 1860 220 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 2340 220 0 1 {name=l13 lab=VSS}
 C {lab_wire.sym} 420 -100 0 0 {name=w0 lab=OUT}
 C {lab_wire.sym} 20 -300 0 0 {name=w1 lab=GP}
 C {lab_wire.sym} -260 100 0 0 {name=w2 lab=GN}
-N -880 -640 2100 -640 {lab=VDD}
-N -880 900 2100 900 {lab=VSS}
-N -880 440 1960 440 {lab=RFIN}
+N -880 -640 2400 -640 {lab=VDD}
+N -880 900 2400 900 {lab=VSS}
+N -880 440 2380 440 {lab=RFIN}
 N -720 650 -720 440 {lab=RFIN}
 N -720 710 -720 900 {lab=VSS}
 N -720 680 -690 680 {lab=VSS}
@@ -166,52 +168,52 @@ N -680 -250 -680 -200 {lab=VSS}
 N -680 -280 -650 -280 {lab=VSS}
 N -650 -280 -650 -200 {lab=VSS}
 N -680 -200 -650 -200 {lab=VSS}
-N 220 -100 1910 -100 {lab=OUT}
+N 220 -100 2270 -100 {lab=OUT}
 N 560 -60 560 -100 {lab=OUT}
 N 560 0 560 60 {lab=B1}
-N 630 -60 630 -100 {lab=OUT}
-N 630 0 630 60 {lab=B1}
-N 700 -60 700 -100 {lab=OUT}
-N 700 0 700 60 {lab=B1}
-N 770 -60 770 -100 {lab=OUT}
-N 770 0 770 60 {lab=B1}
-N 560 60 860 60 {lab=B1}
-N 820 60 820 190 {lab=B1}
-N 820 250 820 440 {lab=RFIN}
-N 720 220 780 220 {lab=LO1}
-N 940 -60 940 -100 {lab=OUT}
-N 940 0 940 60 {lab=B2}
-N 1010 -60 1010 -100 {lab=OUT}
-N 1010 0 1010 60 {lab=B2}
-N 1080 -60 1080 -100 {lab=OUT}
-N 1080 0 1080 60 {lab=B2}
-N 1150 -60 1150 -100 {lab=OUT}
-N 1150 0 1150 60 {lab=B2}
-N 940 60 1240 60 {lab=B2}
-N 1200 60 1200 190 {lab=B2}
-N 1200 250 1200 440 {lab=RFIN}
-N 1100 220 1160 220 {lab=LO2}
-N 1320 -60 1320 -100 {lab=OUT}
-N 1320 0 1320 60 {lab=B3}
-N 1390 -60 1390 -100 {lab=OUT}
-N 1390 0 1390 60 {lab=B3}
-N 1460 -60 1460 -100 {lab=OUT}
-N 1460 0 1460 60 {lab=B3}
-N 1530 -60 1530 -100 {lab=OUT}
-N 1530 0 1530 60 {lab=B3}
-N 1320 60 1620 60 {lab=B3}
-N 1580 60 1580 190 {lab=B3}
-N 1580 250 1580 440 {lab=RFIN}
-N 1480 220 1540 220 {lab=LO3}
+N 650 -60 650 -100 {lab=OUT}
+N 650 0 650 60 {lab=B1}
+N 740 -60 740 -100 {lab=OUT}
+N 740 0 740 60 {lab=B1}
+N 830 -60 830 -100 {lab=OUT}
+N 830 0 830 60 {lab=B1}
+N 560 60 940 60 {lab=B1}
+N 900 60 900 190 {lab=B1}
+N 900 250 900 440 {lab=RFIN}
+N 800 220 860 220 {lab=LO1}
+N 1040 -60 1040 -100 {lab=OUT}
+N 1040 0 1040 60 {lab=B2}
+N 1130 -60 1130 -100 {lab=OUT}
+N 1130 0 1130 60 {lab=B2}
+N 1220 -60 1220 -100 {lab=OUT}
+N 1220 0 1220 60 {lab=B2}
+N 1310 -60 1310 -100 {lab=OUT}
+N 1310 0 1310 60 {lab=B2}
+N 1040 60 1420 60 {lab=B2}
+N 1380 60 1380 190 {lab=B2}
+N 1380 250 1380 440 {lab=RFIN}
+N 1280 220 1340 220 {lab=LO2}
+N 1520 -60 1520 -100 {lab=OUT}
+N 1520 0 1520 60 {lab=B3}
+N 1610 -60 1610 -100 {lab=OUT}
+N 1610 0 1610 60 {lab=B3}
 N 1700 -60 1700 -100 {lab=OUT}
-N 1700 0 1700 60 {lab=B4}
-N 1770 -60 1770 -100 {lab=OUT}
-N 1770 0 1770 60 {lab=B4}
-N 1840 -60 1840 -100 {lab=OUT}
-N 1840 0 1840 60 {lab=B4}
-N 1910 -60 1910 -100 {lab=OUT}
-N 1910 0 1910 60 {lab=B4}
-N 1700 60 2000 60 {lab=B4}
-N 1960 60 1960 190 {lab=B4}
-N 1960 250 1960 440 {lab=RFIN}
-N 1860 220 1920 220 {lab=LO4}
+N 1700 0 1700 60 {lab=B3}
+N 1790 -60 1790 -100 {lab=OUT}
+N 1790 0 1790 60 {lab=B3}
+N 1520 60 1900 60 {lab=B3}
+N 1860 60 1860 190 {lab=B3}
+N 1860 250 1860 440 {lab=RFIN}
+N 1760 220 1820 220 {lab=LO3}
+N 2000 -60 2000 -100 {lab=OUT}
+N 2000 0 2000 60 {lab=B4}
+N 2090 -60 2090 -100 {lab=OUT}
+N 2090 0 2090 60 {lab=B4}
+N 2180 -60 2180 -100 {lab=OUT}
+N 2180 0 2180 60 {lab=B4}
+N 2270 -60 2270 -100 {lab=OUT}
+N 2270 0 2270 60 {lab=B4}
+N 2000 60 2380 60 {lab=B4}
+N 2340 60 2340 190 {lab=B4}
+N 2340 250 2340 440 {lab=RFIN}
+N 2240 220 2300 220 {lab=LO4}
