@@ -136,8 +136,8 @@ def mos(kind, x0, y0, finger, fingers, body=True):
 ARRAY_X, ARRAY_Y = 70.0, 0.0
 UNIT = 42.82
 UNIT_PITCH_X = 46.1
-UNIT_PITCH_Y = 56.1
-CHANNEL = 12.0
+UNIT_PITCH_Y = 52.1
+CHANNEL = 8.0
 BANKS = [[0, 1, 2, 3], [2, 3, 0, 1], [1, 0, 3, 2], [3, 2, 1, 0]]  # bank of each unit, row by row
 
 # C1..C4 units
@@ -151,32 +151,30 @@ for row in range(4):
 
 # B lines in the channel below each row, one per bank
 def line_y(row, bank):
-    return ARRAY_Y + row * UNIT_PITCH_Y + 1.5 + 3.0 * bank
+    return ARRAY_Y + row * UNIT_PITCH_Y + 1.0 + 2.0 * bank
 
 
 COLLECTOR_X = [67.0 - 2.5 * bank for bank in range(4)]
 array_right = ARRAY_X + 3 * UNIT_PITCH_X + UNIT + 1.2
-for row in range(4):
-    for bank in range(4):
-        hwire("Metal4", COLLECTOR_X[3] - 1.2, array_right, line_y(row, bank), 1.6)
-        stack(COLLECTOR_X[bank] - 0.8, line_y(row, bank) - 0.8, COLLECTOR_X[bank] + 0.8,
-              line_y(row, bank) + 0.8, "Metal3", "Metal4")
 
-# bottom plate tabs down to each unit's own line
+# each line runs only from its collector to its unit's tab, to keep the B nodes light
 for (row, column), (x, y) in units.items():
     bank = BANKS[row][column]
     middle = x + UNIT / 2
-    rect("Metal5", middle - 1.5, line_y(row, bank) - 0.8, middle + 1.5, y - 0.6)
-    stack(middle - 1.5, line_y(row, bank) - 0.8, middle + 1.5, line_y(row, bank) + 0.8, "Metal4", "Metal5")
+    level = line_y(row, bank)
+    hwire("Metal4", COLLECTOR_X[bank] - 0.5, middle + 1.0, level, 0.8)
+    stack(COLLECTOR_X[bank] - 0.5, level - 0.4, COLLECTOR_X[bank] + 0.5, level + 0.4, "Metal3", "Metal4")
+    rect("Metal5", middle - 1.0, level - 0.4, middle + 1.0, y - 0.6)
+    stack(middle - 1.0, level - 0.4, middle + 1.0, level + 0.4, "Metal4", "Metal5")
 
 # OUT: a TopMetal2 strip down each column, joined by a bar above the array
 OUT_BAR_Y = ARRAY_Y + 4 * UNIT_PITCH_Y + 5.0
 for column in range(4):
     middle = ARRAY_X + column * UNIT_PITCH_X + 0.6 + UNIT / 2
-    rect("TopMetal2", middle - 10, ARRAY_Y + CHANNEL + 0.6, middle + 10, OUT_BAR_Y + 5)
+    rect("TopMetal2", middle - 5, ARRAY_Y + CHANNEL + 0.6, middle + 5, OUT_BAR_Y + 5)
     for row in range(4):
         x, y = units[row, column]
-        cuts("TopVia2", middle - 10, y + 1.0, middle + 10, y + UNIT - 1.0, 0.9, 1.06, 0.5)
+        cuts("TopVia2", middle - 5, y + 1.0, middle + 5, y + UNIT - 1.0, 0.9, 1.06, 0.5)
 
 # Switches: each split in two halves, in the order S1 S2 S3 S4 S4 S3 S2 S1
 SWITCH_X, SWITCH_Y, SWITCH_PITCH = 16.0, 100.0, 4.0
@@ -221,8 +219,8 @@ for bank in range(4):
         rect("Metal2", x - 0.2, level - 0.2, x + 0.2, SWITCH_Y - 0.3)
         pad(x, SWITCH_Y - 0.46, "Metal1", "Metal2")
         pad(x, level, "Metal2", "Metal4")
-    stack(COLLECTOR_X[bank] - 0.8, level - 0.5, COLLECTOR_X[bank] + 0.8, level + 0.5, "Metal3", "Metal4")
-    vwire("Metal3", COLLECTOR_X[bank], line_y(0, 0) - 0.8, line_y(3, 3) + 0.8, 1.6)
+    stack(COLLECTOR_X[bank] - 0.5, level - 0.5, COLLECTOR_X[bank] + 0.5, level + 0.5, "Metal3", "Metal4")
+    vwire("Metal3", COLLECTOR_X[bank], line_y(0, bank) - 0.4, line_y(3, bank) + 0.4, 1.0)
     label(f"B{bank + 1}", "Metal3", COLLECTOR_X[bank], SWITCH_Y)
 
 # substrate ties beside the switches
