@@ -11,7 +11,7 @@ CONFIG := signoff/vitra.toml
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout cosim typical test unit signoff times clean
+.PHONY: all netlists layout plots cosim typical test unit signoff times clean
 
 all: netlists layout cosim
 
@@ -32,6 +32,10 @@ $(LAYOUT): layout/rx_core.py
 	@mkdir -p build/layout
 	@echo "drawing rx_core"
 	@$(PYTHON_EXE) layout/rx_core.py $@
+
+# Plot the core's layout and schematic for the documents
+plots: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_rx_core.py
 
 # Build the calibration logic for d_cosim
 # vlnggen names the library after the first Verilog file and works in the current folder.

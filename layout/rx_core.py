@@ -134,15 +134,16 @@ def mos(kind, x0, y0, finger, fingers, body=True):
 # Floorplan (um): the C1..C4 array at the bottom right, the switches to its left,
 # the small devices in one row above, and Cgn, Cgp to the right of that row.
 ARRAY_X, ARRAY_Y = 70.0, 0.0
-UNIT = 42.82
-UNIT_PITCH_X = 46.1
-UNIT_PITCH_Y = 52.1
+UNIT = 60.555
+UNIT_PITCH_X = 63.8
+UNIT_PITCH_Y = 69.8
 CHANNEL = 8.0
-BANKS = [[0, 1, 2, 3], [2, 3, 0, 1], [1, 0, 3, 2], [3, 2, 1, 0]]  # bank of each unit, row by row
+BANKS = [[0, 1, 2, 3], [3, 2, 1, 0]]  # bank of each unit, bottom row first
 
 # C1..C4 units
+ROWS = len(BANKS)
 units = {}
-for row in range(4):
+for row in range(ROWS):
     for column in range(4):
         x = ARRAY_X + column * UNIT_PITCH_X + 0.6
         y = ARRAY_Y + CHANNEL + row * UNIT_PITCH_Y + 0.6
@@ -168,11 +169,11 @@ for (row, column), (x, y) in units.items():
     stack(middle - 1.0, level - 0.4, middle + 1.0, level + 0.4, "Metal4", "Metal5")
 
 # OUT: a TopMetal2 strip down each column, joined by a bar above the array
-OUT_BAR_Y = ARRAY_Y + 4 * UNIT_PITCH_Y + 5.0
+OUT_BAR_Y = ARRAY_Y + ROWS * UNIT_PITCH_Y + 5.0
 for column in range(4):
     middle = ARRAY_X + column * UNIT_PITCH_X + 0.6 + UNIT / 2
     rect("TopMetal2", middle - 5, ARRAY_Y + CHANNEL + 0.6, middle + 5, OUT_BAR_Y + 5)
-    for row in range(4):
+    for row in range(ROWS):
         x, y = units[row, column]
         cuts("TopVia2", middle - 5, y + 1.0, middle + 5, y + UNIT - 1.0, 0.9, 1.06, 0.5)
 
@@ -220,8 +221,8 @@ for bank in range(4):
         pad(x, SWITCH_Y - 0.46, "Metal1", "Metal2")
         pad(x, level, "Metal2", "Metal4")
     stack(COLLECTOR_X[bank] - 0.5, level - 0.5, COLLECTOR_X[bank] + 0.5, level + 0.5, "Metal3", "Metal4")
-    vwire("Metal3", COLLECTOR_X[bank], line_y(0, bank) - 0.4, line_y(3, bank) + 0.4, 1.0)
-    label(f"B{bank + 1}", "Metal3", COLLECTOR_X[bank], SWITCH_Y)
+    vwire("Metal3", COLLECTOR_X[bank], line_y(0, bank) - 0.4, max(line_y(ROWS - 1, bank), level) + 0.5, 1.0)
+    label(f"B{bank + 1}", "Metal3", COLLECTOR_X[bank], level)
 
 # substrate ties beside the switches
 place("ptap1", 10.0, SWITCH_Y + 1.0, w="1u", l="4u")
@@ -230,9 +231,9 @@ stack(10.1, SWITCH_Y + 4.0, 10.9, SWITCH_Y + 4.8, "Metal1", "Metal5")
 hwire("Metal5", 6.5, 10.9, SWITCH_Y + 4.4, 0.8)
 
 # Small devices in one row; every terminal rises on Metal3 to its net's track on Metal4
-ROW_Y = 250.0
+ROW_Y = 165.0
 TRACKS = ["RFIN", "VSS", "VDD", "EN", "ENB", "FAST", "VBN", "GN", "GP", "OUT"]
-track_y = {net: 273.0 + 1.8 * i for i, net in enumerate(TRACKS)}
+track_y = {net: ROW_Y + 23.0 + 1.8 * i for i, net in enumerate(TRACKS)}
 terminals = []
 
 
@@ -305,7 +306,7 @@ vwire("Metal5", 7.5, SWITCH_Y + 4.0, track_y["VSS"] + 0.4, 2.0)
 label("VSS", "Metal4", 7.5, track_y["VSS"])
 
 # Cgn and Cgp beside the row, their top plates on RFIN
-CAP_TOP = 308.5
+CAP_TOP = ROW_Y + 58.5
 CGN_X = 88.0
 CGP_X = [CGN_X + 36.515 + 4.0, CGN_X + 36.515 + 4.0 + 57.735 + 3.0]
 place("cmim", CGN_X, CAP_TOP - 36.515, w="36.515u", l="36.515u")
