@@ -31,25 +31,25 @@ below 11 MHz at fast
 bottom plates on B1} 540 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 830 270 0 0 0.2 0.2 {}
+built for} 600 250 0 0 0.2 0.2 {}
 T {2 x 5.5 pF: 11 pF, core pole
 below 11 MHz at fast
 bottom plates on B2} 900 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 1190 270 0 0 0.2 0.2 {}
+built for} 960 250 0 0 0.2 0.2 {}
 T {2 x 5.5 pF: 11 pF, core pole
 below 11 MHz at fast
 bottom plates on B3} 1260 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 1550 270 0 0 0.2 0.2 {}
+built for} 1320 250 0 0 0.2 0.2 {}
 T {2 x 5.5 pF: 11 pF, core pole
 below 11 MHz at fast
 bottom plates on B4} 1620 -250 0 0 0.2 0.2 {}
 T {W 24u: size the
 LO drivers are
-built for} 1910 270 0 0 0.2 0.2 {}
+built for} 1680 250 0 0 0.2 0.2 {}
 T {rx_core} -880 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -880 -640 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -880 900 0 1 {name=p2 lab=VSS}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 1870 220 0 1 {name=l13 lab=VSS}
 C {lab_wire.sym} 420 -100 0 0 {name=w0 lab=OUT}
 C {lab_wire.sym} 20 -300 0 0 {name=w1 lab=GP}
 C {lab_wire.sym} -260 100 0 0 {name=w2 lab=GN}
-N -880 -640 1920 -640 {lab=VDD}
-N -880 900 1920 900 {lab=VSS}
+N -880 -640 1990 -640 {lab=VDD}
+N -880 900 1990 900 {lab=VSS}
 N -880 440 1870 440 {lab=RFIN}
 N -720 650 -720 440 {lab=RFIN}
 N -720 710 -720 900 {lab=VSS}

@@ -24,7 +24,9 @@ def plot_layout():
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(LAYOUT_PNG, 900, 1100)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    width = 1100
+    view.save_image(LAYOUT_PNG, width, int(width * box.height() / box.width()) + 20)
 
 
 def inline_styles(svg):
