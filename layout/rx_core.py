@@ -90,7 +90,7 @@ def label(net, layer, x, y):
     top.shapes(layout.layer(number, 25)).insert(pya.DText(net, x, y))
 
 
-def mos(kind, x0, y0, finger, fingers, body=True):
+def mos(kind, x0, y0, finger, fingers):
     """Place one transistor with a gate bar on top, a source bar below and a drain bar on Metal2."""
     place(kind, x0, y0, w=f"{finger * fingers:g}u", l="0.13u", ng=fingers)
     strips = [x0 + 0.07 + 0.51 * i for i in range(fingers + 1)]
@@ -127,7 +127,6 @@ def mos(kind, x0, y0, finger, fingers, body=True):
         "gate": (x0 - 0.8, gate_y),
         "drain": (right + 0.8, drain_y),
         "source": (right + 1.8, source_y),
-        "right": right,
     }
 
 
@@ -158,7 +157,8 @@ def line_y(row, bank):
 COLLECTOR_X = [67.0 - 2.5 * bank for bank in range(4)]
 array_right = ARRAY_X + 3 * UNIT_PITCH_X + UNIT + 1.2
 
-# each line runs only from its collector to its unit's tab, to keep the B nodes light
+# bottom plates tap down to their bank's line; each line runs only from its collector
+# to its unit's tab, to keep the B nodes light
 for (row, column), (x, y) in units.items():
     bank = BANKS[row][column]
     middle = x + UNIT / 2
@@ -203,7 +203,6 @@ hwire("Metal2", 1.0, SWITCH_X + SWITCH_PITCH * 7 + 1.4, SWITCH_Y + 3.0, 0.4)
 LO_END = 49.0
 for bank in range(4):
     level = SWITCH_Y + 8.0 + 2.5 * bank
-    drop = level - (SWITCH_Y + 6.38)
     end = LO_END - 2 * 2.5 * bank
     hwire("Metal3", 0.0, end, level, 1.0)
     for x in taps[bank]:
@@ -224,11 +223,11 @@ for bank in range(4):
     vwire("Metal3", COLLECTOR_X[bank], line_y(0, bank) - 0.4, max(line_y(ROWS - 1, bank), level) + 0.5, 1.0)
     label(f"B{bank + 1}", "Metal3", COLLECTOR_X[bank], level)
 
-# substrate ties beside the switches
-place("ptap1", 10.0, SWITCH_Y + 1.0, w="1u", l="4u")
-place("ptap1", SWITCH_X + SWITCH_PITCH * 7 + 3.0, SWITCH_Y + 1.0, w="1u", l="4u")
-stack(10.1, SWITCH_Y + 4.0, 10.9, SWITCH_Y + 4.8, "Metal1", "Metal5")
-hwire("Metal5", 6.5, 10.9, SWITCH_Y + 4.4, 0.8)
+# substrate ties on both sides of the switches, joined on Metal5
+for x in [10.0, SWITCH_X + SWITCH_PITCH * 7 + 3.0]:
+    place("ptap1", x, SWITCH_Y + 1.0, w="1u", l="4u")
+    stack(x + 0.1, SWITCH_Y + 4.0, x + 0.9, SWITCH_Y + 4.8, "Metal1", "Metal5")
+hwire("Metal5", 6.5, SWITCH_X + SWITCH_PITCH * 7 + 3.9, SWITCH_Y + 4.4, 0.8)
 
 # Small devices in one row; every terminal rises on Metal3 to its net's track on Metal4
 ROW_Y = 165.0
