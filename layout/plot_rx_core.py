@@ -63,7 +63,7 @@ def plot_schematic():
         svg = inline_styles(handle.read())
     with open(fixed, "w") as handle:
         handle.write(svg)
-    subprocess.run(["convert", "-density", "200", fixed, "-trim", "-resize", "1800x",
+    subprocess.run(["convert", "-density", "200", fixed, "-trim", "-resize", "1800x", "-strip",
                     "-colors", "32", SCHEMATIC_PNG], check=True)
 
 
