@@ -168,8 +168,9 @@ for (row, column), (x, y) in units.items():
     rect("Metal5", middle - 1.0, level - 0.4, middle + 1.0, y - 0.6)
     stack(middle - 1.0, level - 0.4, middle + 1.0, level + 0.4, "Metal4", "Metal5")
 
-# OUT: a TopMetal2 strip down each column, joined by a bar above the array
-OUT_BAR_Y = ARRAY_Y + ROWS * UNIT_PITCH_Y + 5.0
+# OUT: a TopMetal2 strip down each column, joined by a bar over the top row's plates,
+# where the plates shield it from the substrate
+OUT_BAR_Y = units[ROWS - 1, 0][1] + UNIT - 6.0
 for column in range(4):
     middle = ARRAY_X + column * UNIT_PITCH_X + 0.6 + UNIT / 2
     rect("TopMetal2", middle - 5, ARRAY_Y + CHANNEL + 0.6, middle + 5, OUT_BAR_Y + 5)
@@ -230,7 +231,7 @@ for x in [10.0, SWITCH_X + SWITCH_PITCH * 7 + 3.0]:
 hwire("Metal5", 6.5, SWITCH_X + SWITCH_PITCH * 7 + 3.9, SWITCH_Y + 4.4, 0.8)
 
 # Small devices in one row; every terminal rises on Metal3 to its net's track on Metal4
-ROW_Y = 165.0
+ROW_Y = 146.0
 TRACKS = ["RFIN", "VSS", "VDD", "EN", "ENB", "FAST", "VBN", "GN", "GP", "OUT"]
 track_y = {net: ROW_Y + 23.0 + 1.8 * i for i, net in enumerate(TRACKS)}
 terminals = []
