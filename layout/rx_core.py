@@ -77,9 +77,9 @@ def pad(x, y, low, high, half=0.2):
     stack(x - half, y - half, x + half, y + half, low, high)
 
 
-def place(name, x, y, rotation=0, **params):
+def place(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
     return cell
 
 
@@ -333,7 +333,7 @@ hwire("Metal4", 0.5, 12.0, track_y["RFIN"], 0.8)
 stack(0.5, track_y["RFIN"] - 2.0, 4.5, track_y["RFIN"] + 2.0, "Metal4", "TopMetal2")
 label("RFIN", "TopMetal2", 2.5, SWITCH_Y + 20.0)
 
-# OUT from the row to the bar above the array
+# OUT from the row down to the bar over the array
 out_x = 84.0
 hwire("Metal4", 70.0, out_x + 1.5, track_y["OUT"], 0.8)
 stack(out_x - 1.5, track_y["OUT"] - 0.4, out_x + 1.5, track_y["OUT"] + 2.6, "Metal4", "TopMetal2")
