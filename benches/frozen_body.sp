@@ -38,8 +38,8 @@ xbias vdd 0 pd on vbn irefi irefq bias
 xcore vdd 0 vp lo1 lo2 lo3 lo4 b1 b2 b3 b4 vbn on fast rx_core
 xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on bb_buffer
 xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on bb_buffer
-xdaci vdd 0 dac0i daclow daclow daclow daclow dac5 irefi sumip sumin on offset_dac
-xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on offset_dac
+xdaci vdd 0 dac0i daclow daclow daclow daclow dac5 irefi sumip sumin on mute offset_dac
+xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on mute offset_dac
 xcmpi vdd 0 bbip bbin 0 cmpi strongarm
 xcmpq vdd 0 bbqp bbqn 0 cmpq strongarm
 

@@ -40,18 +40,6 @@ C {lab_pin.sym} 1820 0 0 0 {name=l14 lab=FAST}
 C {lab_pin.sym} 1860 30 0 1 {name=l15 lab=FASTB}
 C {lab_pin.sym} 1860 0 0 1 {name=l16 lab=VDD}
 T {W 2x nmos: equal edges} 1930 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 0 0 0 {name=MIMn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2340 -30 0 1 {name=l17 lab=MUTEB}
-C {lab_pin.sym} 2300 0 0 0 {name=l18 lab=MUTE}
-C {lab_pin.sym} 2340 30 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 2340 0 0 1 {name=l20 lab=VSS}
-T {minimum logic inverter} 2410 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIMp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2820 -30 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 2780 0 0 0 {name=l22 lab=MUTE}
-C {lab_pin.sym} 2820 30 0 1 {name=l23 lab=MUTEB}
-C {lab_pin.sym} 2820 0 0 1 {name=l24 lab=VDD}
-T {W 2x nmos: equal edges} 2890 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=MH l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.02p ad=10.02p ps=57.34u pd=57.34u}
 C {lab_pin.sym} 420 190 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 380 220 0 0 {name=l26 lab=ENB}
@@ -354,15 +342,9 @@ C {sg13g2_pr/cap_cpara.sym} 2320 2200 0 0 {name=CWOUTN model=cparasitic C=20f sp
 C {lab_pin.sym} 2320 2170 0 0 {name=l207 lab=OUTN}
 C {lab_pin.sym} 2320 2230 0 0 {name=l208 lab=VSS}
 T {output wire to the comparator and filter} 2410 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MMn l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=13.6p ps=80.68u pd=80.68u}
-C {lab_pin.sym} 2820 2170 0 1 {name=l209 lab=XP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MM l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 2820 2170 0 1 {name=l209 lab=INP}
 C {lab_pin.sym} 2780 2200 0 0 {name=l210 lab=MUTE}
-C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=XN}
+C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=INN}
 C {lab_pin.sym} 2820 2200 0 1 {name=l212 lab=VSS}
-T {MUTE: W 40u, 150 ohm at tt, mid-rail TG is weak at slow} 2890 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2420 0 0 {name=MMp l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=13.6p ps=80.68u pd=80.68u}
-C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=XN}
-C {lab_pin.sym} 380 2420 0 0 {name=l214 lab=MUTEB}
-C {lab_pin.sym} 420 2450 0 1 {name=l215 lab=XP}
-C {lab_pin.sym} 420 2420 0 1 {name=l216 lab=XP}
-T {well on the switched node: no body effect at mid-rail} 490 2410 0 0 0.2 0.2 {}
+T {MUTE: W 10u, under 100 ohm at slow with the B nodes at 0 V; no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {iopin.sym} 0 320 0 0 {name=p9 lab=IREF}
 C {opin.sym} 0 360 0 0 {name=p10 lab=OUTP}
 C {opin.sym} 0 400 0 0 {name=p11 lab=OUTN}
 C {ipin.sym} 0 440 0 0 {name=p12 lab=EN}
+C {ipin.sym} 0 480 0 0 {name=p13 lab=MUTE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIEn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 420 -30 0 1 {name=l1 lab=ENB}
 C {lab_pin.sym} 380 0 0 0 {name=l2 lab=EN}
@@ -33,7 +34,7 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l9 lab=IREF}
 C {lab_pin.sym} 1340 0 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 1380 30 0 1 {name=l11 lab=VBP}
 C {lab_pin.sym} 1380 0 0 1 {name=l12 lab=VDD}
-T {EN low: opens the IREF path} 1450 -10 0 0 0.2 0.2 {}
+T {EN low: opens the IREF path, pmos half of the gate} 1450 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=MR l=5u w=52u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.83p ad=11.83p ps=66.82u pd=66.82u}
 C {lab_pin.sym} 1860 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l14 lab=VBP}
@@ -235,10 +236,22 @@ C {lab_pin.sym} 420 1290 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 380 1320 0 0 {name=l144 lab=VBP}
 C {lab_pin.sym} 420 1350 0 1 {name=l145 lab=TH}
 C {lab_pin.sym} 420 1320 0 1 {name=l146 lab=VDD}
-T {always-on unit: half LSB shift} 490 1310 0 0 0.2 0.2 {}
+T {one unit into OUTN: half LSB shift after the search} 490 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1320 0 0 {name=MSH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 900 1290 0 1 {name=l147 lab=TH}
-C {lab_pin.sym} 860 1320 0 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 860 1320 0 0 {name=l148 lab=MUTE}
 C {lab_pin.sym} 900 1350 0 1 {name=l149 lab=OUTN}
 C {lab_pin.sym} 900 1320 0 1 {name=l150 lab=VDD}
-T {on: matches the steering drop} 970 1310 0 0 0.2 0.2 {}
+T {MUTE low: on after the search, same size as the steering switches} 970 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1320 0 0 {name=MDH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1380 1290 0 1 {name=l151 lab=TH}
+C {lab_pin.sym} 1340 1320 0 0 {name=l152 lab=MUTE}
+C {lab_pin.sym} 1380 1350 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1380 1320 0 1 {name=l154 lab=VSS}
+T {MUTE high: half unit to VSS during the search, so its source stays saturated} 1450 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1320 0 0 {name=MSn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1860 1290 0 1 {name=l155 lab=VBP}
+C {lab_pin.sym} 1820 1320 0 0 {name=l156 lab=EN}
+C {lab_pin.sym} 1860 1350 0 1 {name=l157 lab=IREF}
+C {lab_pin.sym} 1860 1320 0 1 {name=l158 lab=VSS}
+T {nmos half of the enable gate: passes VBP, 0.6 V at slow, with its gate at VDD} 1930 1310 0 0 0.2 0.2 {}

@@ -11,8 +11,8 @@ xfront VDD VSS RFIN CK2P CK2N ON PD FAST MUTE LOEN BBIP BBIN BBQP BBQN
 xcaldiv VDD VSS LOI DIVEN DIVSEL CALCLK cal_div
 
 * offset DACs into the buffer summing nodes
-xdaci VDD VSS DACI0 DACI1 DACI2 DACI3 DACI4 DACI5 IREFI SUMIP SUMIN ON offset_dac
-xdacq VDD VSS DACQ0 DACQ1 DACQ2 DACQ3 DACQ4 DACQ5 IREFQ SUMQP SUMQN ON offset_dac
+xdaci VDD VSS DACI0 DACI1 DACI2 DACI3 DACI4 DACI5 IREFI SUMIP SUMIN ON MUTE offset_dac
+xdacq VDD VSS DACQ0 DACQ1 DACQ2 DACQ3 DACQ4 DACQ5 IREFQ SUMQP SUMQN ON MUTE offset_dac
 
 * comparators on the buffer outputs
 xcmpi VDD VSS BBIP BBIN CMPEN CMPI strongarm
