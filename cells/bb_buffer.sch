@@ -40,6 +40,18 @@ C {lab_pin.sym} 1820 0 0 0 {name=l14 lab=FAST}
 C {lab_pin.sym} 1860 30 0 1 {name=l15 lab=FASTB}
 C {lab_pin.sym} 1860 0 0 1 {name=l16 lab=VDD}
 T {W 2x nmos: equal edges} 1930 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 0 0 0 {name=MIMn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2340 -30 0 1 {name=l17 lab=MUTEB}
+C {lab_pin.sym} 2300 0 0 0 {name=l18 lab=MUTE}
+C {lab_pin.sym} 2340 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 2340 0 0 1 {name=l20 lab=VSS}
+T {minimum logic inverter} 2410 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIMp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2820 -30 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 2780 0 0 0 {name=l22 lab=MUTE}
+C {lab_pin.sym} 2820 30 0 1 {name=l23 lab=MUTEB}
+C {lab_pin.sym} 2820 0 0 1 {name=l24 lab=VDD}
+T {W 2x nmos: equal edges} 2890 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=MH l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.02p ad=10.02p ps=57.34u pd=57.34u}
 C {lab_pin.sym} 420 190 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 380 220 0 0 {name=l26 lab=ENB}
@@ -72,8 +84,8 @@ C {lab_pin.sym} 2800 250 0 0 {name=l42 lab=SUMP}
 T {Rin 3k: with the 2k source sets gain} 2890 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 440 0 0 {name=CIP model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 410 0 0 {name=l43 lab=XP}
-C {lab_pin.sym} 400 470 0 0 {name=l44 lab=INN}
-T {Cin 32p: 1 MHz high-pass with 5k, bottom plate at B node, crossed for a noninverting gain} 490 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 470 0 0 {name=l44 lab=YP}
+T {Cin 32p: 1 MHz high-pass with 5k, bottom plate toward the B node, crossed for a noninverting gain} 490 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 440 0 0 {name=CGP model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 410 0 0 {name=l45 lab=SUMP}
 C {lab_pin.sym} 880 470 0 0 {name=l46 lab=GNP}
@@ -148,8 +160,8 @@ C {lab_pin.sym} 1360 910 0 0 {name=l88 lab=SUMN}
 T {Rin 3k: with the 2k source sets gain} 1450 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1840 880 0 0 {name=CIN model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
 C {lab_pin.sym} 1840 850 0 0 {name=l89 lab=XN}
-C {lab_pin.sym} 1840 910 0 0 {name=l90 lab=INP}
-T {Cin 32p: 1 MHz high-pass with 5k, bottom plate at B node, crossed for a noninverting gain} 1930 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 910 0 0 {name=l90 lab=YN}
+T {Cin 32p: 1 MHz high-pass with 5k, bottom plate toward the B node, crossed for a noninverting gain} 1930 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2320 880 0 0 {name=CGN model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2320 850 0 0 {name=l91 lab=SUMN}
 C {lab_pin.sym} 2320 910 0 0 {name=l92 lab=GNN}
@@ -348,3 +360,27 @@ C {lab_pin.sym} 2780 2200 0 0 {name=l210 lab=MUTE}
 C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=INN}
 C {lab_pin.sym} 2820 2200 0 1 {name=l212 lab=VSS}
 T {MUTE: W 10u, under 100 ohm at slow with the B nodes at 0 V; no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2420 0 0 {name=MXP l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=YP}
+C {lab_pin.sym} 380 2420 0 0 {name=l214 lab=MUTEB}
+C {lab_pin.sym} 420 2450 0 1 {name=l215 lab=INN}
+C {lab_pin.sym} 420 2420 0 1 {name=l216 lab=VSS}
+T {series switch, W 20u: 30 ohm at 0 V beside Rin 3k; open in the search so Cin draws no DAC current} 490 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=MXN l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 900 2390 0 1 {name=l217 lab=YN}
+C {lab_pin.sym} 860 2420 0 0 {name=l218 lab=MUTEB}
+C {lab_pin.sym} 900 2450 0 1 {name=l219 lab=INP}
+C {lab_pin.sym} 900 2420 0 1 {name=l220 lab=VSS}
+T {series switch, W 20u: 30 ohm at 0 V beside Rin 3k; open in the search so Cin draws no DAC current} 970 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2420 0 0 {name=MFYP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1380 2390 0 1 {name=l221 lab=YP}
+C {lab_pin.sym} 1340 2420 0 0 {name=l222 lab=FAST}
+C {lab_pin.sym} 1380 2450 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 1380 2420 0 1 {name=l224 lab=VSS}
+T {FAST: W 4u, Cin bottom plate to 0 V in 5 ns at slow} 1450 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2420 0 0 {name=MFYN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1860 2390 0 1 {name=l225 lab=YN}
+C {lab_pin.sym} 1820 2420 0 0 {name=l226 lab=FAST}
+C {lab_pin.sym} 1860 2450 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 1860 2420 0 1 {name=l228 lab=VSS}
+T {FAST: W 4u, Cin bottom plate to 0 V in 5 ns at slow} 1930 2410 0 0 0.2 0.2 {}
