@@ -290,24 +290,24 @@ C {sg13g2_pr/rppd.sym} 2320 1760 0 0 {name=RCT w=1u l=70u model=rppd body=VSS sp
 C {lab_pin.sym} 2320 1730 0 0 {name=l167 lab=CT}
 C {lab_pin.sym} 2320 1790 0 0 {name=l168 lab=VSS}
 T {tail 18k: 10 uA at tt} 2410 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1760 0 0 {name=MCX l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1760 0 0 {name=MCX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2820 1730 0 1 {name=l169 lab=VDDA}
 C {lab_pin.sym} 2780 1760 0 0 {name=l170 lab=CX}
 C {lab_pin.sym} 2820 1790 0 1 {name=l171 lab=CX}
 C {lab_pin.sym} 2820 1760 0 1 {name=l172 lab=VDD}
-T {L 0.5u: CM loop poles above 200 MHz} 2890 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1980 0 0 {name=MCP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {L 1u with MCP, MCN: source mirror matched by area} 2890 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1980 0 0 {name=MCP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 420 1950 0 1 {name=l173 lab=VDDA}
 C {lab_pin.sym} 380 1980 0 0 {name=l174 lab=CX}
 C {lab_pin.sym} 420 2010 0 1 {name=l175 lab=SUMP}
 C {lab_pin.sym} 420 1980 0 1 {name=l176 lab=VDD}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 490 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1980 0 0 {name=MCN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {2x the diode, L 1u: its mismatch reaches the output through Rf} 490 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1980 0 0 {name=MCN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 900 1950 0 1 {name=l177 lab=VDDA}
 C {lab_pin.sym} 860 1980 0 0 {name=l178 lab=CX}
 C {lab_pin.sym} 900 2010 0 1 {name=l179 lab=SUMN}
 C {lab_pin.sym} 900 1980 0 1 {name=l180 lab=VDD}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 970 1970 0 0 0.2 0.2 {}
+T {2x the diode, L 1u: its mismatch reaches the output through Rf} 970 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1980 0 0 {name=MCY l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1380 1950 0 1 {name=l181 lab=VDDA}
 C {lab_pin.sym} 1340 1980 0 0 {name=l182 lab=CY}
@@ -320,24 +320,24 @@ C {lab_pin.sym} 1820 1980 0 0 {name=l186 lab=CY}
 C {lab_pin.sym} 1860 2010 0 1 {name=l187 lab=CW}
 C {lab_pin.sym} 1860 1980 0 1 {name=l188 lab=VDD}
 T {copy to the sink side} 1930 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1980 0 0 {name=MCW l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1980 0 0 {name=MCW l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2340 1950 0 1 {name=l189 lab=CW}
 C {lab_pin.sym} 2300 1980 0 0 {name=l190 lab=CW}
 C {lab_pin.sym} 2340 2010 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 2340 1980 0 1 {name=l192 lab=VSS}
-T {sink diode} 2410 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1980 0 0 {name=MKP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {sink diode, L 2u as MKP, MKN} 2410 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1980 0 0 {name=MKP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2820 1950 0 1 {name=l193 lab=SUMP}
 C {lab_pin.sym} 2780 1980 0 0 {name=l194 lab=CW}
 C {lab_pin.sym} 2820 2010 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 2820 1980 0 1 {name=l196 lab=VSS}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 2890 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MKN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2x the diode, L 2u: largest offset term through Rf, sized by area} 2890 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 420 2170 0 1 {name=l197 lab=SUMN}
 C {lab_pin.sym} 380 2200 0 0 {name=l198 lab=CW}
 C {lab_pin.sym} 420 2230 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 420 2200 0 1 {name=l200 lab=VSS}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 490 2190 0 0 0.2 0.2 {}
+T {2x the diode, L 2u: largest offset term through Rf, sized by area} 490 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 2200 0 0 {name=CWINP model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 880 2170 0 0 {name=l201 lab=INP}
 C {lab_pin.sym} 880 2230 0 0 {name=l202 lab=VSS}
