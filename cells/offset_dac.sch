@@ -35,12 +35,12 @@ C {lab_pin.sym} 1340 0 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 1380 30 0 1 {name=l11 lab=VBP}
 C {lab_pin.sym} 1380 0 0 1 {name=l12 lab=VDD}
 T {EN low: opens the IREF path, pmos half of the gate} 1450 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=MR l=5u w=52u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.83p ad=11.83p ps=66.82u pd=66.82u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=MR l=5u w=65u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=14.3p ad=14.3p ps=80.2u pd=80.2u}
 C {lab_pin.sym} 1860 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1860 30 0 1 {name=l15 lab=VBP}
 C {lab_pin.sym} 1860 0 0 1 {name=l16 lab=VDD}
-T {ref W/L 104x unit at L 5u: VBP settles in 40 ns, ratio within 8% over corners} 1930 -10 0 0 0.2 0.2 {}
+T {ref W/L 130x unit at L 5u: step 3.2 mV budget at tt} 1930 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2340 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 2300 0 0 0 {name=l18 lab=EN}
