@@ -359,28 +359,28 @@ C {lab_pin.sym} 2820 2170 0 1 {name=l209 lab=INP}
 C {lab_pin.sym} 2780 2200 0 0 {name=l210 lab=MUTE}
 C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=INN}
 C {lab_pin.sym} 2820 2200 0 1 {name=l212 lab=VSS}
-T {MUTE: W 10u, under 100 ohm at slow with the B nodes at 0 V; no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}
+T {MUTE: W 10u, 68 ohm at slow with the B nodes at 0 V; no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2420 0 0 {name=MXP l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
 C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=YP}
 C {lab_pin.sym} 380 2420 0 0 {name=l214 lab=MUTEB}
 C {lab_pin.sym} 420 2450 0 1 {name=l215 lab=INN}
 C {lab_pin.sym} 420 2420 0 1 {name=l216 lab=VSS}
-T {series switch, W 20u: 30 ohm at 0 V beside Rin 3k; open in the search so Cin draws no DAC current} 490 2410 0 0 0.2 0.2 {}
+T {series switch, W 20u: 32 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current} 490 2410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=MXN l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
 C {lab_pin.sym} 900 2390 0 1 {name=l217 lab=YN}
 C {lab_pin.sym} 860 2420 0 0 {name=l218 lab=MUTEB}
 C {lab_pin.sym} 900 2450 0 1 {name=l219 lab=INP}
 C {lab_pin.sym} 900 2420 0 1 {name=l220 lab=VSS}
-T {series switch, W 20u: 30 ohm at 0 V beside Rin 3k; open in the search so Cin draws no DAC current} 970 2410 0 0 0.2 0.2 {}
+T {series switch, W 20u: 32 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current} 970 2410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2420 0 0 {name=MFYP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1380 2390 0 1 {name=l221 lab=YP}
 C {lab_pin.sym} 1340 2420 0 0 {name=l222 lab=FAST}
 C {lab_pin.sym} 1380 2450 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1380 2420 0 1 {name=l224 lab=VSS}
-T {FAST: W 4u, Cin bottom plate to 0 V in 5 ns at slow} 1450 2410 0 0 0.2 0.2 {}
+T {FAST: W 4u, 185 ohm at slow, Cin bottom plate to 0 V in 6 ns} 1450 2410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2420 0 0 {name=MFYN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1860 2390 0 1 {name=l225 lab=YN}
 C {lab_pin.sym} 1820 2420 0 0 {name=l226 lab=FAST}
 C {lab_pin.sym} 1860 2450 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 1860 2420 0 1 {name=l228 lab=VSS}
-T {FAST: W 4u, Cin bottom plate to 0 V in 5 ns at slow} 1930 2410 0 0 0.2 0.2 {}
+T {FAST: W 4u, 185 ohm at slow, Cin bottom plate to 0 V in 6 ns} 1930 2410 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ C {lab_pin.sym} 1860 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1860 30 0 1 {name=l15 lab=VBP}
 C {lab_pin.sym} 1860 0 0 1 {name=l16 lab=VDD}
-T {ref W/L 130x unit at L 5u: step 3.2 mV budget at tt} 1930 -10 0 0 0.2 0.2 {}
+T {ref W/L 130x unit at L 5u: step 3.3 mV at tt} 1930 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2340 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 2300 0 0 0 {name=l18 lab=EN}
