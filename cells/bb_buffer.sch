@@ -84,8 +84,8 @@ C {lab_pin.sym} 2800 250 0 0 {name=l42 lab=SUMP}
 T {Rin 3k: with the 2k source sets gain} 2890 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 440 0 0 {name=CIP model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 410 0 0 {name=l43 lab=XP}
-C {lab_pin.sym} 400 470 0 0 {name=l44 lab=INN}
-T {Cin 32p: 1 MHz high-pass with 5k, bottom plate at B node, crossed for a noninverting gain} 490 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 470 0 0 {name=l44 lab=YP}
+T {Cin 32p: 1 MHz high-pass with 5k, bottom plate toward the B node, crossed for a noninverting gain} 490 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 440 0 0 {name=CGP model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 410 0 0 {name=l45 lab=SUMP}
 C {lab_pin.sym} 880 470 0 0 {name=l46 lab=GNP}
@@ -160,8 +160,8 @@ C {lab_pin.sym} 1360 910 0 0 {name=l88 lab=SUMN}
 T {Rin 3k: with the 2k source sets gain} 1450 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1840 880 0 0 {name=CIN model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
 C {lab_pin.sym} 1840 850 0 0 {name=l89 lab=XN}
-C {lab_pin.sym} 1840 910 0 0 {name=l90 lab=INP}
-T {Cin 32p: 1 MHz high-pass with 5k, bottom plate at B node, crossed for a noninverting gain} 1930 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 910 0 0 {name=l90 lab=YN}
+T {Cin 32p: 1 MHz high-pass with 5k, bottom plate toward the B node, crossed for a noninverting gain} 1930 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2320 880 0 0 {name=CGN model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2320 850 0 0 {name=l91 lab=SUMN}
 C {lab_pin.sym} 2320 910 0 0 {name=l92 lab=GNN}
@@ -290,24 +290,24 @@ C {sg13g2_pr/rppd.sym} 2320 1760 0 0 {name=RCT w=1u l=70u model=rppd body=VSS sp
 C {lab_pin.sym} 2320 1730 0 0 {name=l167 lab=CT}
 C {lab_pin.sym} 2320 1790 0 0 {name=l168 lab=VSS}
 T {tail 18k: 10 uA at tt} 2410 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1760 0 0 {name=MCX l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1760 0 0 {name=MCX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2820 1730 0 1 {name=l169 lab=VDDA}
 C {lab_pin.sym} 2780 1760 0 0 {name=l170 lab=CX}
 C {lab_pin.sym} 2820 1790 0 1 {name=l171 lab=CX}
 C {lab_pin.sym} 2820 1760 0 1 {name=l172 lab=VDD}
-T {L 0.5u: CM loop poles above 200 MHz} 2890 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1980 0 0 {name=MCP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {L 1u with MCP, MCN: source mirror matched by area} 2890 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1980 0 0 {name=MCP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 420 1950 0 1 {name=l173 lab=VDDA}
 C {lab_pin.sym} 380 1980 0 0 {name=l174 lab=CX}
 C {lab_pin.sym} 420 2010 0 1 {name=l175 lab=SUMP}
 C {lab_pin.sym} 420 1980 0 1 {name=l176 lab=VDD}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 490 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1980 0 0 {name=MCN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {2x the diode, L 1u: its mismatch reaches the output through Rf} 490 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1980 0 0 {name=MCN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 900 1950 0 1 {name=l177 lab=VDDA}
 C {lab_pin.sym} 860 1980 0 0 {name=l178 lab=CX}
 C {lab_pin.sym} 900 2010 0 1 {name=l179 lab=SUMN}
 C {lab_pin.sym} 900 1980 0 1 {name=l180 lab=VDD}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 970 1970 0 0 0.2 0.2 {}
+T {2x the diode, L 1u: its mismatch reaches the output through Rf} 970 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1980 0 0 {name=MCY l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1380 1950 0 1 {name=l181 lab=VDDA}
 C {lab_pin.sym} 1340 1980 0 0 {name=l182 lab=CY}
@@ -320,24 +320,24 @@ C {lab_pin.sym} 1820 1980 0 0 {name=l186 lab=CY}
 C {lab_pin.sym} 1860 2010 0 1 {name=l187 lab=CW}
 C {lab_pin.sym} 1860 1980 0 1 {name=l188 lab=VDD}
 T {copy to the sink side} 1930 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1980 0 0 {name=MCW l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1980 0 0 {name=MCW l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2340 1950 0 1 {name=l189 lab=CW}
 C {lab_pin.sym} 2300 1980 0 0 {name=l190 lab=CW}
 C {lab_pin.sym} 2340 2010 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 2340 1980 0 1 {name=l192 lab=VSS}
-T {sink diode} 2410 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1980 0 0 {name=MKP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {sink diode, L 2u as MKP, MKN} 2410 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1980 0 0 {name=MKP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2820 1950 0 1 {name=l193 lab=SUMP}
 C {lab_pin.sym} 2780 1980 0 0 {name=l194 lab=CW}
 C {lab_pin.sym} 2820 2010 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 2820 1980 0 1 {name=l196 lab=VSS}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 2890 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MKN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2x the diode, L 2u: largest offset term through Rf, sized by area} 2890 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 420 2170 0 1 {name=l197 lab=SUMN}
 C {lab_pin.sym} 380 2200 0 0 {name=l198 lab=CW}
 C {lab_pin.sym} 420 2230 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 420 2200 0 1 {name=l200 lab=VSS}
-T {2x the diode: CM loop gain 5, 60 deg at fast} 490 2190 0 0 0.2 0.2 {}
+T {2x the diode, L 2u: largest offset term through Rf, sized by area} 490 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 2200 0 0 {name=CWINP model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 880 2170 0 0 {name=l201 lab=INP}
 C {lab_pin.sym} 880 2230 0 0 {name=l202 lab=VSS}
@@ -354,15 +354,33 @@ C {sg13g2_pr/cap_cpara.sym} 2320 2200 0 0 {name=CWOUTN model=cparasitic C=20f sp
 C {lab_pin.sym} 2320 2170 0 0 {name=l207 lab=OUTN}
 C {lab_pin.sym} 2320 2230 0 0 {name=l208 lab=VSS}
 T {output wire to the comparator and filter} 2410 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MMn l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=13.6p ps=80.68u pd=80.68u}
-C {lab_pin.sym} 2820 2170 0 1 {name=l209 lab=XP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MM l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 2820 2170 0 1 {name=l209 lab=INP}
 C {lab_pin.sym} 2780 2200 0 0 {name=l210 lab=MUTE}
-C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=XN}
+C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=INN}
 C {lab_pin.sym} 2820 2200 0 1 {name=l212 lab=VSS}
-T {MUTE: W 40u, 150 ohm at tt, mid-rail TG is weak at slow} 2890 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2420 0 0 {name=MMp l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=13.6p ps=80.68u pd=80.68u}
-C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=XN}
+T {MUTE: W 10u, 68 ohm at slow with the B nodes at 0 V; no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2420 0 0 {name=MXP l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=YP}
 C {lab_pin.sym} 380 2420 0 0 {name=l214 lab=MUTEB}
-C {lab_pin.sym} 420 2450 0 1 {name=l215 lab=XP}
-C {lab_pin.sym} 420 2420 0 1 {name=l216 lab=XP}
-T {well on the switched node: no body effect at mid-rail} 490 2410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2450 0 1 {name=l215 lab=INN}
+C {lab_pin.sym} 420 2420 0 1 {name=l216 lab=VSS}
+T {series switch, W 20u: 32 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current} 490 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=MXN l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 900 2390 0 1 {name=l217 lab=YN}
+C {lab_pin.sym} 860 2420 0 0 {name=l218 lab=MUTEB}
+C {lab_pin.sym} 900 2450 0 1 {name=l219 lab=INP}
+C {lab_pin.sym} 900 2420 0 1 {name=l220 lab=VSS}
+T {series switch, W 20u: 32 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current} 970 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2420 0 0 {name=MFYP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1380 2390 0 1 {name=l221 lab=YP}
+C {lab_pin.sym} 1340 2420 0 0 {name=l222 lab=FAST}
+C {lab_pin.sym} 1380 2450 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 1380 2420 0 1 {name=l224 lab=VSS}
+T {FAST: W 4u, 185 ohm at slow, Cin bottom plate to 0 V in 6 ns} 1450 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2420 0 0 {name=MFYN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1860 2390 0 1 {name=l225 lab=YN}
+C {lab_pin.sym} 1820 2420 0 0 {name=l226 lab=FAST}
+C {lab_pin.sym} 1860 2450 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 1860 2420 0 1 {name=l228 lab=VSS}
+T {FAST: W 4u, 185 ohm at slow, Cin bottom plate to 0 V in 6 ns} 1930 2410 0 0 0.2 0.2 {}
