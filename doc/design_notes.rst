@@ -30,6 +30,67 @@ S11 near the LO is limited by the 4-path network
    4 MHz off the LO and multiplied by the loop gain. Smaller banks would improve the match but
    push the core pole past 11 MHz at fast.
 
+Core layout
+-----------
+
+The core is drawn by layout/rx_core.py with the kit's PCells. Its area is 66,085 um2 (323.2 by
+204.5 um). The banks form a 2 by 4 common-centroid array (C1 C2 C3 C4 over C4 C3 C2 C1) with their
+bottom plates on the B nodes, the switches sit in a group ordered S1 S2 S3 S4 S4 S3 S2 S1 with LO
+wires of equal length (52.24 um), and OUT runs on TopMetal2. Extracted capacitance against the
+plan's budgets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Budget
+   * - OUT, beyond the inverter's own
+     - 142 fF (85 fF to the supplies, 50 fF to the B nodes)
+     - 0.3 pF
+   * - RFIN, from the drawn core
+     - 74 fF
+     - 0.3 pF
+   * - B1, B2, B3, B4
+     - 128, 128, 127, 126 fF (adjacent pairs couple by 17 to 19 fF)
+     - none
+
+B1 and B4 carry 12 fF more than B2 and B3 because their units sit in the outer columns. I and Q
+each get one outer and one inner node, so both channels see the same imbalance of about 0.1%.
+
+One bank cannot be one capacitor
+   The kit's DRC allows at most 5625 um2 for one MIM device and its PCell reaches 8 pF, so an
+   11 pF bank or the 10 pF Cgp cannot be drawn as one. The schematic now has two equal units for
+   each bank (60.555 um square) and for Cgp (57.735 um square), as separate instances, because LVS
+   compares split units by area and perimeter and would not match them to one device.
+
+Sizes off the 5 nm grid
+   Schematic sizes such as 7.4231 um put device edges off the grid. The drawn sizes are snapped
+   (Rb 7.425 um, RBN 38.19 um, Cgn 36.515 um), and the schematic carries the same values.
+
+Via arrays and TopVia2
+   Via arrays larger than 3 by 3 need 0.29 um spacing (V2.b1 to V4.b1), and TopVia2 cuts snapped
+   edge by edge came out 0.895 or 0.905 um wide. Every array now uses 0.29 um and steps from a
+   snapped origin by the exact pitch.
+
+Substrate ties near the switches
+   The far switches sat more than 20 um from a substrate tie (LU.b). Ties now flank the switch
+   group on both sides, joined to VSS on Metal5.
+
+The bottom plates load OUT at RF
+   Each bank's bottom plate carries about 68 fF to the substrate. Through the 11 pF banks (15 ohm
+   at 960 MHz) the B nodes follow OUT at RF, so the plates load OUT with about 0.42 pF in all,
+   beyond the 0.3 pF budget, where the schematic had assumed 20 fF a node. Two larger units per
+   bank instead of four, B lines cut at their own units and the OUT bar moved over the top row
+   took S11 at slow and 960 MHz from -7.29 to -7.58 dB and the gain from 29.81 to 30.09 dB in rx960
+   block runs on the extracted core. Turning the plates over would move the same load onto OUT.
+   The rest needs the circuit, for example more current in the Gm stage.
+
+Labels and wires that LVS caught
+   The B labels were left off their Metal3 wires after the array shrank, and an RFIN wire in the
+   redrawn schematic stopped short of S4. LVS and a comparison of the netlists with the old ones
+   caught both.
+
 LO path
 -------
 
@@ -90,6 +151,32 @@ Mid-rail switches failed at slow
    Body effect at 1.08 V made a switch in series with Rin cut the slow-corner gain to 1.67, so that
    switch was removed. The remaining mid-rail switches have their PMOS wells on the switched node.
 
+The offset was trimmed in another circuit than the one that runs
+   The mute switch shorted the buffer inputs behind the coupling capacitors, where Rin gives them
+   a DC path to SUM, so a buffer device's offset reached the output with a gain near 1 + Rf/Rin
+   while muted and near 1 after release. The offset bench of the first circuit shows it: the step
+   at the output when MUTE falls ranged from -22 to +34 mV over 20 samples at typical. MM (NMOS,
+   W 10 um) now shorts INP to INN, the B nodes, which sit at 0 V.
+
+Shorting the B nodes spoilt the step at the strobe
+   With the B nodes shorted, the coupling capacitors (16 pF differential) loaded SUM through Rin
+   for about 150 ns, and the settled step came out 1.22 times the step at the strobe. MXP and MXN
+   (NMOS, W 20 um, 32 ohm at slow) now open the coupling capacitors from the B nodes while MUTE is
+   high, so Rin carries no current during the search, and MFYP and MFYN (W 4 um) let the replica
+   precharge the capacitors during FAST. Settled over strobe is 0.99 to 1.01 at every corner, and
+   the DC network is the same during the search and after it.
+
+The step grew by 1.34 when the mute moved
+   The old short had given the DAC current a DC path through both Rin. The reference device MR
+   was widened from 52 to 65 um (130 units), which sets the step to 3.35 mV at typical.
+
+The offset came from the common-mode feedback mirrors
+   Splitting the offset in a scratch run of ten samples showed that the mismatch of the
+   common-mode injection mirrors, which reaches the output through Rf, gave a sigma of 20.6 mV (I)
+   at typical, against 4 mV from the NMOS current sources and the PMOS. The mirrors were
+   lengthened (MKP and MKN 2/2 um, MCP and MCN 4/1 um), which brings that term to 7.1 mV. The
+   common-mode margin stayed near 68 degrees.
+
 Offset DAC and comparator
 -------------------------
 
@@ -97,13 +184,26 @@ The DAC reference length
    An L 2 um reference raised the slow-corner LSB by 17%, and L 10 um made the bias line slow
    enough to drag the output common mode for 300 ns. The reference is L 5 um.
 
-The DAC reference starves at slow (open)
-   The dacstep runs of the CI run give a step of 0.90 mV at slow against 3.07 mV at typical. The
-   operating points of the same deck show why: the enable switch between the reference diode and
-   IREF is a PMOS whose gate is at 0 V while it passes VBP, 0.61 V at slow. Its gate-source voltage
-   is then near the threshold, so it limits the current: IREFI falls to 0.04 V and the reference
-   current is 2.6 uA instead of the 10.2 uA of typical. The switch is to become a transmission gate; until then the
-   offset row, which is not built yet, carries this in its pending reason.
+The DAC reference starved at slow
+   The dacstep runs of the first CI run gave a step of 0.90 mV at slow against 3.07 mV at typical.
+   The enable switch between the reference diode and IREF was a PMOS whose gate sat at 0 V while it
+   passed VBP, 0.61 V at slow, so it limited the reference to 2.6 uA against 10.2 uA at typical. An
+   NMOS (MSn, W 2 um) now sits in parallel with it, and the pair passes the whole current at every
+   corner (IREFI at 0.45 V at slow).
+
+The DAC step still falls to 0.66 of typical at slow (open)
+   With the switch mended, the step is 3.35 mV at typical, 2.20 mV at slow and 4.51 mV at fast in
+   block runs of dacstep, against a planned 0.8 to 1.2 of typical. The cause is now the bias
+   cell: the constant-gm reference's current falls to 0.62 of typical at slow. The DAC's range at
+   slow is therefore about +-70 mV instead of +-100 mV, still about 7 sigma of the offset before
+   trim, and the residual row holds. The fix belongs in the bias cell, with a DAC reference that
+   follows 1/R of the rppd, so that the step, a current times Rf, no longer moves with the
+   resistor corner. Stacking two gate voltages in offset_dac does not fit in 1.08 V at slow.
+
+The half unit did not round the search
+   An always-on half unit only moved the code. Its switch MSH now takes MUTE as its gate, so the
+   unit flows into OUTN only after READY, and MDH sends it to VSS during the search to keep its
+   source in saturation. The release step at code 32 is exactly half a step in dacstep.
 
 The comparator pair is 24 um2
    An 18 um2 pair gave an offset sigma of about 1.7 mV at typical and 2.4 mV at fast over 12
@@ -137,6 +237,34 @@ The receive-path benches leave cal_div out
    rx433, rx960, startup and iip3 instantiate rx_frontend, both offset_dac and both strongarm
    without it. Its 1.5 fF on the I phase is left out there. The chip bench runs vitra_rx with
    cal_div.
+
+The offset bench searches on the model and trims the transistors
+   Each sample runs three decks and one logic simulation in its own folder (vitra/offset.py). The
+   path deck holds the whole receive path with the LO held and finds eight operating points: code
+   32 with the mute switch closed and open, and each bit toggled with it open. A second deck finds
+   both comparators' offsets by a binary search at the path's output common mode. vitra_cal then
+   searches against the offset model (model/baseband_offset.sv) in Icarus, and the path deck runs
+   again with the codes that it found and the mute switch open. The second path run repeats the
+   first operating point and fails unless it agrees within 1 uV, which shows that both runs drew
+   the same mismatch.
+
+The comparator offsets come from a deck of their own
+   A trim search needs transients, and a transient of the whole path per trial would cost about a
+   minute a sample. The comparators are therefore simulated alone, with the sample's seed and the
+   path's output common mode. Their offsets are draws of the same statistics, not the offsets of
+   the two instances inside the path deck.
+
+The residual is read at an operating point
+   The codes are applied with the LO held, the mute switch open and the half unit on, which is the
+   buffer's DC network after READY. The running LO is not simulated there. The coupling capacitors
+   keep any DC at the B nodes out of the buffer, so the LO cannot move this offset, but a DC error
+   from charge injection at the buffer inputs would not be seen.
+
+The model's search drives its pins only after time zero
+   vitra_cal clears asynchronously on PD high or EN low. Icarus sees no edge on a clear that is
+   already high at time zero, so a bench that holds PD high from time zero leaves every register
+   unknown. The search bench drives PD and EN from the first nanosecond. The reset test of the
+   logic bench must do the same, or the logic must clear on a level.
 
 Phase margin from the step response
    The loop of the Gm stage and the buffer's loops are closed inside their cells, so the loops

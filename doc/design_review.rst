@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases at the worst corner and reported only faults they could show. A second reading of the plan
-added the cases marked R2. The table gives each failing case, its severity, the fix as built, the
+added the cases marked R2, and a review of the first circuit added those marked R3. The table gives each failing case, its severity, the fix as built, the
 test or run that covers it and where that stands. Figures name their run in the datasheet.
 
 .. list-table::
@@ -117,6 +117,56 @@ test or run that covers it and where that stands. Figures name their run in the 
      - PD high clears the synchroniser, the sequencer and READY as EN low does, and resets the codes.
      - logic bench (pending, its cases are listed)
      - fixed in the logic; its bench is pending
+   * - R3.1
+     - The mute switch shorted the buffer inputs behind the coupling capacitors, where Rin gives
+       them a DC path to SUM, so the offset trimmed while muted was not the offset after release
+       (up to 27 mV apart on one sample at slow).
+     - fatal
+     - MUTE shorts the B nodes (MM), and MXP and MXN open the coupling capacitors from them during
+       the search, so the buffer's DC network is the same during the search and after it.
+     - offset bench, 20 samples at three corners, the model's codes read on transistors after
+       release; dacstep with the mute switch open and closed
+     - RESULT_R31
+   * - R3.2
+     - The always-on half unit only moved the code, so the residual reached 9.1 mV at fast.
+     - serious
+     - The half unit is switched on by MUTE low, and sent to VSS during the search.
+     - offset bench at three corners; the logic bench case is pending
+     - RESULT_R32
+   * - R3.3
+     - The DAC's PMOS enable switch passed VBP with its gate at 0 V, so the step at slow was
+       0.90 mV against 3.07 mV at typical.
+     - serious
+     - An NMOS in parallel makes the switch a transmission gate, which passes the reference at
+       every corner.
+     - dacstep at three corners; the offset bench prints the range
+     - RESULT_R33
+   * - R3.4
+     - The offset before trim was close to the DAC's range (sigma 30 mV muted at slow).
+     - serious
+     - The common-mode feedback mirrors, the largest term through Rf, are sized by area.
+     - offset bench prints the offset before trim of every sample
+     - RESULT_R34
+   * - R3.5
+     - The measurement code passed cut and garbled input, misread the damping after a lone
+       overshoot, took the start-up final value during HOLD, and let a settling tail bias the gain.
+     - serious
+     - RESULT_FIX_R35
+     - unit tests; the start-up benches prove their final value in their own runs
+     - RESULT_R35
+   * - R3.6
+     - With DIVSEL high READY came 9.5 periods after EN, 2.43 us at 501 MHz.
+     - minor
+     - Not built in this revision: the settle step is to be dropped with DIVSEL high together with
+       the logic bench that checks the first strobe time.
+     - logic bench and calibration bench (pending)
+     - pending
+   * - R3.7
+     - Every leaf schematic was a grid of devices joined only by net labels.
+     - minor
+     - RESULT_FIX_R37
+     - the schematic's PNG (doc/rx_core_schematic.png)
+     - RESULT_R37
 
 Run time
 --------

@@ -67,8 +67,9 @@ current there (see the design notes); that is open and stands in the offset row'
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with Verilator, xschem, and `signoff`,
-the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with Verilator, Icarus Verilog, xschem,
+KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the
+project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While
 items stand in `signoff/pending`, a full run ends with SIGNOFF OPEN.
 
 Run the receive path at 433 and 960 MHz and the whole circuit with its calibration logic at the
@@ -80,15 +81,24 @@ Run the measurement tests and the full sign-off at every corner (this is what CI
 
     make test
 
+`make test` signs off the drawn core first (signoff/rx_core.toml: DRC, LVS, extraction and the
+core's S11 at 960 MHz), then the receiver (signoff/vitra.toml), whose benches all simulate the
+extracted core, which `make layout` draws into build/layout/rx_core.gds. Two targets stay outside
+CI. `make plots` draws the core's layout and schematic into doc/, and `make crossed` runs the
+short benches at crossed corners and writes runs/crossed.md, misses too.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells, xschem schematics with devices only |
 | spice | rx_frontend and vitra_rx, the levels above the leaf cells |
+| layout | the script that draws rx_core, and the one that plots it |
 | rtl | vitra_cal, the calibration sequencer |
-| benches | ngspice decks and the co-simulation top of vitra_cal |
-| vitra | measurement code that the benches call after each run |
+| model | the real-number model, so far its baseband offset path |
+| benches | ngspice decks, the co-simulation top of vitra_cal and the model's search bench |
+| vitra | measurement code that the benches call after each run, and the offset bench |
+| runs | results of the make targets that stay outside CI |
 | tests | tests of the measurement code, with their inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | doc | datasheet, design review and design notes |
