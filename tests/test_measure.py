@@ -126,15 +126,20 @@ def test_truncated_waveform_fails():
         measure.channel_gains(signals, NEAR, EMF, START, STOP)
 
 
-@pytest.mark.parametrize("name", ["garbled.txt", "short_line.txt", "backwards.txt", "empty.txt", "missing.txt"])
-def test_bad_files_fail(name):
-    with pytest.raises(measure.MeasureError):
+@pytest.mark.parametrize("name, message", [("garbled.txt", "line 3"), ("short_line.txt", "line 2"),
+                                           ("backwards.txt", "does not increase"), ("empty.txt", "0 data lines"),
+                                           ("missing.txt", "cannot read"), ("garbled_first.txt", "line 1"),
+                                           ("short_header.txt", "neither data nor a header")])
+def test_bad_files_fail(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
         measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
 
 
-def test_good_file_reads():
-    signals = measure.read_wrdata(os.path.join(CASES, "two_signals.txt"), ["a", "b"])
+@pytest.mark.parametrize("name", ["two_signals.txt", "no_header.txt"])
+def test_good_file_reads(name):
+    signals = measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
     assert signals["b"][2] == pytest.approx(0.3)
+    assert signals["a"][0] == pytest.approx(0.1)
     assert signals["time"][-1] == pytest.approx(4e-9)
 
 
@@ -176,6 +181,79 @@ def test_post_rx_prints_figures(tmp_path, capsys):
     assert float(printed["width_ps"]) == pytest.approx(0.23 * period * 1e12, abs=2.0)
 
 
+def rx_run(folder, stop=360e-9, overlap=0.0):
+    """rx.txt and lo.txt of one run, with pulses that overlap their neighbour by a share of the period."""
+    time = uneven_time(stop=stop, step=5e-12)
+    waves = {**port_waves(time, 100.0), **baseband(time, 10e-3, 12e-3, far_i=1e-3, far_q=0.5e-3)}
+    write_wrdata(folder / "rx.txt", time, [waves[name] for name in post_rx.SIGNALS])
+    period = 1 / LO
+    lo = [trapezoid_pulse(time, period, k * period / 4, (0.23 + overlap) * period, 30e-12) for k in range(4)]
+    return time, lo
+
+
+def test_post_rx_reads_a_known_overlap(tmp_path, capsys):
+    time, lo = rx_run(tmp_path, overlap=0.05)
+    write_wrdata(tmp_path / "lo.txt", time, lo)
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # Pulses of 0.28 periods overlap by 0.03 periods at half height, and by 0.5 ns more above 0.25 V
+    expected = 1e12 * 0.03 / LO + 2 * (0.5 - 0.25 / 1.2) * 30
+    assert float(printed["overlap_ps"]) == pytest.approx(expected, abs=2.0)
+
+
+def test_post_rx_fails_on_a_cut_lo_file(tmp_path, capsys):
+    # Cut inside an overlap, which once read as an overlap to the end of the window
+    time, lo = rx_run(tmp_path, overlap=0.05)
+    period = 1 / LO
+    cut = np.searchsorted(time, 200e-9 + period * (0.25 - 0.01))
+    write_wrdata(tmp_path / "lo.txt", time[:cut], [pulse[:cut] for pulse in lo])
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)]) == 1
+    assert "not one run" in capsys.readouterr().err
+
+
+def test_post_rx_fails_on_a_shifted_lo_file(tmp_path, capsys):
+    time, lo = rx_run(tmp_path)
+    write_wrdata(tmp_path / "lo.txt", time + 0.1e-9, lo)
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)]) == 1
+    assert "not one run" in capsys.readouterr().err
+
+
+def test_overlap_and_width_fail_on_a_short_waveform():
+    period = 1 / 960e6
+    time = np.arange(0, 250e-9, 2e-12)
+    first = trapezoid_pulse(time, period, 0.0, 300e-12, 30e-12)
+    second = trapezoid_pulse(time, period, 230e-12, 300e-12, 30e-12)
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.overlap(time, first, second, 0.25, START, STOP)
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.pulse_width(time, first, 0.6, START, STOP)
+
+
+@pytest.mark.parametrize("phase", [0.0, 90.0, 135.0, 270.0])
+def test_settling_tail_does_not_bias_the_gain(phase):
+    # A 10 mV differential tail of 100 ns under a 10 mV tone, fitted over 0.8 periods of 4 MHz
+    time = uneven_time(stop=320e-9)
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3, far_i=1e-3, far_q=1e-3)}
+    tail = 10e-3 * np.exp(-(time - START) / 100e-9)
+    shift = 10e-3 * np.cos(2 * math.pi * NEAR * time + math.radians(phase)) - 10e-3 * np.cos(2 * math.pi * NEAR * time)
+    signals["bbip"] = signals["bbip"] + (shift + tail) / 2
+    signals["bbin"] = signals["bbin"] - (shift + tail) / 2
+    gain_i, gain_q, _ = measure.channel_gains(signals, NEAR, EMF, START, 300e-9, others=[FAR])
+    assert gain_i == pytest.approx(20.0, abs=0.01)
+    assert gain_q == pytest.approx(20.0, abs=0.01)
+
+
+def test_ripple_alone_leaves_the_plain_fit():
+    # A tone at 17 MHz that the fit does not know must not be taken for a tail
+    time = uneven_time(stop=320e-9)
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3)}
+    ripple = 0.2e-3 * np.cos(2 * math.pi * 17e6 * time + 1.0)
+    signals["bbip"] = signals["bbip"] + ripple / 2
+    signals["bbin"] = signals["bbin"] - ripple / 2
+    gain_i, _, _ = measure.channel_gains(signals, NEAR, EMF, START, 300e-9)
+    assert gain_i == pytest.approx(20.0, abs=0.02)
+
+
 def test_post_rx_fails_on_a_truncated_run(tmp_path):
     time = uneven_time(stop=250e-9, step=5e-12)
     waves = {**port_waves(time, 100.0), **baseband(time, 10e-3, 12e-3)}
@@ -213,48 +291,3 @@ def test_falling_step_gives_the_same_margin():
 def test_undamped_loop_fails():
     with pytest.raises(measure.MeasureError):
         measure.phase_margin_from_overshoot(1.0)
-
-
-def test_settle_time_of_an_exponential():
-    time = np.linspace(0, 800e-9, 80001)
-    value = 0.6 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 40e-9))
-    # 1% of final is reached after 40 ns * ln(100)
-    assert measure.settle_time(time, value, 100e-9, 800e-9) == pytest.approx(40e-9 * math.log(100), abs=0.5e-9)
-
-
-def test_settle_time_fails_when_still_moving():
-    time = np.linspace(0, 800e-9, 80001)
-    value = 0.6 * (1 + 0.1 * np.sin(2 * math.pi * 20e6 * time))
-    with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, value, 100e-9, 800e-9)
-
-
-def startup_file(path, taus, pulses=((20e-9, 620e-9), (820e-9, 1420e-9))):
-    """Enable pulses with exponential settling of the bias and the common modes."""
-    from vitra import post_startup
-    time = np.linspace(0, 1440e-9, 14401)
-    enable = np.zeros(time.shape)
-    columns = {name: np.zeros(time.shape) for name in post_startup.SETTLED}
-    for rise, fall in pulses:
-        inside = (time >= rise) & (time < fall)
-        enable[inside] = 1.2
-        for name, tau, final in zip(post_startup.SETTLED, taus, (0.5, 0.6, 0.62)):
-            columns[name][inside] = final * (1 - np.exp(-(time[inside] - rise) / tau))
-    write_wrdata(path, time, [enable] + [columns[name] for name in post_startup.SETTLED])
-
-
-def test_startup_reports_the_slowest_signal(tmp_path, capsys):
-    from vitra import post_startup
-    startup_file(tmp_path / "startup_dc.txt", (20e-9, 30e-9, 40e-9))
-    startup_file(tmp_path / "startup_ac.txt", (20e-9, 60e-9, 30e-9))
-    assert post_startup.main(["--folder", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_ns"]) == pytest.approx(60 * math.log(100), abs=0.5)
-    assert float(printed["cm_q_dc_ns"]) == pytest.approx(40 * math.log(100), abs=0.5)
-
-
-def test_startup_fails_with_one_enable_pulse(tmp_path):
-    from vitra import post_startup
-    startup_file(tmp_path / "startup_dc.txt", (20e-9, 30e-9, 40e-9), pulses=((20e-9, 620e-9),))
-    startup_file(tmp_path / "startup_ac.txt", (20e-9, 30e-9, 40e-9))
-    assert post_startup.main(["--folder", str(tmp_path)]) == 1

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from vitra import post_iip3, post_loops
+from vitra import measure, post_iip3, post_loops
 
 
 def write_wrdata(path, time, columns):
@@ -97,6 +97,23 @@ def test_noise_figure_reads_four_phases(tmp_path, capsys):
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(6.02, abs=0.01)
 
 
+@pytest.mark.parametrize("line", [" 1.0e+06  1.0e-09\n", " 4.0e+07  1.0e-09\n", " 1.0e-09\n", " 4.0e+06  1.0e-09\n 5.0e+06  1.0e-09\n"])
+def test_noise_figure_fails_at_another_frequency(tmp_path, capsys, line):
+    from vitra import post_noise
+    for phase in range(1, 5):
+        (tmp_path / f"noise_phase{phase}.txt").write_text(" 4.0e+06  1.0e-09\n" if phase < 4 else line)
+    assert post_noise.main(["--folder", str(tmp_path)]) == 1
+    assert "noise_phase4.txt" in capsys.readouterr().err
+
+
+def test_noise_figure_reads_the_frequency_it_is_given(tmp_path, capsys):
+    from vitra import post_noise
+    for phase in range(1, 5):
+        (tmp_path / f"noise_phase{phase}.txt").write_text(" 1.0e+06  1.0e-09\n")
+    assert post_noise.main(["--folder", str(tmp_path), "--frequency", "1e6"]) == 0
+    assert post_noise.main(["--folder", str(tmp_path)]) == 1
+
+
 def test_noise_figure_fails_on_three_phases(tmp_path):
     from vitra import post_noise
     for phase in range(1, 4):
@@ -105,7 +122,6 @@ def test_noise_figure_fails_on_three_phases(tmp_path):
 
 
 def test_ring_decay_gives_the_damping():
-    from vitra import measure
     time = np.linspace(0, 300e-9, 30001)
     peaks = measure.half_cycle_peaks(time, 0.5 + step(time, 50e-9, 0.3), 50e-9, 300e-9)
     damping = measure.damping_from_peaks(peaks)
@@ -114,28 +130,82 @@ def test_ring_decay_gives_the_damping():
 
 
 def test_feedforward_peak_never_flatters_the_margin():
-    from vitra import measure
     time = np.linspace(0, 300e-9, 30001)
     bump = 1e-3 * np.clip(time - 50e-9, 0, None) / 5e-9 * np.exp(-np.clip(time - 50e-9, 0, None) / 5e-9)
     peaks = measure.half_cycle_peaks(time, 0.5 + step(time, 50e-9, 0.3) + bump, 50e-9, 300e-9)
     assert measure.damping_from_peaks(peaks) <= 0.31
 
 
-def test_monotonic_step_counts_as_critical():
-    from vitra import measure
-    time = np.linspace(0, 300e-9, 30001)
-    value = 1e-3 * (1 - np.exp(-np.clip(time - 50e-9, 0, None) / 10e-9))
-    assert measure.damping_from_peaks(measure.half_cycle_peaks(time, value, 50e-9, 300e-9)) == 1.0
+def second_order_step(time, damping, start=50e-9, natural=2 * math.pi * 40e6):
+    """Unit step of a second-order loop of any damping ratio, on a 0.5 V level."""
+    shifted = np.clip(time - start, 0, None)
+    scaled = natural * shifted
+    if damping < 1:
+        damped = math.sqrt(1 - damping ** 2)
+        response = 1 - np.exp(-damping * scaled) * np.sin(damped * scaled + math.acos(damping)) / damped
+    elif damping == 1:
+        response = 1 - (1 + scaled) * np.exp(-scaled)
+    else:
+        root = math.sqrt(damping ** 2 - 1)
+        fast, slow = damping + root, damping - root
+        response = 1 + (slow * np.exp(-fast * scaled) - fast * np.exp(-slow * scaled)) / (fast - slow)
+    return 0.5 + 1e-3 * response
 
 
-def test_lone_overshoot_bounds_the_ring():
-    from vitra import measure
-    # No second peak reached 1% of the step, so the ring fell by at least 0.01 / 0.163 a half cycle
-    assert measure.damping_from_peaks([1.0, 0.163]) == pytest.approx(0.664, abs=0.01)
+def true_margin(damping):
+    """Phase margin of the loop gain wn^2 / s(s + 2 zeta wn), whose closed loop has this damping.
+
+    The crossover is found by bisection on the loop gain's magnitude.
+    """
+    low, high = 1e-6, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if abs(1 / (1j * middle * (1j * middle + 2 * damping))) > 1:
+            low = middle
+        else:
+            high = middle
+    return 90 - math.degrees(math.atan(low / (2 * damping)))
+
+
+@pytest.mark.parametrize("damping, margin", [(0.3, 33.27), (0.5, 51.83), (0.7, 65.16), (0.8, 69.86)])
+def test_margin_of_a_second_order_loop_is_exact(damping, margin):
+    time = np.linspace(0, 600e-9, 60001)
+    for value in (second_order_step(time, damping), 1.0 - second_order_step(time, damping)):
+        peaks = measure.half_cycle_peaks(time, value, 50e-9, 600e-9)
+        found = measure.phase_margin_from_damping(measure.damping_from_peaks(peaks))
+        assert found == pytest.approx(margin, abs=0.3)
+        assert true_margin(damping) == pytest.approx(margin, abs=0.01)
+
+
+@pytest.mark.parametrize("damping", [0.83, 0.9, 1.0, 1.5, 3.0])
+def test_margin_below_the_floor_is_a_true_lower_bound(damping):
+    # An overshoot below 1% (damping above 0.826) reads as the margin of a 1% overshoot, 70.9 deg
+    time = np.linspace(0, 600e-9, 60001)
+    peaks = measure.half_cycle_peaks(time, second_order_step(time, damping), 50e-9, 600e-9)
+    found = measure.phase_margin_from_damping(measure.damping_from_peaks(peaks))
+    assert found == pytest.approx(70.90, abs=0.05)
+    assert found <= true_margin(damping)
+
+
+def test_lone_overshoot_gives_the_damping():
+    # A 16.3% overshoot with no later peak above 1% is a damping ratio of 0.5
+    assert measure.damping_from_peaks([1.0, 0.163]) == pytest.approx(0.5, abs=0.002)
+    # A 1.5% overshoot is 0.8, which once read as 0.13 (15 deg)
+    assert measure.damping_from_peaks([1.0, 0.01516]) == pytest.approx(0.8, abs=0.002)
+
+
+@pytest.mark.parametrize("peaks, damping", [([1.0, 0.3, 0.2], 0.13), ([1.0, 0.3, 0.05], 0.358)])
+def test_slowest_half_cycle_sets_the_damping(peaks, damping):
+    # The decay 0.3 to 0.2 is slower than the overshoot of 0.3, and 0.3 to 0.05 is faster
+    assert measure.damping_from_peaks(peaks) == pytest.approx(damping, abs=0.002)
+
+
+def test_growing_ring_fails():
+    with pytest.raises(measure.MeasureError, match="does not decay"):
+        measure.damping_from_peaks([1.0, 0.3, 0.35])
 
 
 def test_step_over_a_slower_correction_is_not_a_ring():
-    from vitra import measure
     time = np.linspace(0, 300e-9, 30001)
     shifted = np.clip(time - 50e-9, 0, None)
     value = 1e-3 * (1 - np.exp(-shifted / 3e-9)) * (1 + 0.4 * np.exp(-shifted / 20e-9))

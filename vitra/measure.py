@@ -18,14 +18,20 @@ def read_wrdata(path, names):
         raise MeasureError(f"cannot read {path}: {error}") from error
 
     # Skip a header line of names
-    if lines and not _is_number(lines[0][0]):
+    # Only a line of exactly one name a column counts as a header, so a garbled first data line fails.
+    width = 2 * len(names)
+    if lines and not any(_is_number(field) for field in lines[0]):
+        if len(lines[0]) != width:
+            raise MeasureError(f"{path} line 1 is neither data nor a header of {width} names: {' '.join(lines[0])[:80]}")
         lines = lines[1:]
+        first = 2
+    else:
+        first = 1
     if len(lines) < 2:
         raise MeasureError(f"{path} holds {len(lines)} data lines")
 
-    width = 2 * len(names)
     rows = []
-    for number, fields in enumerate(lines, 1):
+    for number, fields in enumerate(lines, first):
         if len(fields) != width:
             raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {width}")
         try:
@@ -65,9 +71,7 @@ def phasor(time, value, frequency, start, stop):
     cycles = (stop - start) * frequency
     if round(cycles) < 1 or (abs(cycles - round(cycles)) > 1e-6 and cycles < 100):
         raise MeasureError(f"window of {(stop - start) * 1e9:.3f} ns holds {cycles:.4f} periods of {frequency:.6g} Hz")
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
-        raise MeasureError(f"waveform covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
-                           f"window is {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    _check_cover(time, start, stop)
 
     # Resample on a grid of at least 16 points a period
     # ngspice steps are uneven, and linear interpolation on a fine grid keeps the error far below 0.1 dB.
@@ -83,15 +87,14 @@ def phasor(time, value, frequency, start, stop):
 def fit_tones(time, value, frequencies, start, stop, points_per_period=20):
     """Least-squares complex amplitudes of tones at known frequencies over [start, stop].
 
-    The fit also takes an offset and a linear drift, so a window need not hold whole periods of
-    every tone, and a slow settling tail does not bias the amplitudes.
+    The fit also takes an offset, a linear drift and, where it explains the rest, one exponential
+    settling tail, so a window need not hold whole periods of every tone, and a tail does not bias
+    the amplitudes.
     """
     frequencies = list(frequencies)
     if len(set(frequencies)) != len(frequencies) or min(frequencies) <= 0:
         raise MeasureError(f"tones must be distinct and positive: {frequencies}")
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
-        raise MeasureError(f"waveform covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
-                           f"window is {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    _check_cover(time, start, stop)
     span = stop - start
     lowest = min(frequencies)
     if span * lowest < 0.75:
@@ -113,8 +116,69 @@ def fit_tones(time, value, frequencies, start, stop, points_per_period=20):
     if np.linalg.cond(matrix) > 100:
         raise MeasureError("tones are too close for the window to separate")
     solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
+
+    # Add a settling tail where it explains most of what is left
+    tail = _tail_fit(matrix, samples, relative, span)
+    if tail is not None:
+        solution = tail
     return {frequency: complex(solution[2 + 2 * index], -solution[3 + 2 * index])
             for index, frequency in enumerate(frequencies)}
+
+
+def _tail_fit(matrix, samples, relative, span, shortest=0.05, longest=2.0, steps=41, refinements=30):
+    """Solution with one decaying exponential beside the columns of matrix, or None.
+
+    The time constant is searched between shortest and longest times the window, first on a
+    logarithmic grid and then by golden section around the best point. The tail is kept only if
+    it halves the RMS residual. An unmodelled ripple then leaves the plain fit alone, because a
+    free tail over less than a period of the lowest tone trades with that tone.
+    """
+    basis, _ = np.linalg.qr(matrix)
+    plain = samples - basis @ (basis.T @ samples)
+    plain_power = float(plain @ plain)
+    if plain_power == 0:
+        return None
+
+    # Residual power left with a tail of time constant tau, in units of the window
+    def left(logarithm):
+        column = np.exp(-relative / math.exp(logarithm))
+        column = column - basis @ (basis.T @ column)
+        norm = float(column @ column)
+        if norm <= 1e-12 * len(column):
+            return plain_power
+        return plain_power - float(column @ plain) ** 2 / norm
+
+    grid = np.linspace(math.log(shortest), math.log(longest), steps)
+    powers = [left(point) for point in grid]
+    best = int(np.argmin(powers))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, steps - 1)]
+
+    # Narrow the time constant by golden section
+    ratio = (math.sqrt(5) - 1) / 2
+    first, second = high - ratio * (high - low), low + ratio * (high - low)
+    first_power, second_power = left(first), left(second)
+    for _ in range(refinements):
+        if first_power < second_power:
+            high, second, second_power = second, first, first_power
+            first = high - ratio * (high - low)
+            first_power = left(first)
+        else:
+            low, first, first_power = first, second, second_power
+            second = low + ratio * (high - low)
+            second_power = left(second)
+    logarithm = first if first_power < second_power else second
+    if min(first_power, second_power) > 0.25 * plain_power:
+        return None
+    extended = np.column_stack([matrix, np.exp(-relative / math.exp(logarithm))])
+    return np.linalg.lstsq(extended, samples, rcond=None)[0]
+
+
+def _check_cover(time, start, stop):
+    if not start < stop:
+        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is empty")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"waveform covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                           f"window is {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
 
 
 def mean(time, value, start, stop):
@@ -169,6 +233,7 @@ def s11_db(signals, frequency, start, stop, others=()):
 
 def crossings(time, value, level, start, stop, rising):
     """Interpolated times where value crosses level in one direction within [start, stop]."""
+    _check_cover(time, start, stop)
     inside = (time >= start) & (time <= stop)
     t = time[inside]
     v = value[inside] - level
@@ -195,6 +260,7 @@ def pulse_width(time, value, level, start, stop):
 
 def overlap(time, first, second, level, start, stop):
     """Longest time within [start, stop] that both signals spend above level."""
+    _check_cover(time, start, stop)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 16:
         raise MeasureError("too few samples to judge overlap")
@@ -210,11 +276,33 @@ def overlap(time, first, second, level, start, stop):
     return float(longest * (grid[1] - grid[0]))
 
 
-def settle_time(time, value, start, stop, tolerance=0.01, final_span=20e-9):
-    """Time from start until value last leaves a band of tolerance times its final value."""
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError("waveform does not cover the settling window")
-    final = mean(time, value, stop - final_span, stop)
+def final_value(time, value, start, window, tolerance=0.01, horizon=1e-6, share=0.2):
+    """Mean over the second of two windows that follow start, once the first agrees with it.
+
+    The drift between the windows, carried on over horizon, must stay within share of the band
+    of tolerance times the final value. Two windows that merely agree would pass a slow tail,
+    whose step between adjacent windows is tiny while it still has far to go.
+    Returns the final value and the drift over horizon as a fraction of it.
+    """
+    stop = start + 2 * window
+    _check_cover(time, start, stop)
+    first = mean(time, value, start, start + window)
+    second = mean(time, value, start + window, stop)
+    if second == 0:
+        raise MeasureError("final value is zero, so a relative band has no width")
+    drift = (second - first) / window * horizon / abs(second)
+    if abs(drift) > share * tolerance:
+        raise MeasureError(f"value still drifts by {100 * drift:+.3f}% a {horizon * 1e9:.0f} ns after "
+                           f"{start * 1e9:.1f} ns, more than {100 * share * tolerance:.3f}%, so it is not final")
+    return second, drift
+
+
+def settle_time(time, value, start, final, stop, tolerance=0.01):
+    """Time from start until value last leaves the band of tolerance times final around final.
+
+    The band is judged up to stop, which lies beyond the windows that gave final.
+    """
+    _check_cover(time, start, stop)
     if final == 0:
         raise MeasureError("final value is zero, so a relative band has no width")
     inside = (time >= start) & (time <= stop)
@@ -222,22 +310,31 @@ def settle_time(time, value, start, stop, tolerance=0.01, final_span=20e-9):
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    settled = time[inside][min(last + 1, len(outside) - 1)]
-    if settled > stop - final_span:
-        raise MeasureError("value leaves its band within the final span of the window")
-    return float(settled - start)
+    if last == len(outside) - 1:
+        raise MeasureError(f"value is outside its band at {stop * 1e9:.1f} ns")
+
+    # Interpolate the crossing into the band
+    times, values = time[inside], value[inside] - final
+    edge = tolerance * abs(final) * np.sign(values[last])
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
-def phase_margin_from_overshoot(overshoot):
-    """Phase margin of the second-order loop whose step response overshoots by this fraction."""
+def damping_from_overshoot(overshoot):
+    """Damping ratio of the second-order loop whose step response overshoots by this fraction."""
     if not np.isfinite(overshoot):
         raise MeasureError("overshoot is not finite")
     if overshoot >= 1:
         raise MeasureError(f"overshoot of {overshoot:.2f} means an unstable or undamped loop")
     if overshoot <= 0:
-        return phase_margin_from_damping(1.0)
+        raise MeasureError("a step with no overshoot has no second-order damping ratio")
     logarithm = math.log(overshoot)
-    return phase_margin_from_damping(-logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
+    return -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+
+
+def phase_margin_from_overshoot(overshoot):
+    """Phase margin of the second-order loop whose step response overshoots by this fraction."""
+    return phase_margin_from_damping(damping_from_overshoot(overshoot))
 
 
 def half_cycle_peaks(time, value, start, stop, floor=0.01, final_span=20e-9):
@@ -245,6 +342,7 @@ def half_cycle_peaks(time, value, start, stop, floor=0.01, final_span=20e-9):
 
     The first entry is the step itself. Peaks smaller than floor times the step end the list.
     """
+    _check_cover(time, start, stop)
     initial = float(np.interp(start, time, value))
     final = mean(time, value, stop - final_span, stop)
     step = final - initial
@@ -264,23 +362,20 @@ def half_cycle_peaks(time, value, start, stop, floor=0.01, final_span=20e-9):
 
 
 def damping_from_peaks(peaks, floor=0.01):
-    """Lower bound of the damping ratio from the decay between successive half-cycle peaks.
+    """Second-order damping ratio from the overshoot and the decay between half-cycle peaks.
 
-    The slowest decay is taken because a feedforward path can swell the first overshoot, and this
-    way it can only lower the result. After a lone overshoot no later peak reached the floor, so
-    the ring decays by at least the floor over that overshoot. A step with no overshoot is taken as
-    critically damped.
+    The overshoot over the step and every ratio of successive peaks are each the decay of one
+    half cycle, and the slowest of them is taken because a feedforward path can swell a peak, and
+    this way it can only lower the result. A step whose overshoot stays below the floor has a
+    damping ratio of at least that of an overshoot of the floor (0.83 for 1%), so that bound is
+    returned.
     """
     if len(peaks) < 2:
-        return 1.0
-    if len(peaks) == 2:
-        ratio = floor / peaks[1]
-    else:
-        ratio = max(later / earlier for earlier, later in zip(peaks[1:], peaks[2:]))
+        return damping_from_overshoot(floor)
+    ratio = max([peaks[1]] + [later / earlier for earlier, later in zip(peaks[1:], peaks[2:])])
     if ratio >= 1:
         raise MeasureError("the ring does not decay")
-    logarithm = math.log(ratio)
-    return min(1.0, -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
+    return damping_from_overshoot(ratio)
 
 
 def phase_margin_from_damping(damping):

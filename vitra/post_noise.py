@@ -29,7 +29,7 @@ def noise_figure_db(densities, kelvin, source_ohms=50.0):
     return 10 * math.log10(1 + added / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms))
 
 
-def read_densities(folder, phases=4):
+def read_densities(folder, frequency, phases=4):
     """Input-referred density at the one frequency of each phase's .noise run."""
     densities = []
     for phase in range(1, phases + 1):
@@ -38,22 +38,26 @@ def read_densities(folder, phases=4):
             with open(path) as handle:
                 rows = [line.split() for line in handle if line.strip()]
             if len(rows) != 1 or len(rows[0]) != 2:
-                raise measure.MeasureError(f"{path} holds {len(rows)} lines, expected one frequency")
-            densities.append(float(rows[0][1]))
+                raise measure.MeasureError(f"{path} holds {len(rows)} lines, expected one line of frequency and density")
+            found, density = float(rows[0][0]), float(rows[0][1])
         except (OSError, ValueError) as error:
             raise measure.MeasureError(f"cannot read {path}: {error}") from error
+        if not abs(found - frequency) <= 1e-6 * frequency:
+            raise measure.MeasureError(f"{path} is at {found:.6g} Hz, expected {frequency:.6g} Hz")
+        densities.append(density)
     return densities
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--frequency", type=float, default=4e6, help="baseband frequency of the .noise runs in Hz")
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     options = parser.parse_args(argv)
 
     print(f"post_noise: reading {options.folder}", file=sys.stderr)
     try:
-        value = noise_figure_db(read_densities(options.folder), options.temp + 273.15)
+        value = noise_figure_db(read_densities(options.folder, options.frequency), options.temp + 273.15)
     except measure.MeasureError as error:
         print(f"post_noise: {error}", file=sys.stderr)
         return 1

@@ -28,8 +28,13 @@ def figures(folder, lo, near, far, emf, start, stop, supply):
     }
 
     # LO pulses at the switch gates
+    # Both files come from one transient, so a cut or shifted lo.txt shows as another time axis.
     pulses = measure.read_wrdata(os.path.join(folder, "lo.txt"), LO_SIGNALS)
     time = pulses["time"]
+    if time.shape != signals["time"].shape or not (time == signals["time"]).all():
+        raise measure.MeasureError(f"lo.txt holds {time.size} points from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns "
+                                   f"and rx.txt {signals['time'].size} from {signals['time'][0] * 1e9:.3f} to "
+                                   f"{signals['time'][-1] * 1e9:.3f} ns, so they are not one run")
     result["width_ps"] = 1e12 * min(measure.pulse_width(time, pulses[name], supply / 2, start, stop)
                                     for name in LO_SIGNALS)
     result["overlap_ps"] = 1e12 * max(

@@ -6,46 +6,71 @@ import sys
 
 from vitra import measure
 
-SIGNALS = ["on", "vbn", "cm_i", "cm_q"]
+SIGNALS = ["on", "mute", "vbn", "cm_i", "cm_q"]
 SETTLED = ["vbn", "cm_i", "cm_q"]
 
 
-def worst_settle(path, supply, pulses=2):
-    """Longest settling time over the enable pulses and the settled signals of one run."""
+def control_edges(signals, supply):
+    """Time of the one enable edge and of READY, where MUTE falls."""
+    time = signals["time"]
+    edges = {}
+    for name, rising in (("on", True), ("on", False), ("mute", True), ("mute", False)):
+        edges[name, rising] = measure.crossings(time, signals[name], supply / 2, time[0], time[-1], rising)
+    if edges["on", True].size != 1 or edges["on", False].size != 0:
+        raise measure.MeasureError(f"{edges['on', True].size} rising and {edges['on', False].size} falling "
+                                   f"enable edges, expected one rising edge")
+    if edges["mute", True].size != 1 or edges["mute", False].size != 1:
+        raise measure.MeasureError(f"MUTE rose {edges['mute', True].size} and fell {edges['mute', False].size} "
+                                   f"times, expected once each")
+    enable, ready = float(edges["on", True][0]), float(edges["mute", False][0])
+    if not enable < float(edges["mute", True][0]) + 1e-9 < ready:
+        raise measure.MeasureError("MUTE does not rise with the enable and fall after it")
+    return enable, ready
+
+
+def settling(path, supply, settle, window, tolerance=0.01):
+    """Settling time of each signal from the enable edge, and the drift of its final value.
+
+    The final value is that of normal operation: the mean of the second of two windows that start
+    settle after READY.
+    """
     signals = measure.read_wrdata(path, SIGNALS)
     time = signals["time"]
-    rises = measure.crossings(time, signals["on"], supply / 2, time[0], time[-1], True)
-    falls = measure.crossings(time, signals["on"], supply / 2, time[0], time[-1], False)
-    if rises.size != pulses or falls.size != pulses:
-        raise measure.MeasureError(f"{path}: {rises.size} rising and {falls.size} falling enable edges, "
-                                   f"expected {pulses} of each")
-    worst = {}
-    for rise, fall in zip(rises, falls):
-        for name in SETTLED:
-            settle = measure.settle_time(time, signals[name], rise, fall)
-            worst[name] = max(worst.get(name, 0.0), settle)
-    return worst
+    enable, ready = control_edges(signals, supply)
+    start = ready + settle
+    if time[-1] < start + 2 * window:
+        raise measure.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns, before the windows after READY "
+                                   f"({ready * 1e9:.1f} ns) end at {(start + 2 * window) * 1e9:.1f} ns")
+    result = {"ready_ns": 1e9 * (ready - enable)}
+    for name in SETTLED:
+        try:
+            final, drift = measure.final_value(time, signals[name], start, window, tolerance)
+            settled = measure.settle_time(time, signals[name], enable, final, start + 2 * window, tolerance)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: {error}") from error
+        result[f"{name}_ns"] = 1e9 * settled
+        result[f"{name}_drift_pct"] = 100 * drift
+    result["settle_ns"] = max(result[f"{name}_ns"] for name in SETTLED)
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--settle", type=float, default=100e-9, help="wait after READY before the windows in s")
+    parser.add_argument("--window", type=float, default=50e-9, help="length of each final window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     options = parser.parse_args(argv)
 
-    print(f"post_startup: reading {options.folder}", file=sys.stderr)
-    result = {}
+    path = os.path.join(options.folder, "startup.txt")
+    print(f"post_startup: reading {path}", file=sys.stderr)
     try:
-        for case in ("dc", "ac"):
-            for name, settle in worst_settle(os.path.join(options.folder, f"startup_{case}.txt"),
-                                             options.supply).items():
-                result[f"{name}_{case}_ns"] = 1e9 * settle
+        result = settling(path, options.supply, options.settle, options.window)
     except measure.MeasureError as error:
         print(f"post_startup: {error}", file=sys.stderr)
         return 1
-    result["settle_ns"] = max(result.values())
     for name, value in result.items():
-        print(f"{name} = {value:.2f}")
+        print(f"{name} = {value:.4f}" if name.endswith("_pct") else f"{name} = {value:.2f}")
     return 0
 
 
