@@ -201,6 +201,20 @@ def test_post_rx_reads_a_known_overlap(tmp_path, capsys):
     assert float(printed["overlap_ps"]) == pytest.approx(expected, abs=2.0)
 
 
+@pytest.mark.parametrize("wide, narrow", [(1, 3), (3, 0)])
+def test_post_rx_takes_the_widest_overlap_and_the_narrowest_pulse(tmp_path, capsys, wide, narrow):
+    time, _ = rx_run(tmp_path)
+    period = 1 / LO
+    shares = [0.23] * 4
+    shares[wide], shares[narrow] = 0.26, 0.20
+    lo = [trapezoid_pulse(time, period, k * period / 4, share * period, 30e-12) for k, share in enumerate(shares)]
+    write_wrdata(tmp_path / "lo.txt", time, lo)
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overlap_ps"]) == pytest.approx(1e12 * 0.01 * period + 17.5, abs=2.0)
+    assert float(printed["width_ps"]) == pytest.approx(1e12 * 0.20 * period, abs=2.0)
+
+
 def test_post_rx_fails_on_a_cut_lo_file(tmp_path, capsys):
     # Cut inside an overlap, which once read as an overlap to the end of the window
     time, lo = rx_run(tmp_path, overlap=0.05)

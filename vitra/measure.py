@@ -118,14 +118,14 @@ def fit_tones(time, value, frequencies, start, stop, points_per_period=20):
     solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
 
     # Add a settling tail where it explains most of what is left
-    tail = _tail_fit(matrix, samples, relative, span)
+    tail = _tail_fit(matrix, samples, relative)
     if tail is not None:
         solution = tail
     return {frequency: complex(solution[2 + 2 * index], -solution[3 + 2 * index])
             for index, frequency in enumerate(frequencies)}
 
 
-def _tail_fit(matrix, samples, relative, span, shortest=0.05, longest=2.0, steps=41, refinements=30):
+def _tail_fit(matrix, samples, relative, shortest=0.05, longest=2.0, steps=41, refinements=30):
     """Solution with one decaying exponential beside the columns of matrix, or None.
 
     The time constant is searched between shortest and longest times the window, first on a

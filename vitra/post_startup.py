@@ -57,7 +57,7 @@ def settling(path, supply, settle, window, tolerance=0.01):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=float, default=100e-9, help="wait after READY before the windows in s")
-    parser.add_argument("--window", type=float, default=50e-9, help="length of each final window in s")
+    parser.add_argument("--window", type=float, default=60e-9, help="length of each final window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     options = parser.parse_args(argv)

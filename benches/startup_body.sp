@@ -1,0 +1,62 @@
+* Vitra start-up from enable through calibration to normal operation, fLO 433 MHz
+
+* calibration clock period at fLO/64 (DIVSEL low), the EN edge and READY
+.param tcal={64/flo}
+.param ton=10n
+.param tready={ton+9.5*tcal}
+
+* supply and the filter stage's reference
+vdd vdd 0 {vdd}
+vref vref 0 {vdd/2}
+
+* 50 ohm source, DC-coupled or behind 100 pF, pad capacitance and the ESD pair
+vsource vs 0 0
+rsource vs vx 50
+csource vx vp 100p
+rcoupling vx vp {rbypass}
+cpad vp 0 150f
+xesdp vdd vp 0 diodevdd_2kv
+xesdn vdd vp 0 diodevss_2kv
+
+* 2fLO clock through 100 ohm with 40 ps edges
+vck2p ck2p_src 0 pulse(0 {vdd} 0 40p 40p {1/(4*flo)-40p} {1/(2*flo)})
+vck2n ck2n_src 0 pulse({vdd} 0 0 40p 40p {1/(4*flo)-40p} {1/(2*flo)})
+rck2p ck2p_src ck2p 100
+rck2n ck2n_src ck2n 100
+
+* EN, FAST, LOEN and MUTE as vitra_cal drives them
+* FAST falls with the synchroniser at 1.5 periods, HOLD starts at 2.5 periods, and READY at
+* 9.5 periods starts the LO and releases MUTE.
+ven en_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd})
+vfast fast_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {ton+1.5*tcal} {vdd} {ton+1.5*tcal+100p} 0)
+vloen loen_src 0 pwl(0 {vdd} {ton+2.5*tcal} {vdd} {ton+2.5*tcal+100p} 0 {tready} 0 {tready+100p} {vdd})
+vmute mute_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {tready} {vdd} {tready+100p} 0)
+ron en_src on 1k
+rfast fast_src fast 1k
+rloen loen_src loen 1k
+rmute mute_src mute 1k
+rpd 0 pd 1k
+
+* strobes and codes held: the chip bench runs the search itself
+rcmpen 0 cmpen 1k
+vhigh high 0 {vdd}
+rdac5 high dac5 1k
+rdac 0 daclow 1k
+
+* vitra_rx without cal_div, whose count the control steps stand for
+xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
++ sumip sumin sumqp sumqn irefi irefq loi rx_frontend
+xdaci vdd 0 daclow daclow daclow daclow daclow dac5 irefi sumip sumin on offset_dac
+xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on offset_dac
+xcmpi vdd 0 bbip bbin cmpen cmpi strongarm
+xcmpq vdd 0 bbqp bbqn cmpen cmpq strongarm
+
+* next filter stage on every output
+rloadip bbip vref 20k
+rloadin bbin vref 20k
+rloadqp bbqp vref 20k
+rloadqn bbqn vref 20k
+cloadip bbip 0 0.5p
+cloadin bbin 0 0.5p
+cloadqp bbqp 0 0.5p
+cloadqn bbqn 0 0.5p

@@ -1,0 +1,13 @@
+Vitra start-up from enable, source DC-coupled, fLO 433 MHz
+.include $ROOT/spice/rx_frontend.spice
+.param flo=433e6
+.param rbypass=1m
+.include $ROOT/benches/startup_body.sp
+
+.control
+set num_threads=1
+save on mute xfront.vbn bbip bbin bbqp bbqn
+tran 100p 1640n
+wrdata startup.txt v(on) v(mute) v(xfront.vbn) (v(bbip)+v(bbin))/2 (v(bbqp)+v(bbqn))/2
+.endc
+.end
