@@ -257,6 +257,19 @@ def test_settling_tail_does_not_bias_the_gain(phase):
     assert gain_q == pytest.approx(20.0, abs=0.01)
 
 
+def test_tail_under_lo_ripple_is_still_fitted():
+    # LO ripple of ten times the tail's residual power must not hide the tail
+    time = uneven_time(stop=320e-9, step=5e-12)
+    signals = {"time": time, **baseband(time, 10e-3, 10e-3, far_i=1e-3, far_q=1e-3, q_phase=45.0)}
+    slow = 10e-3 * np.exp(-(time - START) / 100e-9)
+    ripple = 0.5e-3 * np.cos(2 * math.pi * LO * time) + 0.3e-3 * np.cos(2 * math.pi * 2 * LO * time)
+    for name, sign in (("bbip", 1), ("bbin", -1), ("bbqp", 1), ("bbqn", -1)):
+        signals[name] = signals[name] + sign * (slow + ripple) / 2
+    gain_i, gain_q, _ = measure.channel_gains(signals, NEAR, EMF, START, 300e-9, others=[FAR])
+    assert gain_i == pytest.approx(20.0, abs=0.02)
+    assert gain_q == pytest.approx(20.0, abs=0.02)
+
+
 def test_ripple_alone_leaves_the_plain_fit():
     # A tone at 17 MHz that the fit does not know must not be taken for a tail
     time = uneven_time(stop=320e-9)

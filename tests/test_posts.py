@@ -188,15 +188,30 @@ def test_margin_below_the_floor_is_a_true_lower_bound(damping):
 
 
 def test_lone_overshoot_gives_the_damping():
-    # A 16.3% overshoot with no later peak above 1% is a damping ratio of 0.5
-    assert measure.damping_from_peaks([1.0, 0.163]) == pytest.approx(0.5, abs=0.002)
-    # A 1.5% overshoot is 0.8, which once read as 0.13 (15 deg)
+    # A 1.5% overshoot is a damping ratio of 0.8, which once read as 0.13 (15 deg)
     assert measure.damping_from_peaks([1.0, 0.01516]) == pytest.approx(0.8, abs=0.002)
+    # A lone 16.3% overshoot cannot be a ring of 0.5, whose next peak (2.7%) would pass the floor,
+    # so the ring decays by at least 1% / 16.3% over it
+    assert measure.damping_from_peaks([1.0, 0.163]) == pytest.approx(0.664, abs=0.002)
 
 
-@pytest.mark.parametrize("peaks, damping", [([1.0, 0.3, 0.2], 0.13), ([1.0, 0.3, 0.05], 0.358)])
+def test_feedforward_hump_is_not_read_as_a_ring():
+    # A 21.8% hump that settles with an undershoot below 1%, as the buffer's common-mode loop does
+    time = np.linspace(0, 600e-9, 60001)
+    shifted = np.clip(time - 50e-9, 0, None)
+    value = 0.5 + 1e-3 * (1 + 0.45 * np.exp(-shifted / 10e-9) - 1.45 * np.exp(-shifted / 1.5e-9)
+                          - 0.01 * (np.exp(-shifted / 80e-9) - np.exp(-shifted / 8e-9)))
+    peaks = measure.half_cycle_peaks(time, value, 50e-9, 600e-9)
+    assert peaks[1] == pytest.approx(0.218, abs=0.002)
+    # 1% / 21.8% is a damping ratio of 0.70, against 0.44 for a ring with that overshoot
+    margin = measure.phase_margin_from_damping(measure.damping_from_peaks(peaks))
+    assert margin == pytest.approx(65.2, abs=0.2)
+
+
+@pytest.mark.parametrize("peaks, damping", [([1.0, 0.3, 0.2], 0.128), ([1.0, 0.3, 0.05], 0.495),
+                                            ([1.0, 0.3, 0.15, 0.1], 0.128)])
 def test_slowest_half_cycle_sets_the_damping(peaks, damping):
-    # The decay 0.3 to 0.2 is slower than the overshoot of 0.3, and 0.3 to 0.05 is faster
+    # Once later peaks show the ring, the overshoot itself is left out
     assert measure.damping_from_peaks(peaks) == pytest.approx(damping, abs=0.002)
 
 

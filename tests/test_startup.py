@@ -112,14 +112,43 @@ def test_tail_that_ends_before_the_windows_passes(tmp_path, capsys):
 
 
 def test_final_value_rejects_a_drift_in_either_direction():
+    # A drift of 1% a microsecond is taken to go on for 19 more windows
     time = np.linspace(0, 400e-9, 4001)
     for sign in (1, -1):
         value = 0.6 + sign * 0.006 * time / 1e-6
         with pytest.raises(measure.MeasureError, match="not final"):
             measure.final_value(time, value, 200e-9, 50e-9)
-    final, drift = measure.final_value(time, 0.6 + 0.0006 * time / 1e-6, 200e-9, 50e-9)
-    assert drift == pytest.approx(0.001, rel=0.01)
-    assert final == pytest.approx(0.6 + 0.0006 * 0.275, rel=1e-6)
+    final, remaining = measure.final_value(time, 0.6 + 0.0006 * time / 1e-6, 200e-9, 50e-9)
+    assert final == pytest.approx(0.6 + 0.0006 * 0.325, rel=1e-6)
+    assert remaining == pytest.approx(19 * 0.0006 * 0.05 / final, rel=1e-3)
+
+
+def test_final_value_follows_a_fast_recovery():
+    # A 1.2% step recovering with 60 ns still lies 0.03% low over the last window, 200 to 250 ns
+    time = np.linspace(0, 400e-9, 4001)
+    value = 0.6 * (1 - 0.012 * np.exp(-time / 60e-9))
+    final, remaining = measure.final_value(time, value, 100e-9, 50e-9)
+    low = 0.012 * 60 / 50 * (math.exp(-200 / 60) - math.exp(-250 / 60))
+    assert final == pytest.approx(0.6 * (1 - low), rel=1e-5)
+    assert remaining == pytest.approx(low / (1 - low), rel=0.01)
+
+
+def test_step_at_ready_is_printed_apart(tmp_path, capsys):
+    # The common mode settles before READY, dips by 1.2% at READY and recovers in 60 ns
+    def dipped(time):
+        return exponential(time, 0.6, 30e-9) * (1 - 0.012 * np.exp(-np.clip(time - READY, 0, None) / 60e-9)
+                                                * (time >= READY))
+
+    waves = {"vbn": lambda time: exponential(time, 0.5, 20e-9), "cm_i": dipped,
+             "cm_q": lambda time: exponential(time, 0.62, 20e-9)}
+    startup_file(tmp_path / "startup.txt", waves=waves)
+    code, printed, _ = run_post(tmp_path, capsys)
+    assert code == 0
+    # The last window still lies 0.03% low, which widens the band by as much
+    low = 0.012 * 60 / 50 * (math.exp(-200 / 60) - math.exp(-250 / 60))
+    assert float(printed["cm_i_ns"]) == pytest.approx(-30 * math.log(0.01 + 0.99 * low), abs=0.3)
+    assert float(printed["cm_i_release_pct"]) == pytest.approx(-100 * (0.012 - low) / (1 - low), abs=0.002)
+    assert float(printed["cm_q_release_pct"]) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_run_that_ends_before_the_windows_fails(tmp_path, capsys):

@@ -117,21 +117,23 @@ def fit_tones(time, value, frequencies, start, stop, points_per_period=20):
         raise MeasureError("tones are too close for the window to separate")
     solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
 
-    # Add a settling tail where it explains most of what is left
-    tail = _tail_fit(matrix, samples, relative)
+    # Add a settling tail where it explains most of the slow residual, averaged over an eighth of the window
+    tail = _tail_fit(matrix, samples, relative, max(1, count // 8))
     if tail is not None:
         solution = tail
     return {frequency: complex(solution[2 + 2 * index], -solution[3 + 2 * index])
             for index, frequency in enumerate(frequencies)}
 
 
-def _tail_fit(matrix, samples, relative, shortest=0.05, longest=2.0, steps=41, refinements=30):
+def _tail_fit(matrix, samples, relative, smoothing, shortest=0.05, longest=2.0, steps=41, refinements=30):
     """Solution with one decaying exponential beside the columns of matrix, or None.
 
     The time constant is searched between shortest and longest times the window, first on a
     logarithmic grid and then by golden section around the best point. The tail is kept only if
-    it halves the RMS residual. An unmodelled ripple then leaves the plain fit alone, because a
-    free tail over less than a period of the lowest tone trades with that tone.
+    it halves the RMS of the residual after two running means of smoothing samples. A ripple near
+    the tones then leaves the plain fit alone, because a free tail over less than a period of the
+    lowest tone trades with that tone. LO ripple far above the tones is smoothed away and cannot
+    hide a tail.
     """
     basis, _ = np.linalg.qr(matrix)
     plain = samples - basis @ (basis.T @ samples)
@@ -167,10 +169,21 @@ def _tail_fit(matrix, samples, relative, shortest=0.05, longest=2.0, steps=41, r
             second = low + ratio * (high - low)
             second_power = left(second)
     logarithm = first if first_power < second_power else second
-    if min(first_power, second_power) > 0.25 * plain_power:
-        return None
     extended = np.column_stack([matrix, np.exp(-relative / math.exp(logarithm))])
-    return np.linalg.lstsq(extended, samples, rcond=None)[0]
+    solution = np.linalg.lstsq(extended, samples, rcond=None)[0]
+
+    # Compare what is left after two running means of smoothing samples
+    def running_mean(values):
+        sums = np.concatenate([[0.0], np.cumsum(values)])
+        return (sums[smoothing:] - sums[:-smoothing]) / smoothing
+
+    def slow_power(residual):
+        slow = running_mean(running_mean(residual))
+        return float(slow @ slow)
+
+    if slow_power(samples - extended @ solution) > 0.25 * slow_power(plain):
+        return None
+    return solution
 
 
 def _check_cover(time, start, stop):
@@ -276,25 +289,29 @@ def overlap(time, first, second, level, start, stop):
     return float(longest * (grid[1] - grid[0]))
 
 
-def final_value(time, value, start, window, tolerance=0.01, horizon=1e-6, share=0.2):
-    """Mean over the second of two windows that follow start, once the first agrees with it.
+def final_value(time, value, start, window, tolerance=0.01, share=0.2, slowest=0.95):
+    """Mean over the last of three windows that follow start, once the drift shows it is final.
 
-    The drift between the windows, carried on over horizon, must stay within share of the band
-    of tolerance times the final value. Two windows that merely agree would pass a slow tail,
-    whose step between adjacent windows is tiny while it still has far to go.
-    Returns the final value and the drift over horizon as a fraction of it.
+    The change still to come after the last window is taken as that of an exponential through
+    the three means, whose decay from one window to the next is the ratio of their steps, at most
+    slowest (a time constant of 20 windows). It must stay within share of the band of tolerance
+    times the final value. Two windows that merely agree would pass a slow tail, whose step
+    between adjacent windows is tiny while it still has far to go.
+    Returns the final value and the change still to come as a fraction of it.
     """
-    stop = start + 2 * window
-    _check_cover(time, start, stop)
-    first = mean(time, value, start, start + window)
-    second = mean(time, value, start + window, stop)
-    if second == 0:
+    _check_cover(time, start, start + 3 * window)
+    means = [mean(time, value, start + index * window, start + (index + 1) * window) for index in range(3)]
+    final = means[2]
+    if final == 0:
         raise MeasureError("final value is zero, so a relative band has no width")
-    drift = (second - first) / window * horizon / abs(second)
-    if abs(drift) > share * tolerance:
-        raise MeasureError(f"value still drifts by {100 * drift:+.3f}% a {horizon * 1e9:.0f} ns after "
-                           f"{start * 1e9:.1f} ns, more than {100 * share * tolerance:.3f}%, so it is not final")
-    return second, drift
+    first, second = means[1] - means[0], means[2] - means[1]
+    decay = second / first if first != 0 else 0.0
+    decay = min(max(decay, 0.0), slowest)
+    remaining = second * decay / (1 - decay) / abs(final) if decay > 0 else second / abs(final)
+    if abs(remaining) > share * tolerance:
+        raise MeasureError(f"value still moves by {100 * remaining:+.3f}% after {(start + 3 * window) * 1e9:.1f} ns, "
+                           f"more than {100 * share * tolerance:.3f}%, so it is not final")
+    return final, remaining
 
 
 def settle_time(time, value, start, final, stop, tolerance=0.01):
@@ -364,15 +381,20 @@ def half_cycle_peaks(time, value, start, stop, floor=0.01, final_span=20e-9):
 def damping_from_peaks(peaks, floor=0.01):
     """Second-order damping ratio from the overshoot and the decay between half-cycle peaks.
 
-    The overshoot over the step and every ratio of successive peaks are each the decay of one
-    half cycle, and the slowest of them is taken because a feedforward path can swell a peak, and
-    this way it can only lower the result. A step whose overshoot stays below the floor has a
-    damping ratio of at least that of an overshoot of the floor (0.83 for 1%), so that bound is
-    returned.
+    With later peaks the slowest decay between successive peaks after the overshoot is taken,
+    because a feedforward path can swell the overshoot itself. A lone overshoot gives the damping
+    of a second-order step with that overshoot. Its next peak fell below the floor, and a
+    second-order loop whose overshoot exceeds the square root of the floor would have shown it, so
+    such an overshoot is a feedforward hump and the ring's decay over it (floor over overshoot)
+    is taken instead. A step whose overshoot stays below the floor has a damping ratio of at least
+    that of an overshoot of the floor (0.83 for 1%), so that bound is returned.
     """
     if len(peaks) < 2:
         return damping_from_overshoot(floor)
-    ratio = max([peaks[1]] + [later / earlier for earlier, later in zip(peaks[1:], peaks[2:])])
+    if len(peaks) == 2:
+        ratio = min(peaks[1], floor / peaks[1])
+    else:
+        ratio = max(later / earlier for earlier, later in zip(peaks[1:], peaks[2:]))
     if ratio >= 1:
         raise MeasureError("the ring does not decay")
     return damping_from_overshoot(ratio)

@@ -29,27 +29,37 @@ def control_edges(signals, supply):
 
 
 def settling(path, supply, settle, window, tolerance=0.01):
-    """Settling time of each signal from the enable edge, and the drift of its final value.
+    """Settling time of each signal from the enable edge, its step at READY and the drift of its final value.
 
-    The final value is that of normal operation: the mean of the second of two windows that start
-    settle after READY.
+    The final value is that of normal operation: the mean of the last of three windows that start
+    settle after READY. A signal that is inside its band before READY is settled there, and the
+    step that READY causes when it releases MUTE and starts the LO is printed on its own. One that
+    is still outside its band at READY settles only after it.
     """
     signals = measure.read_wrdata(path, SIGNALS)
     time = signals["time"]
     enable, ready = control_edges(signals, supply)
     start = ready + settle
-    if time[-1] < start + 2 * window:
+    stop = start + 3 * window
+    if time[-1] < stop:
         raise measure.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns, before the windows after READY "
-                                   f"({ready * 1e9:.1f} ns) end at {(start + 2 * window) * 1e9:.1f} ns")
+                                   f"({ready * 1e9:.1f} ns) end at {stop * 1e9:.1f} ns")
     result = {"ready_ns": 1e9 * (ready - enable)}
     for name in SETTLED:
+        value = signals[name]
         try:
-            final, drift = measure.final_value(time, signals[name], start, window, tolerance)
-            settled = measure.settle_time(time, signals[name], enable, final, start + 2 * window, tolerance)
+            final, remaining = measure.final_value(time, value, start, window, tolerance)
+            before = (time >= enable) & (time < ready)
+            if abs(value[before][-1] - final) <= tolerance * abs(final):
+                settled = measure.settle_time(time, value, enable, final, float(time[before][-1]), tolerance)
+            else:
+                settled = measure.settle_time(time, value, enable, final, stop, tolerance)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{name}: {error}") from error
+        after = (time >= ready) & (time <= stop)
         result[f"{name}_ns"] = 1e9 * settled
-        result[f"{name}_drift_pct"] = 100 * drift
+        result[f"{name}_release_pct"] = 100 * float(max(value[after] - final, key=abs)) / abs(final)
+        result[f"{name}_remaining_pct"] = 100 * remaining
     result["settle_ns"] = max(result[f"{name}_ns"] for name in SETTLED)
     return result
 
@@ -57,7 +67,7 @@ def settling(path, supply, settle, window, tolerance=0.01):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=float, default=100e-9, help="wait after READY before the windows in s")
-    parser.add_argument("--window", type=float, default=60e-9, help="length of each final window in s")
+    parser.add_argument("--window", type=float, default=50e-9, help="length of each final window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     options = parser.parse_args(argv)
