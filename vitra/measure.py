@@ -315,10 +315,7 @@ def final_value(time, value, start, window, tolerance=0.01, share=0.2, slowest=0
 
 
 def settle_time(time, value, start, final, stop, tolerance=0.01):
-    """Time from start until value last leaves the band of tolerance times final around final.
-
-    The band is judged up to stop, which lies beyond the windows that gave final.
-    """
+    """Time from start until value last leaves the band of tolerance times final around final, up to stop."""
     _check_cover(time, start, stop)
     if final == 0:
         raise MeasureError("final value is zero, so a relative band has no width")
