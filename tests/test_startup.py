@@ -133,22 +133,26 @@ def test_final_value_follows_a_fast_recovery():
     assert remaining == pytest.approx(low / (1 - low), rel=0.01)
 
 
-def test_step_at_ready_is_printed_apart(tmp_path, capsys):
+@pytest.mark.parametrize("dipped_name, steady_name", [("cm_i", "cm_q"), ("cm_q", "cm_i")])
+def test_step_at_ready_is_printed_apart(tmp_path, capsys, dipped_name, steady_name):
     # The common mode settles before READY, dips by 1.2% at READY and recovers in 60 ns
+
     def dipped(time):
         return exponential(time, 0.6, 30e-9) * (1 - 0.012 * np.exp(-np.clip(time - READY, 0, None) / 60e-9)
                                                 * (time >= READY))
 
-    waves = {"vbn": lambda time: exponential(time, 0.5, 20e-9), "cm_i": dipped,
-             "cm_q": lambda time: exponential(time, 0.62, 20e-9)}
+    waves = {"vbn": lambda time: exponential(time, 0.5, 20e-9), dipped_name: dipped,
+             steady_name: lambda time: exponential(time, 0.62, 20e-9)}
     startup_file(tmp_path / "startup.txt", waves=waves)
     code, printed, _ = run_post(tmp_path, capsys)
     assert code == 0
     # The last window still lies 0.03% low, which widens the band by as much
     low = 0.012 * 60 / 50 * (math.exp(-200 / 60) - math.exp(-250 / 60))
-    assert float(printed["cm_i_ns"]) == pytest.approx(-30 * math.log(0.01 + 0.99 * low), abs=0.3)
-    assert float(printed["cm_i_release_pct"]) == pytest.approx(-100 * (0.012 - low) / (1 - low), abs=0.002)
-    assert float(printed["cm_q_release_pct"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed[f"{dipped_name}_ns"]) == pytest.approx(-30 * math.log(0.01 + 0.99 * low), abs=0.3)
+    assert float(printed[f"{dipped_name}_release_pct"]) == pytest.approx(-100 * (0.012 - low) / (1 - low),
+                                                                         abs=0.002)
+    assert float(printed[f"{steady_name}_release_pct"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["release_pct"]) == pytest.approx(100 * (0.012 - low) / (1 - low), abs=0.002)
 
 
 def test_run_that_ends_before_the_windows_fails(tmp_path, capsys):

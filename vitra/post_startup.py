@@ -61,6 +61,7 @@ def settling(path, supply, settle, window, tolerance=0.01):
         result[f"{name}_release_pct"] = 100 * float(max(value[after] - final, key=abs)) / abs(final)
         result[f"{name}_remaining_pct"] = 100 * remaining
     result["settle_ns"] = max(result[f"{name}_ns"] for name in SETTLED)
+    result["release_pct"] = max(abs(result[f"{name}_release_pct"]) for name in SETTLED)
     return result
 
 
