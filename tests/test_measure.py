@@ -181,6 +181,22 @@ def test_post_rx_prints_figures(tmp_path, capsys):
     assert float(printed["width_ps"]) == pytest.approx(0.23 * period * 1e12, abs=2.0)
 
 
+@pytest.mark.parametrize("amplitude_i, amplitude_q, q_phase", [(10e-3, 12e-3, -84.0), (12e-3, 10e-3, -96.0)])
+def test_post_rx_prints_the_imbalance(tmp_path, capsys, amplitude_i, amplitude_q, q_phase):
+    print(f"I {amplitude_i * 1e3:.0f} mV, Q {amplitude_q * 1e3:.0f} mV at {q_phase} degrees")
+    time = uneven_time(stop=360e-9, step=5e-12)
+    waves = {**port_waves(time, 100.0), **baseband(time, amplitude_i, amplitude_q, q_phase=q_phase)}
+    write_wrdata(tmp_path / "rx.txt", time, [waves[name] for name in post_rx.SIGNALS])
+    period = 1 / LO
+    lo = [trapezoid_pulse(time, period, k * period / 4, 0.23 * period, 30e-12) for k in range(4)]
+    write_wrdata(tmp_path / "lo.txt", time, lo)
+    capsys.readouterr()
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path), "--supply", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_imbalance_db"]) == pytest.approx(20 * math.log10(12 / 10), abs=0.02)
+    assert float(printed["phase_imbalance_deg"]) == pytest.approx(6.0, abs=0.1)
+
+
 def rx_run(folder, stop=360e-9, overlap=0.0):
     """rx.txt and lo.txt of one run, with pulses that overlap their neighbour by a share of the period."""
     time = uneven_time(stop=stop, step=5e-12)

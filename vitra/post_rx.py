@@ -22,6 +22,8 @@ def figures(folder, lo, near, far, emf, start, stop, supply):
         "gain_i_db": near_i,
         "gain_q_db": near_q,
         "quadrature_deg": quadrature,
+        "gain_imbalance_db": abs(near_i - near_q),
+        "phase_imbalance_deg": abs(abs(quadrature) - 90.0),
         "rejection_db": measure.weaker(near_i - far_i, near_q - far_q),
         "s11_db": measure.s11_db(signals, lo + near, start, stop,
                                  others=[lo + far, lo, lo - near, lo - far, 2 * lo, 3 * lo]),
