@@ -270,9 +270,52 @@ Phase margin from the step response
    The loop of the Gm stage and the buffer's loops are closed inside their cells, so the loops
    bench cannot break them. It applies small current steps at RFIN and at the SUM nodes and reads
    the decay of the ring between successive half-cycle peaks. The slowest decay gives a damping
-   ratio and a second-order equivalent phase margin. After a lone overshoot the damping is bounded
-   by the 1% floor, and a step with no overshoot counts as critically damped (76 degrees). Each of
-   these choices can only lower the printed margin.
+   ratio and a second-order equivalent phase margin.
+
+A lone overshoot was read as a decay to the floor
+   After a lone overshoot the damping used to be bounded by the 1% floor, so a loop with damping
+   0.8 (70 degrees) read 15 degrees and one with 0.9 read above its true margin. A lone overshoot
+   below 10% now gives the damping of a second-order step with that overshoot, which is exact. A
+   step with no overshoot above the floor reads as a 1% overshoot (damping 0.826, 70.9 degrees),
+   never above the true margin. A lone hump above 10% with no second peak cannot be a second-order
+   ring, whose next peak would then rise above the floor, so it is bounded by the ring that would
+   just stay under the floor. The buffer's common-mode step is such a hump (32%, decaying in about
+   10 ns, with 0.09% undershoot) and reads 67.3 degrees at typical. Read from its overshoot alone
+   it would give 36.8 degrees.
+
+The gain fit was biased by a settling tail
+   A 10 mV tail with a 100 ns time constant moved the fitted gain by up to 0.95 dB. The fit now
+   adds one decaying exponential, with its time constant searched from 0.05 to 2 windows, and
+   keeps it only if it halves the slow residual, so a ripple near the tones leaves the plain fit
+   alone. On rx433 at typical the tail moves the gain by +0.03 dB.
+
+Cut and garbled waveforms passed
+   A cut lo.txt still gave a width and an overlap, and a garbled first line was dropped as a
+   header. Every window measurement now fails when the waveform does not cover its window, lo.txt
+   must share rx.txt's time axis, and a first line is a header only if it holds exactly one name a
+   column and no number. post_noise reads its frequency field and fails unless it is the 4 MHz
+   that the bench asks for.
+
+The start-up final value was taken during HOLD
+   The final value was the mean of the last 20 ns before EN fell, during HOLD, so a 3%, 1 us tail
+   read 212 ns instead of 1099 ns. The start-up benches now run from EN through READY at 1404 ns,
+   with FAST, HOLD and MUTE driven as vitra_cal drives them at 433 MHz, and take as final the mean
+   of the last of three 50 ns windows that start 100 ns after READY. The figure fails unless the
+   change still to come, extrapolated through the three windows, stays below 0.2%. The source
+   behind 100 pF (startup) and DC-coupled (startup_dc) are two benches that run side by side. The
+   second EN pulse of the old deck is gone, because the bench drives the logic's pins itself and
+   cannot show that vitra_cal recalibrates. That case belongs to the logic bench.
+
+The common mode steps at READY (open)
+   settle_ns counts from EN until READY when a signal is already in its band there, and the step
+   that READY causes, when MUTE falls and the LO starts, is printed apart as release_pct and held
+   by its own row. At slow with the source behind 100 pF the common mode steps by about 1.2% and
+   recovers with a 60 to 70 ns time constant, so it leaves the 1% band for a few nanoseconds. The
+   cause is not analysed yet. Counted in settle_ns, the figure at slow would be about 1420 ns.
+
+VBN sets the start-up time
+   settle_ns is 222 ns at most corners because VBN kicks by more than 1% when FAST opens at 1.5
+   periods. The bias has settled by about 200 ns before that.
 
 The noise figure estimate reads high
    The frozen-phase .noise run sees a 4 MHz signal gain of about 13 dB with one switch held on,

@@ -45,3 +45,17 @@ def test_fault_runs_apart(tmp_path):
     runs = run_times.run_minutes(tmp_path)
     assert [value for _, value in runs["loops"]] == pytest.approx([2])
     assert [value for _, value in runs["loops, fault open_cap"]] == pytest.approx([3])
+
+
+def test_command_runs_count(tmp_path):
+    print("a command bench's run counts from its command to its log")
+    path = tmp_path / "offset" / "tt_sample_1"
+    path.mkdir(parents=True)
+    (path / "command.log.cmd").write_text("python3 -m vitra.offset\n")
+    (path / "command.log").write_text("done\n")
+    os.utime(path / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(path / "command.log", (1090.0, 1090.0))
+    make_run(tmp_path, "loops", "tt", 2)
+    runs = run_times.run_minutes(tmp_path)
+    assert [value for _, value in runs["offset"]] == pytest.approx([1.5])
+    assert [value for _, value in runs["loops"]] == pytest.approx([2])

@@ -1,8 +1,10 @@
 """Minutes of each bench run in a signoff run folder, against the planned CPU minutes
 
 Each ngspice run is single-threaded, so with no more runs than cores its wall time stands for its
-CPU time. A run is a folder with a deck (run.sp). It starts when signoff writes its command (run.log.cmd)
-and ends with the last write of its log (run.log); the post step is not counted. Runs of a planted
+CPU time. A run is a folder with a deck (run.sp) or a command bench's log (command.log.cmd). It
+starts when signoff writes its command (run.log.cmd or command.log.cmd) and ends with the last write
+of its log (run.log or command.log); the post step is not counted. A command bench runs its own
+decks one after another, so its minutes are CPU minutes as well. Runs of a planted
 fault are counted apart from the bench's own.
 """
 
@@ -22,12 +24,16 @@ def run_minutes(folder):
     """Minutes of every run below folder, keyed by bench, as (run, minutes) pairs."""
     runs = collections.defaultdict(list)
     for path, _, files in os.walk(folder):
-        if "run.sp" not in files:
+        if "run.sp" in files:
+            log = "run.log"
+        elif "command.log.cmd" in files:
+            log = "command.log"
+        else:
             continue
-        if "run.log.cmd" not in files or "run.log" not in files:
+        if f"{log}.cmd" not in files or log not in files:
             raise RuntimeError(f"{path}: a run without its command or log")
-        start = os.path.getmtime(os.path.join(path, "run.log.cmd"))
-        end = os.path.getmtime(os.path.join(path, "run.log"))
+        start = os.path.getmtime(os.path.join(path, f"{log}.cmd"))
+        end = os.path.getmtime(os.path.join(path, log))
         relative = os.path.relpath(path, folder).split(os.sep)
         if len(relative) < 2:
             raise RuntimeError(f"{path}: not a BENCH/RUN folder")
