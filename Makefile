@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS := rx_core bias lo_div2 lo_pulse cal_div bb_buffer offset_dac strongarm
+CELLS := rx_core bias lo_div2 lo_pulse div_gate div2 div_select bb_buffer offset_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/vitra_cal_cosim.so
 CONFIG := signoff/vitra.toml

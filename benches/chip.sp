@@ -1,5 +1,6 @@
 Vitra receiver with its calibration logic, fLO 868 MHz
 .include $ROOT/spice/rx_frontend.spice
+.include $ROOT/spice/cal_div.spice
 .include $ROOT/spice/vitra_rx.spice
 .param flo=868e6
 
