@@ -55,7 +55,9 @@ vhold_on on b_on pwl(0 {vdd} 1n {vdd} 1.05n 0)
 * the divide-by-2 starts in the state that EN's reset leaves it
 * Its two latch pairs swap each period, so the symmetric solution (S1 = S1B) is also an operating
 * point, and at slow the solver finds it: LOI then never toggles. EN low sets S1 low and S1B high.
-.nodeset v(xdut.xfront.xdiv.s1)=0 v(xdut.xfront.xdiv.s1b)=1
+* A nodeset is only a starting guess, and at slow the solver still reached the symmetric point, so
+* .ic holds the state through the operating point and releases it at time zero.
+.ic v(xdut.xfront.xdiv.s1)=0 v(xdut.xfront.xdiv.s1b)={vdd}
 
 xdut vdd 0 vp ck2p ck2n on pd_pin divsel bbip bbin bbqp bbqn
 + i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5
