@@ -354,12 +354,18 @@ C {sg13g2_pr/cap_cpara.sym} 2320 2200 0 0 {name=CWOUTN model=cparasitic C=20f sp
 C {lab_pin.sym} 2320 2170 0 0 {name=l207 lab=OUTN}
 C {lab_pin.sym} 2320 2230 0 0 {name=l208 lab=VSS}
 T {output wire to the comparator and filter} 2410 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MM l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MMP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 2820 2170 0 1 {name=l209 lab=INP}
 C {lab_pin.sym} 2780 2200 0 0 {name=l210 lab=MUTE}
-C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=INN}
+C {lab_pin.sym} 2820 2230 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 2820 2200 0 1 {name=l212 lab=VSS}
-T {MUTE: W 10u, 68 ohm at slow with the B nodes at 0 V; no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}
+T {MUTE: W 10u, 68 ohm at slow; holds the B node at 0 V through the search, no DC path to SUM} 2890 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2420 0 0 {name=MMN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 2340 2390 0 1 {name=l229 lab=INN}
+C {lab_pin.sym} 2300 2420 0 0 {name=l230 lab=MUTE}
+C {lab_pin.sym} 2340 2450 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 2340 2420 0 1 {name=l232 lab=VSS}
+T {MUTE: as MMP, for the other B node} 2410 2410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2420 0 0 {name=MXP l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
 C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=YP}
 C {lab_pin.sym} 380 2420 0 0 {name=l214 lab=MUTEB}

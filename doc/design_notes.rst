@@ -120,6 +120,35 @@ The divide-by-2 has a symmetric operating point
    READY never rose. In the circuit EN low pulls S1 low and S1B high, so the divider always leaves
    reset in a valid state. The benches that start with ON high now set that state by a nodeset.
 
+cal_div was too heavy for the chip bench
+   cal_div's 260 transistors nearly doubled the devices of the chip bench, whose every time step
+   cost 1.85 times one of rx960 even after READY, when the divider is stopped. cal_div is now a
+   SPICE level of seven div2 leaves (11 transistors each, a single-phase clocked flip-flop with QB
+   fed back), div_gate (the EN gate on the LO phase and the reset) and div_select, 93 transistors
+   in all with the same 1.5 fF on the I phase. Each stage is clocked by the QB of the one before,
+   so the count rises from reset and the first CALCLK edge comes half a period after EN. chip took
+   20.5 minutes at typical in a block run against about 27 before.
+
+The floating Y node drooped
+   With QB falling while CLK was high, the Miller charge of the output stage pulled the floating
+   Y node from 1.2 to 0.82 V at typical, leaving the output PMOS near its threshold. A weak keeper
+   MK (0.3/0.3 um, gate on QB) holds Y at 1.18 V.
+
+The last stage lost its count at fast
+   At fast, 433 MHz and DIVSEL high, CALCLK came out with a 40.7 ns period and 99% duty. The
+   output stack had the Y device at QB and the clocked device at VSS, so Y's precharge shared
+   QB's charge with the grounded middle node, and QB is the next stage's clock, which then sagged
+   while it floated for 37 ns. With the clocked NMOS at QB and Y's NMOS at VSS, QB6 holds at
+   1.318 V. Off-state leakage at ff and 85 C is about 1.9 nA/um (NMOS) and 4.3 nA/um (PMOS). The
+   proof runs cover tt, slow, fast, ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, and ff at
+   1.08 V and 85 C, at 433 and 960 MHz and with both DIVSEL values.
+
+The LO divider still found its symmetric state at slow
+   The chip bench's nodeset did not keep the operating point off lo_div2's symmetric state (S1 and
+   S1B both at 0.55 V) once cal_div changed, so LOI never toggled. The bench now sets the reset
+   state with .ic, which holds it through the operating point. The receive-path decks keep their
+   nodeset, which has held so far.
+
 Baseband buffer
 ---------------
 
@@ -233,7 +262,7 @@ Benches
 -------
 
 The receive-path benches leave cal_div out
-   cal_div is stopped after READY and its 260 transistors would cost about 40% of every step, so
+   cal_div is stopped after READY and its 93 transistors would still cost every time step, so
    rx433, rx960, startup and iip3 instantiate rx_frontend, both offset_dac and both strongarm
    without it. Its 1.5 fF on the I phase is left out there. The chip bench runs vitra_rx with
    cal_div.
