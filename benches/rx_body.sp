@@ -33,6 +33,12 @@ rdac 0 daclow 1k
 * the divide-by-2 starts in the state that EN's reset leaves it, not at its symmetric operating point
 .nodeset v(xfront.xdiv.s1)=0 v(xfront.xdiv.s1b)=1
 
+* the B nodes start at 0 V, where the running LO holds them
+* With the LO stopped at the operating point three B nodes float, and at slow they settled near
+* 0.54 V. The first LO pulses then pulled them to 0 V and drove the buffers into the rail for
+* 200 ns, well into the measuring window.
+.ic v(xfront.b1)=0 v(xfront.b2)=0 v(xfront.b3)=0 v(xfront.b4)=0
+
 * vitra_rx without cal_div, which is stopped after READY
 xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
 + sumip sumin sumqp sumqn irefi irefq loi rx_frontend

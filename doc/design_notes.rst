@@ -184,8 +184,11 @@ The offset was trimmed in another circuit than the one that runs
    The mute switch shorted the buffer inputs behind the coupling capacitors, where Rin gives them
    a DC path to SUM, so a buffer device's offset reached the output with a gain near 1 + Rf/Rin
    while muted and near 1 after release. The offset bench of the first circuit shows it: the step
-   at the output when MUTE falls ranged from -22 to +34 mV over 20 samples at typical. MM (NMOS,
-   W 10 um) now shorts INP to INN, the B nodes, which sit at 0 V.
+   at the output when MUTE falls ranged from -22 to +34 mV over 20 samples at typical. MUTE now
+   acts on the B nodes, which sit at 0 V: MMP and MMN (NMOS, W 10 um, 68 ohm at slow) hold INP and
+   INN at VSS during the search. A single switch from INP to INN did the same at first, but it
+   left the B nodes floating with OUT through the hold, and the common-mode step at READY was
+   2.7% at slow against 2.4% with the B nodes held.
 
 Shorting the B nodes spoilt the step at the strobe
    With the B nodes shorted, the coupling capacitors (16 pF differential) loaded SUM through Rin
