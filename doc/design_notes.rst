@@ -270,6 +270,16 @@ The receive-path benches leave cal_div out
    without it. Its 1.5 fF on the I phase is left out there. The chip bench runs vitra_rx with
    cal_div.
 
+The receive-path benches started with three B nodes floating
+   In the first CI run of the repaired offset path, S11 at 433 MHz and slow read -5.7 dB and the
+   quadrature of rx960 at slow 60 degrees. The operating point at the start of rx_body has the LO
+   stopped with one pulse high, so three B nodes float, and at slow they settled near 0.54 V. The
+   first LO pulses pulled them to 0 V and drove both buffers into the rail for about 200 ns, well
+   into the 100 to 300 ns window. The decks now set the B nodes to 0 V, where the running LO holds
+   them, with .ic. Block runs after the change give S11 of -11.3 dB (433 MHz) and -7.6 dB (960
+   MHz) at slow, with the quadrature within 1 degree of 90. The same start explains the miss of
+   rx960 at ff and -40 C in runs/crossed.md, which was made before the change.
+
 The offset bench searches on the model and trims the transistors
    Each sample runs three decks and one logic simulation in its own folder (vitra/offset.py). The
    path deck holds the whole receive path with the LO held and finds eight operating points: code

@@ -29,8 +29,9 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - EN low or PD high clears the synchroniser, the sequencer and READY asynchronously and keeps the
        codes. cal_div runs on DIVEN, which is EN and not done.
-     - startup pulses EN twice; the logic bench is pending
-     - startup met after the second EN pulse at every corner (335 ns worst, slow); the logic bench is pending
+     - the logic bench (pending); the start-up benches no longer pulse EN twice, because they drive
+       the logic's pins themselves
+     - pending (logic bench)
    * - DR3
      - Two synchroniser periods and one wait period put the first strobe at 321 to 385 ns at 7.8 MHz.
      - serious
@@ -42,7 +43,7 @@ test or run that covers it and where that stands. Figures name their run in the 
      - With a source open at DC only Rb discharges about 100 pF, so the common mode needs 0.7 to 3.5 us.
      - serious
      - FAST closes an NMOS clamp from RFIN to VSS while the LO runs.
-     - startup, DC-coupled and behind 100 pF
+     - startup (behind 100 pF) and startup_dc (DC-coupled)
      - met: 222, 335 and 222 ns at tt, slow and fast against 400 ns, worse of the two sources
    * - DR5
      - A -30 dBm in-band tone leaves 4.4 mV at the output through the mute switch, so the residual
@@ -67,8 +68,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - No half-LSB shift and 1 um2 DAC units put the residual at about 9.8 mV.
      - serious
      - offset_dac has an always-on half unit and units of at least 10 um2.
-     - offset bench (pending, needs the model)
-     - built; the offset row is pending, and the DAC step at slow is 0.90 mV against 3.07 mV at typical because the enable switch limits the reference (design notes)
+     - offset bench
+     - see R3.2 and R3.3
    * - DR9
      - A purely resistive LPTV model sits 1.6 to 5 dB above the transistors.
      - serious
@@ -106,10 +107,10 @@ test or run that covers it and where that stands. Figures name their run in the 
      - No row is held on an extracted core and the plan has no layout, so extra wiring on OUT could
        pass unseen.
      - serious
-     - Not built yet. The layout of the core, its configuration of kind analog and the extracted
-       runs of rx433, rx960, startup and chip are listed as open.
-     - signoff/pending (layout_core)
-     - pending
+     - The core is drawn by layout/rx_core.py, and every bench that holds it simulates its
+       extracted netlist. signoff/rx_core.toml judges DRC, LVS and the core's S11 at 960 MHz.
+     - signoff/rx_core.toml; every row of signoff/vitra.toml; the layout fault bank_unit_swapped
+     - RESULT_R22
    * - R2.3
      - PD pulsed with EN high leaves READY high on mid-scale codes, and PD during a search resumes
        at a lower bit.
@@ -151,7 +152,9 @@ test or run that covers it and where that stands. Figures name their run in the 
      - The measurement code passed cut and garbled input, misread the damping after a lone
        overshoot, took the start-up final value during HOLD, and let a settling tail bias the gain.
      - serious
-     - RESULT_FIX_R35
+     - Cut, shifted and garbled waveforms fail, post_noise checks its frequency, the damping comes
+       from the overshoot, the gain fit carries a settling tail, and the start-up band is referred
+       to the final value after READY, which the run shows to be final.
      - unit tests; the start-up benches prove their final value in their own runs
      - RESULT_R35
    * - R3.6
@@ -164,9 +167,11 @@ test or run that covers it and where that stands. Figures name their run in the 
    * - R3.7
      - Every leaf schematic was a grid of devices joined only by net labels.
      - minor
-     - RESULT_FIX_R37
+     - rx_core is redrawn with wires, and cal_div is now built from the div2 leaf with div_gate
+       and div_select, each drawn with wires. bias, lo_div2, lo_pulse, bb_buffer, offset_dac and
+       strongarm are still grids.
      - the schematic's PNG (doc/rx_core_schematic.png)
-     - RESULT_R37
+     - built for rx_core, div2, div_gate and div_select; open for the other six leaf cells
 
 Run time
 --------

@@ -19,10 +19,10 @@ reading:
 - rx960 at ff_cold misses S11 (-4.5 dB) and prints a quadrature of 43 degrees. Its waveforms
   show why: the baseband outputs sit at the rail for about 80 ns after the start and the Q pair
   is still 0.25 V apart at 300 ns, so the 100 to 300 ns window holds a settling tail and its
-  gain, S11 and quadrature are not valid figures. The bench does not settle at this crossing, and
-  neither the bench nor the circuit is mended yet. The gain of Q at ss_fast_passives (38.4 dB
-  against 29.7 dB for I) is likely the same effect; the run predates the tail term of the gain
-  fit.
+  gain, S11 and quadrature are not valid figures. The cause, found later at the slow corner, is
+  the deck's start with three B nodes floating away from 0 V; the receive-path decks now set them
+  to 0 V (design notes), but these crossings have not been run again. The gain of Q at
+  ss_fast_passives (38.4 dB against 29.7 dB for I) is likely the same effect.
 - The supply current row is stated at typical alone, so its value at ff_cold (6.14 mA) is no
   miss of that row.
 
