@@ -44,7 +44,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - FAST closes an NMOS clamp from RFIN to VSS while the LO runs.
      - startup (behind 100 pF) and startup_dc (DC-coupled)
-     - met: 222, 335 and 222 ns at tt, slow and fast against 400 ns, worse of the two sources
+     - met behind 100 pF: 222 and 224 ns at tt and slow in the sign-off run of commit cc95715;
+       DC-coupled, see R3.5
    * - DR5
      - A -30 dBm in-band tone leaves 4.4 mV at the output through the mute switch, so the residual
        reaches 10.4 mV.
@@ -110,7 +111,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - The core is drawn by layout/rx_core.py, and every bench that holds it simulates its
        extracted netlist. signoff/rx_core.toml judges DRC, LVS and the core's S11 at 960 MHz.
      - signoff/rx_core.toml; every row of signoff/vitra.toml; the layout fault bank_unit_swapped
-     - RESULT_R22
+     - met in the sign-off run of commit cc95715: DRC clean, LVS match and core960 met at every
+       corner (signoff/rx_core.toml, SIGNOFF PASS), and the layout fault is caught by LVS
    * - R2.3
      - PD pulsed with EN high leaves READY high on mid-scale codes, and PD during a search resumes
        at a lower bit.
@@ -127,13 +129,17 @@ test or run that covers it and where that stands. Figures name their run in the 
        the search, so the buffer's DC network is the same during the search and after it.
      - offset bench, 20 samples at three corners, the model's codes read on transistors after
        release; dacstep with the mute switch open and closed
-     - RESULT_R31
+     - met at every corner over 20 samples in the sign-off run of commit cc95715: the residual on
+       transistors after release is at most 2.56, 2.08 and 4.92 mV at tt, slow and fast (model
+       2.57, 2.08 and 4.90 mV); the DAC step with the mute switch open over closed is within 5%
+       at every corner in the sign-off run of commit d883f63
    * - R3.2
      - The always-on half unit only moved the code, so the residual reached 9.1 mV at fast.
      - serious
      - The half unit is switched on by MUTE low, and sent to VSS during the search.
      - offset bench at three corners; the logic bench case is pending
-     - RESULT_R32
+     - met: the release step at code 32 averages 1.63 mV at tt against a mean step of 3.27 mV, half
+       a step (offset bench, sign-off run of commit cc95715)
    * - R3.3
      - The DAC's PMOS enable switch passed VBP with its gate at 0 V, so the step at slow was
        0.90 mV against 3.07 mV at typical.
@@ -141,13 +147,17 @@ test or run that covers it and where that stands. Figures name their run in the 
      - An NMOS in parallel makes the switch a transmission gate, which passes the reference at
        every corner.
      - dacstep at three corners; the offset bench prints the range
-     - RESULT_R33
+     - the switch passes the reference at every corner, but the mean step over 20 samples is 3.27,
+       2.12 and 4.44 mV at tt, slow and fast, so slow over typical is 0.65 against the planned 0.8
+       to 1.2 (open, design notes); the smallest range is 39 mV at slow, where the offset before
+       trim is at most 15.9 mV (sign-off run of commit cc95715)
    * - R3.4
      - The offset before trim was close to the DAC's range (sigma 30 mV muted at slow).
      - serious
      - The common-mode feedback mirrors, the largest term through Rf, are sized by area.
      - offset bench prints the offset before trim of every sample
-     - RESULT_R34
+     - offset before trim at most 17.8, 15.9 and 19.6 mV at tt, slow and fast, with a sigma of
+       5.5 to 6.8 mV a channel over 20 samples (sign-off run of commit cc95715)
    * - R3.5
      - The measurement code passed cut and garbled input, misread the damping after a lone
        overshoot, took the start-up final value during HOLD, and let a settling tail bias the gain.
@@ -156,7 +166,9 @@ test or run that covers it and where that stands. Figures name their run in the 
        from the overshoot, the gain fit carries a settling tail, and the start-up band is referred
        to the final value after READY, which the run shows to be final.
      - unit tests; the start-up benches prove their final value in their own runs
-     - RESULT_R35
+     - the unit tests pass; startup is met at 222 to 224 ns at every corner, but startup_dc gives no
+       value at slow and the step at READY exceeds the 1% band at slow and fast (open, in
+       signoff/pending)
    * - R3.6
      - With DIVSEL high READY came 9.5 periods after EN, 2.43 us at 501 MHz.
      - minor
