@@ -22,12 +22,12 @@ SystemVerilog remove the baseband offset within 2 us of enable.
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` made on a clean clone of commit af7392b on 2026-12-20
-(`signoff run signoff/vitra.toml`, ended SIGNOFF OPEN after 64 minutes; the table is that run's
-spec/table.md). Every figure comes from the schematics of the leaf cells with estimated wire loads,
-simulated in ngspice at the typical, slow and fast corners: no block is drawn or extracted yet,
-and the real-number model does not exist yet, so no figure comes from it. Worst is the worst corner
-or the sigma of 30 fixed-seed samples.
+The table below is that of the sign-off run that `.ci/run` made on a clean clone of commit
+af7392b on 2026-12-20, before the offset path was repaired, the core was drawn and cal_div was
+rebuilt, so it describes the first circuit on schematics. No sign-off run of the present revision
+has finished yet. Block runs and the partial sign-off run of commit cc95715 give the present
+figures in the design review (doc/design_review.rst, cases R2.2 and R3.1 to R3.7), and the design
+notes give the causes of every change.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,14 +56,12 @@ or the sigma of 30 fixed-seed samples.
 | Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -9.25 | dBm | tt | -9.25 | -9.25 | met on the schematic (stretch) |
 | DAC step at the buffer output fully settled over the step 74 ns after the code change, muted with the LO held | at least 0.9, at most 1.1 | 0.93343 |  | tt | 0.93343 | 0.94699 | met on the schematic |
 
-Not measured yet: the residual offset, the calibration time and the model's agreement wait for the
-real-number model; the logic bench and the OpenROAD flow of vitra_cal are not built. These rows,
-the core layout and the planted faults of the model, the layout and the logic stand in
-`signoff/pending` with their reasons. The noise figure row is a stretch row and gates nothing: its
-frozen-phase estimate reads far above the limit because it does not see the 4-path conversion gain
-(see the design notes), so the noise figure is not known yet. At slow the DAC step at the buffer
-output is 0.90 mV against 3.07 mV at typical, because the DAC's enable switch limits its reference
-current there (see the design notes); that is open and stands in the offset row's pending reason.
+Since that run the offset bench and the model's offset path have been built, and the residual
+offset rows are met at three corners in the runs named in the design review. Open items stand in
+`signoff/pending` with their reasons: the calibration time and the model's agreement wait for the
+rest of the real-number model, the logic bench and the OpenROAD flow of vitra_cal are not built,
+and the common-mode step when READY releases MUTE and starts the LO exceeds the 1% start-up band
+at slow and fast. The noise figure row is a stretch row and gates nothing.
 
 ## Running it
 
