@@ -82,13 +82,14 @@ test: all unit signoff times
 # Run each block's shortest benches at the crossed corners and record the table, misses too
 CROSSED := ss_hot,ff_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
 CROSSED_BENCHES := rx960 loops dacstep comparator startup startup_dc
+CROSSED_JOBS ?= 8
 
 crossed: all
 	@mkdir -p build
-	-signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed > build/crossed.log 2>&1
+	-signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(CROSSED_JOBS) --out build/crossed > build/crossed.log 2>&1
 	@{ echo "# Crossed corners"; echo; \
 	   echo "Made by make crossed on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
-	   echo "signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED)."; \
+	   echo "signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(CROSSED_JOBS)."; \
 	   echo "The table and the lines below are that run's own output, misses included."; echo; \
 	   cat build/crossed/spec/table.md; echo; echo '```'; cat build/crossed.log; echo '```'; } > runs/crossed.md
 	@echo "wrote runs/crossed.md"
