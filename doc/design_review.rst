@@ -82,7 +82,7 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - Benches start near steady state and record at most one 500 ns window.
      - minutes of each bench in the CI run (Run time, below)
-     - missed: 312 CPU-minutes against 158 planned for the same benches, 64 minutes of CI against 30 (table below)
+     - missed: 310 bench minutes against 198 planned, 54 minutes of CI against 30 (CI run of cc95715, table below)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
@@ -188,12 +188,15 @@ test or run that covers it and where that stands. Figures name their run in the 
 Run time
 --------
 
-The CI run of commit af7392b on 2026-12-20 took 64 minutes on 8 cores. The minutes of each bench
-below come from that run's folder (`python3 -m vitra.run_times build/signoff/vitra`, which reads
-the time stamps of each run's command and log). Each ngspice run is single-threaded, and the load
-average read during the run stayed at or below about 8 on the 8 cores, so a run's minutes stand
-close to its CPU minutes. The plan gives 60 minutes
-for rx433 and rx960 together; the table splits them evenly.
+The CI run of commit cc95715 on 2026-12-20 took 54 minutes on 8 cores (make test, 3217 s, of
+which the netlists, the layout, the unit tests and signoff/rx_core.toml took about 7 minutes).
+The minutes of each bench below come from that run's folder
+(`python3 -m vitra.run_times build/signoff/vitra`, which reads the time stamps of each run's
+command and log). Each ngspice run is single-threaded, but eight ran at once on the 8 cores, so a
+run took longer than alone: startup at slow took 20 minutes in CI against 11 to 15 in a run of
+its own. The plan gives 60 minutes for rx433 and rx960 together; the table splits them evenly.
+The rx433 runs include its five mismatch samples, and offset counts each of its 20 samples at
+each of three corners as a run.
 
 .. list-table::
    :header-rows: 1
@@ -205,63 +208,76 @@ for rx433 and rx960 together; the table splits them evenly.
      - Planned, min
    * - chip
      - 3
-     - 52.5
-     - 140.7
+     - 24.6
+     - 64.1
      - 45
    * - comparator
      - 90
      - 0.1
-     - 8.8
+     - 6.1
      - 25
    * - dacstep
      - 3
-     - 1.7
-     - 5.0
+     - 3.1
+     - 9.0
      - not planned
    * - iip3
      - 1
-     - 11.7
-     - 11.7
+     - 8.1
+     - 8.1
      - 12
    * - loops
      - 3
-     - 1.4
-     - 4.0
+     - 1.0
+     - 2.8
      - 2
    * - loops, fault buffer_cmfb_uncompensated
      - 3
-     - 1.4
-     - 3.9
+     - 1.0
+     - 2.8
      - not planned
    * - noise
      - 3
      - 0.1
      - 0.3
      - 2
+   * - offset
+     - 60
+     - 0.7
+     - 29.6
+     - 40
    * - rx433
-     - 3
-     - 6.8
-     - 19.1
+     - 8
+     - 11.1
+     - 52.9
      - 30
    * - rx960
      - 3
-     - 9.6
-     - 26.9
+     - 12.6
+     - 36.2
      - 30
    * - startup
      - 3
-     - 33.9
-     - 91.3
+     - 21.7
+     - 57.7
      - 12
+   * - startup_dc
+     - 3
+     - 14.1
+     - 40.1
+     - not planned
    * - all
-     - 115
+     - 183
      -
-     - 311.7
-     - 158
+     - 309.7
+     - 198
 
-The receive-path benches, the comparator, the noise and the IIP3 run came in under the plan. The
-chip bench took three times its plan and startup almost eight times: both run the divider and the
-LO drivers, whose 40 ps edges set the time step over 600 ns (chip, with cal_div as well) and over
-two transients of 1040 ns (startup, one for each source). The longest single run, chip at fast with 52 minutes, bounds CI from below
-whatever the core count. Shorter windows or a lighter LO path in these two benches are still open.
+Against the first CI run (commit af7392b, 64 minutes, 312 bench minutes) the same bench minutes
+now carry the offset bench, the extracted core, the rx433 mismatch samples and the start-up with a
+DC-coupled source as a bench of its own. chip fell from 52.5 to 24.6 minutes at its longest run
+with the lighter divider (93 transistors against 260), and the start-up case that ran two
+transients of 1040 ns now runs as two benches of 1670 ns side by side. In that run signoff
+started the benches in the order of signoff/vitra.toml, so startup_dc began only at minute 32
+and ended last; the benches are now listed longest first. The 30 minute aim is missed: the
+bench minutes alone, spread evenly on 8 cores, come to about 39 minutes.
 
