@@ -118,12 +118,12 @@ C {lab_pin.sym} 380 660 0 0 {name=l62 lab=FAST}
 C {lab_pin.sym} 420 690 0 1 {name=l63 lab=SUMR}
 C {lab_pin.sym} 420 660 0 1 {name=l64 lab=VSS}
 T {W 8u: charges Cin well inside FAST at slow, small release kick} 490 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 660 0 0 {name=MFXPp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 660 0 0 {name=MFXPp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
 C {lab_pin.sym} 900 630 0 1 {name=l65 lab=SUMR}
 C {lab_pin.sym} 860 660 0 0 {name=l66 lab=FASTB}
 C {lab_pin.sym} 900 690 0 1 {name=l67 lab=XP}
 C {lab_pin.sym} 900 660 0 1 {name=l68 lab=SUMR}
-T {well on the switched node: no body effect at mid-rail} 970 650 0 0 0.2 0.2 {}
+T {W 32u, well on the switched node: the precharge path at slow, where the NMOS is off at mid-rail} 970 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 660 0 0 {name=MFIP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 1380 630 0 1 {name=l69 lab=INN}
 C {lab_pin.sym} 1340 660 0 0 {name=l70 lab=FAST}
@@ -194,12 +194,12 @@ C {lab_pin.sym} 1820 1100 0 0 {name=l108 lab=FAST}
 C {lab_pin.sym} 1860 1130 0 1 {name=l109 lab=SUMR}
 C {lab_pin.sym} 1860 1100 0 1 {name=l110 lab=VSS}
 T {W 8u: charges Cin well inside FAST at slow, small release kick} 1930 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 1100 0 0 {name=MFXNp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 1100 0 0 {name=MFXNp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
 C {lab_pin.sym} 2340 1070 0 1 {name=l111 lab=SUMR}
 C {lab_pin.sym} 2300 1100 0 0 {name=l112 lab=FASTB}
 C {lab_pin.sym} 2340 1130 0 1 {name=l113 lab=XN}
 C {lab_pin.sym} 2340 1100 0 1 {name=l114 lab=SUMR}
-T {well on the switched node: no body effect at mid-rail} 2410 1090 0 0 0.2 0.2 {}
+T {W 32u, well on the switched node: the precharge path at slow, where the NMOS is off at mid-rail} 2410 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=MFIN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 2820 1070 0 1 {name=l115 lab=INP}
 C {lab_pin.sym} 2780 1100 0 0 {name=l116 lab=FAST}
@@ -222,12 +222,12 @@ C {lab_pin.sym} 1340 1320 0 0 {name=l126 lab=SUMR}
 C {lab_pin.sym} 1380 1350 0 1 {name=l127 lab=SUMR}
 C {lab_pin.sym} 1380 1320 0 1 {name=l128 lab=VDD}
 T {copy of MPP: SUM level within 3 mV} 1450 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1320 0 0 {name=MNR l=0.13u w=3.45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.9143p ad=0.9143p ps=6.235u pd=6.235u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1320 0 0 {name=MNR l=0.13u w=3.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.861p ad=0.861p ps=5.935u pd=5.935u}
 C {lab_pin.sym} 1860 1290 0 1 {name=l129 lab=SUMR}
 C {lab_pin.sym} 1820 1320 0 0 {name=l130 lab=GR}
 C {lab_pin.sym} 1860 1350 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1860 1320 0 1 {name=l132 lab=VSS}
-T {W 3.45u: SUMR equals SUM at tt despite its higher drain, on only during FAST} 1930 1310 0 0 0.2 0.2 {}
+T {W 3.25u: SUMR within 2.5 mV of SUM at tt, slow and fast, as Rf carries the CMFB current; on only during FAST} 1930 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1320 0 0 {name=MGRn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2340 1290 0 1 {name=l133 lab=VBN}
 C {lab_pin.sym} 2300 1320 0 0 {name=l134 lab=FAST}
@@ -366,18 +366,18 @@ C {lab_pin.sym} 2300 2420 0 0 {name=l230 lab=MUTE}
 C {lab_pin.sym} 2340 2450 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 2340 2420 0 1 {name=l232 lab=VSS}
 T {MUTE: as MMP, for the other B node} 2410 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2420 0 0 {name=MXP l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2420 0 0 {name=MXP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 420 2390 0 1 {name=l213 lab=YP}
 C {lab_pin.sym} 380 2420 0 0 {name=l214 lab=MUTEB}
 C {lab_pin.sym} 420 2450 0 1 {name=l215 lab=INN}
 C {lab_pin.sym} 420 2420 0 1 {name=l216 lab=VSS}
-T {series switch, W 20u: 32 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current} 490 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=MXN l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+T {series switch, W 8u: 80 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current; small gate charge at READY} 490 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=MXN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 900 2390 0 1 {name=l217 lab=YN}
 C {lab_pin.sym} 860 2420 0 0 {name=l218 lab=MUTEB}
 C {lab_pin.sym} 900 2450 0 1 {name=l219 lab=INP}
 C {lab_pin.sym} 900 2420 0 1 {name=l220 lab=VSS}
-T {series switch, W 20u: 32 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current} 970 2410 0 0 0.2 0.2 {}
+T {series switch, W 8u: 80 ohm at slow beside Rin 3k; open in the search so Cin draws no DAC current; small gate charge at READY} 970 2410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2420 0 0 {name=MFYP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1380 2390 0 1 {name=l221 lab=YP}
 C {lab_pin.sym} 1340 2420 0 0 {name=l222 lab=FAST}
