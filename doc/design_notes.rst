@@ -173,8 +173,8 @@ The common-mode feedback rang at 38 MHz
 Releasing FAST moved the common mode by 10 to 18%
    Shorting Rf, or tying the coupling-capacitor node to the output, left the coupling capacitors
    about 130 mV off the SUM level. A replica of the SUM level, on only during FAST, now charges
-   them. It is tuned at typical, so its error at the other corners sets the residual after release
-   (0.2 to 0.5%).
+   them. It was tuned at typical, so its error at the other corners set the residual after
+   release; it is now centred over the three corners (see the common-mode step at READY).
 
 Mid-rail switches failed at slow
    Body effect at 1.08 V made a switch in series with Rin cut the slow-corner gain to 1.67, so that
@@ -193,7 +193,7 @@ The offset was trimmed in another circuit than the one that runs
 Shorting the B nodes spoilt the step at the strobe
    With the B nodes shorted, the coupling capacitors (16 pF differential) loaded SUM through Rin
    for about 150 ns, and the settled step came out 1.22 times the step at the strobe. MXP and MXN
-   (NMOS, W 20 um, 32 ohm at slow) now open the coupling capacitors from the B nodes while MUTE is
+   (NMOS, W 20 um at first, now 8 um; see the common-mode step at READY) now open the coupling capacitors from the B nodes while MUTE is
    high, so Rin carries no current during the search, and MFYP and MFYN (W 4 um) let the replica
    precharge the capacitors during FAST. Settled over strobe is 0.99 to 1.01 at every corner, and
    the DC network is the same during the search and after it.
@@ -348,12 +348,29 @@ The start-up final value was taken during HOLD
    second EN pulse of the old deck is gone, because the bench drives the logic's pins itself and
    cannot show that vitra_cal recalibrates. That case belongs to the logic bench.
 
-The common mode steps at READY (open)
+The common mode stepped at READY
    settle_ns counts from EN until READY when a signal is already in its band there, and the step
    that READY causes, when MUTE falls and the LO starts, is printed apart as release_pct and held
-   by its own row. At slow with the source behind 100 pF the common mode steps by about 1.2% and
-   recovers with a 60 to 70 ns time constant, so it leaves the 1% band for a few nanoseconds. The
-   cause is not analysed yet. Counted in settle_ns, the figure at slow would be about 1420 ns.
+   by its own row. In the CI run of cc95715 that step was 2.43% at slow and 1.13% at fast, and
+   with the source DC-coupled the slow run had not settled by its end. Scratch runs at slow with
+   READY moved to 700 ns and the buffer's inner nodes probed split it: with the LO started alone
+   the common mode did not move, with MUTE released alone it rose as with both. The cause was the
+   precharge of the coupling capacitors. During FAST the replica drives their X side while MFYP
+   and MFYN hold the Y side at VSS; after FAST, Y floats and follows X, so any difference between
+   X at the end of FAST and SUM's settled level stays on Y through the search. At READY, MXP and
+   MXN tie Y to the B node at 0 V and the capacitors pass that difference to SUM through Rin. Y sat
+   at +10.6 mV at slow and +4.9 mV at fast, and the common mode rose by 14 and 7.6 mV. At slow
+   the 8 um transmission gate from the replica to X passed little at mid-rail (its NMOS is off
+   and its PMOS near threshold; about 11 kOhm from the charging current at 200 ns), so X ended
+   FAST 10 mV short. At fast the replica sat 4.7 mV below SUM, because Rf carries the
+   common-mode feedback's current, about 2 uA at slow, 7 uA at typical and 13 uA at fast.
+   Fixes: the PMOS of MFXP and MFXN is 32 um (4 fingers), MNR is 3.25 um instead of 3.45 um, which
+   put Y at -1.7, -2.5 and +0.6 mV at slow, typical and fast in the scratch runs, and MXP and MXN
+   are 8 um instead of 20 um (80 ohm at slow beside Rin's 3 kOhm), because their gate charge at
+   READY alone dipped the common mode by 3 to 6 mV within 3 ns. A dummy NMOS on each Y node,
+   driven by MUTE, did not lower the step further and was left out. Block runs of startup and
+   startup_dc at tt, slow and fast on commit 577bbb4: release_pct 0.34 to 0.47%, settle_ns 226.8
+   to 227.1 ns, and each run's final value is shown final.
 
 VBN sets the start-up time
    settle_ns is 222 ns at most corners because VBN kicks by more than 1% when FAST opens at 1.5

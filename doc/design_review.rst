@@ -166,9 +166,10 @@ test or run that covers it and where that stands. Figures name their run in the 
        from the overshoot, the gain fit carries a settling tail, and the start-up band is referred
        to the final value after READY, which the run shows to be final.
      - unit tests; the start-up benches prove their final value in their own runs
-     - the unit tests pass; startup is met at 222 to 224 ns at every corner, but startup_dc gives no
-       value at slow and the step at READY exceeds the 1% band at slow and fast (open, in
-       signoff/pending)
+     - the unit tests pass; the step at READY exceeded the 1% band at slow and fast until the
+       coupling capacitors' precharge was mended (design notes); block runs of 577bbb4 at tt, slow
+       and fast: settle_ns 227 ns at most and the step at READY 0.47% at most, with the source
+       behind 100 pF and DC-coupled
    * - R3.6
      - With DIVSEL high READY came 9.5 periods after EN, 2.43 us at 501 MHz.
      - minor

@@ -73,10 +73,9 @@ doc/rx_core_schematic.png.
 
 Open items, each in `signoff/pending` with its reason: the calibration time and the model's
 agreement wait for the rest of the real-number model, and the logic bench and the OpenROAD flow of
-vitra_cal are not built. When READY releases MUTE and starts the LO, the baseband common mode
-steps by more than the 1% start-up band at slow and at fast, and with the source DC-coupled at
-slow it has not settled by the end of its run, so that start-up row gives no value there. The
-settling rows count from EN until READY and the step at READY has its own rows. At slow the DAC
+vitra_cal are not built. The settling rows count from EN until READY and the step at READY has
+its own rows; the table's start-up misses come from the run of cc95715, before the coupling
+capacitors' precharge was mended (design notes). At slow the DAC
 step is about two thirds of the step at typical, against a planned 0.8 to 1.2, because the
 constant-gm reference falls there (design notes); the residual rows hold. The noise figure row is
 a stretch row and gates nothing: its frozen-phase estimate does not see the 4-path conversion gain,
