@@ -6,8 +6,8 @@ Vitra start-up from enable, source behind 100 pF, fLO 433 MHz
 
 .control
 set num_threads=1
-save on mute xfront.vbn bbip bbin bbqp bbqn
+save on mute xfront.vbn xfront.xbias.vr bbip bbin bbqp bbqn
 tran 100p 1670n
-wrdata startup.txt v(on) v(mute) v(xfront.vbn) (v(bbip)+v(bbin))/2 (v(bbqp)+v(bbqn))/2
+wrdata startup.txt v(on) v(mute) v(xfront.vbn) v(xfront.xbias.vr) (v(bbip)+v(bbin))/2 (v(bbqp)+v(bbqn))/2
 .endc
 .end

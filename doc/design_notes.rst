@@ -223,14 +223,25 @@ The DAC reference starved at slow
    NMOS (MSn, W 2 um) now sits in parallel with it, and the pair passes the whole current at every
    corner (IREFI at 0.45 V at slow).
 
-The DAC step still falls to 0.66 of typical at slow (open)
-   With the switch mended, the step is 3.35 mV at typical, 2.20 mV at slow and 4.51 mV at fast in
-   block runs of dacstep, against a planned 0.8 to 1.2 of typical. The cause is now the bias
-   cell: the constant-gm reference's current falls to 0.62 of typical at slow. The DAC's range at
-   slow is therefore about +-70 mV instead of +-100 mV, still about 7 sigma of the offset before
-   trim, and the residual row holds. The fix belongs in the bias cell, with a DAC reference that
-   follows 1/R of the rppd, so that the step, a current times Rf, no longer moves with the
-   resistor corner. Stacking two gate voltages in offset_dac does not fit in 1.08 V at slow.
+The DAC step fell to 0.66 of typical at slow
+   With the switch mended, the step was 3.35 mV at typical, 2.20 mV at slow and 4.51 mV at fast in
+   block runs of dacstep, against a planned 0.8 to 1.2 of typical. The cause was the bias cell:
+   the step is a current times Rf, and the constant-gm current goes as 1/(mu R^2), so the step
+   went as 1/(mu R), low when cold and resistive, high when hot. Stacking two gate voltages in
+   offset_dac does not fit in 1.08 V at slow. The bias cell now adds a second branch: MA's Vgs
+   across R1 (rppd, like Rf), held there by the follower MB and the mirror MPZ, MPY, with MPO
+   feeding the sum into M8. Its share of the step goes as Vgs times Rf/R1, high when cold, so the
+   two shares cancel: M7 is 0.56 um instead of 1.6 um and the Vgs branch carries about 60% of IREF
+   at typical. An operating-point scratch deck of the bias cell and a DAC reference diode, reading
+   IREF times the resistance of Rf's geometry, gave 0.98 and 1.01 of typical at slow and fast and
+   0.87 to 1.11 at the five crossed corners, against 0.69 and 1.33 before. The branch has its own
+   start-up (MS5 to MS7, as for the constant-gm loop) and is cleared by ON (MD5, MD6). Without CY
+   the loop through MPY ran as a relaxation oscillator with the start-up at fast (period about
+   200 ns); 0.6 pF on VY holds it, and a transient from EN reached the operating point's IREF by
+   100 ns at tt, slow and fast. The start-up benches now also print vdac_ns, the settling of M8's
+   gate. Block runs of dacstep on the new bias cell: 3.32 mV at typical, 3.11 mV at slow (0.94)
+   and 3.41 mV at fast (1.03). A project row, dac_step_size, holds the step within 0.8 to 1.2 of
+   the planned 3.35 mV at every corner.
 
 The half unit did not round the search
    An always-on half unit only moved the code. Its switch MSH now takes MUTE as its gate, so the

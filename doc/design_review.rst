@@ -146,11 +146,11 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - An NMOS in parallel makes the switch a transmission gate, which passes the reference at
        every corner.
-     - dacstep at three corners; the offset bench prints the range
-     - the switch passes the reference at every corner, but the mean step over 20 samples is 3.27,
-       2.12 and 4.44 mV at tt, slow and fast, so slow over typical is 0.65 against the planned 0.8
-       to 1.2 (open, design notes); the smallest range is 39 mV at slow, where the offset before
-       trim is at most 15.9 mV (sign-off run of commit cc95715)
+     - dacstep at three corners (row dac_step_size); the offset bench prints the range
+     - the switch passes the reference at every corner; with the constant-gm reference alone the
+       step at slow was 0.65 of typical (sign-off run of commit cc95715), so the bias cell gained a
+       Vgs-over-R branch (design notes); block runs of dacstep give 3.32, 3.11 and 3.41 mV at tt,
+       slow and fast, held by the row dac_step_size
    * - R3.4
      - The offset before trim was close to the DAC's range (sigma 30 mV muted at slow).
      - serious

@@ -11,7 +11,9 @@ SUPPLY = 1.2
 ENABLE = 10e-9
 READY = ENABLE + 9.5 * 64 / 433e6
 STOP = READY + 260e-9
-FINALS = {"vbn": 0.5, "cm_i": 0.6, "cm_q": 0.62}
+FINALS = {"vbn": 0.5, "vdac": 0.7, "cm_i": 0.6, "cm_q": 0.62}
+# A signal that a test leaves out settles with this time constant
+DEFAULT_TAU = 10e-9
 
 
 def write_wrdata(path, time, columns):
@@ -33,9 +35,12 @@ def startup_file(path, waves=None, taus=None, stop=STOP, enable=((ENABLE, None),
         on[(time >= rise) & (time < (fall if fall is not None else math.inf))] = SUPPLY
     mute = np.where((time >= enable[0][0]) & (time < ready), SUPPLY, 0.0)
     if waves is None:
-        waves = {name: exponential(time, FINALS[name], tau) for name, tau in zip(post_startup.SETTLED, taus)}
-    else:
-        waves = {name: waves[name](time) for name in post_startup.SETTLED}
+        named = [name for name in post_startup.SETTLED if name != "vdac"]
+        waves = {name: (lambda time, final=FINALS[name], tau=tau: exponential(time, final, tau))
+                 for name, tau in zip(named, taus)}
+    default = {name: (lambda time, final=FINALS[name]: exponential(time, final, DEFAULT_TAU))
+               for name in post_startup.SETTLED}
+    waves = {name: waves.get(name, default[name])(time) for name in post_startup.SETTLED}
     write_wrdata(path, time, [on, mute] + [waves[name] for name in post_startup.SETTLED])
 
 

@@ -6,8 +6,9 @@ import sys
 
 from vitra import measure
 
-SIGNALS = ["on", "mute", "vbn", "cm_i", "cm_q"]
-SETTLED = ["vbn", "cm_i", "cm_q"]
+# vdac is the gate of the DAC reference mirror in the bias cell, whose Vgs branch starts on its own
+SIGNALS = ["on", "mute", "vbn", "vdac", "cm_i", "cm_q"]
+SETTLED = ["vbn", "vdac", "cm_i", "cm_q"]
 
 
 def control_edges(signals, supply):

@@ -75,9 +75,9 @@ Open items, each in `signoff/pending` with its reason: the calibration time and 
 agreement wait for the rest of the real-number model, and the logic bench and the OpenROAD flow of
 vitra_cal are not built. The settling rows count from EN until READY and the step at READY has
 its own rows; the table's start-up misses come from the run of cc95715, before the coupling
-capacitors' precharge was mended (design notes). At slow the DAC
-step is about two thirds of the step at typical, against a planned 0.8 to 1.2, because the
-constant-gm reference falls there (design notes); the residual rows hold. The noise figure row is
+capacitors' precharge was mended (design notes). The DAC step in the table's run was 0.65 of
+typical at slow; the bias cell now gives the DAC a reference that follows the resistors, and the
+step holds within 0.8 to 1.2 of typical (row dac_step_size, design notes). The noise figure row is
 a stretch row and gates nothing: its frozen-phase estimate does not see the 4-path conversion gain,
 so the noise figure is not known yet. Runs at crossed corners are in runs/crossed.md.
 
