@@ -288,8 +288,9 @@ The receive-path benches started with three B nodes floating
    first LO pulses pulled them to 0 V and drove both buffers into the rail for about 200 ns, well
    into the 100 to 300 ns window. The decks now set the B nodes to 0 V, where the running LO holds
    them, with .ic. Block runs after the change give S11 of -11.3 dB (433 MHz) and -7.6 dB (960
-   MHz) at slow, with the quadrature within 1 degree of 90. The same start explains the miss of
-   rx960 at ff and -40 C in runs/crossed.md, which was made before the change.
+   MHz) at slow, with the quadrature within 1 degree of 90. The same start explained a miss of
+   rx960 at ff and -40 C in the first crossed-corner run; the run of 9d96447 in runs/crossed.md
+   gives 32.0 dB and -15.1 dB there.
 
 The offset bench searches on the model and trims the transistors
    Each sample runs three decks and one logic simulation in its own folder (vitra/offset.py). The
@@ -382,6 +383,21 @@ The common mode stepped at READY
    driven by MUTE, did not lower the step further and was left out. Block runs of startup and
    startup_dc at tt, slow and fast on commit 577bbb4: release_pct 0.34 to 0.47%, settle_ns 226.8
    to 227.1 ns, and each run's final value is shown final.
+
+The replica misses at ss, 1.08 V and 85 C (open)
+   The crossed-corner run of 9d96447 (runs/crossed.md) gives a step at READY of 1.62% at ss,
+   1.08 V, 85 C, and 0.82 to 0.88% at ss, 1.08 V, -40 C with fast passives; with the source
+   DC-coupled the ss, 85 C run is not final by its end. The five other crossings and the three
+   locked corners stay within 0.5%. In a scratch run at ss and 85 C, Y sat at -7.0 mV before
+   READY: the replica then lies 5.5 mV above SUM, the other way from fast. The replica's error
+   has two parts that change with the corner: Rf carries the common-mode feedback's current, and
+   the replica's drains sit at other voltages than the buffer's (SUMR against OUT), so channel-length
+   modulation weighs differently. A second attempt, in scratch runs only, fed copies of the
+   feedback's injection devices (MCP and MKP, gates on CX and CW) into SUMR and made MNR equal to
+   MNP: Y was -0.9 mV at ss and 85 C, +0.8 mV at ss, -40 C with fast passives and +1.9 mV at slow,
+   but +6.5 mV at fast, where the step grew to 1.38%. It was not kept, because it misses at a
+   locked corner. The next attempt is a replica with its own Rf and a separate drain node, so that
+   its drains sit where the buffer's do; it must still precharge 32 pF within FAST.
 
 VBN sets the start-up time
    settle_ns is 222 ns at most corners because VBN kicks by more than 1% when FAST opens at 1.5

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
-cases at the worst corner and reported only faults they could show. A second reading of the plan
+The plan was reviewed before design work. The review worked concrete cases at the worst corner
+and reports only faults it could show. A second reading of the plan
 added the cases marked R2, and a review of the first circuit added those marked R3. The table gives each failing case, its severity, the fix as built, the
 test or run that covers it and where that stands. Figures name their run in the datasheet.
 
@@ -185,6 +185,26 @@ test or run that covers it and where that stands. Figures name their run in the 
        strongarm are still grids.
      - the schematic's PNG (doc/rx_core_schematic.png)
      - built for rx_core, div2, div_gate and div_select; open for the other six leaf cells
+
+Crossed corners
+---------------
+
+`make crossed` runs rx960, loops, dacstep, comparator, startup and startup_dc at five crossings
+of the specification's ranges: ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and
+85 C, and ss and ff with the resistor and capacitor corners swapped. It is never part of CI. Its
+last run, on commit 9d96447, is runs/crossed.md, misses included. What failed there:
+
+- The common-mode step at READY is 1.62% at ss, 1.08 V, 85 C (row startup_release, 1%), and with
+  the source DC-coupled that run is not final by its end, so startup_433_dc and
+  startup_release_dc give no value there. The replica that precharges the coupling capacitors
+  lies 5.5 mV above SUM at that corner (design notes). Listed, not mended.
+- The supply current is 6.04 mA at ff, 1.32 V, -40 C. The specification states the row at
+  typical alone, where it is met; the crossed configuration applies every row at every corner.
+
+Every other row is met at every crossing, the DAC step included (2.82 to 3.98 mV against 2.68 to
+4.02 mV). Two earlier runs failed elsewhere and were mended: rx960 at ff and -40 C did not settle
+(floating B nodes at the start of the deck), and the step at READY was 1.15% at ff with slow
+passives before the precharge of the coupling capacitors was mended.
 
 Run time
 --------

@@ -79,7 +79,8 @@ capacitors' precharge was mended (design notes). The DAC step in the table's run
 typical at slow; the bias cell now gives the DAC a reference that follows the resistors, and the
 step holds within 0.8 to 1.2 of typical (row dac_step_size, design notes). The noise figure row is
 a stretch row and gates nothing: its frozen-phase estimate does not see the 4-path conversion gain,
-so the noise figure is not known yet. Runs at crossed corners are in runs/crossed.md.
+so the noise figure is not known yet. Runs at crossed corners are in runs/crossed.md: there the
+step at READY is 1.62% at ss, 1.08 V, 85 C, a listed miss (design review, Crossed corners).
 
 ## Running it
 

@@ -1,74 +1,72 @@
 # Crossed corners
 
-This record is not the output of `make crossed`. It comes from one direct run of four of that
-target's benches, on commit be70978 on 2026-12-20, before the start-up benches, the mended
-measurement code, the new cal_div and the B-node clamps were merged:
-
-    signoff sim runs/crossed.toml rx960 loops dacstep comparator \
-        --corner ss_hot,ff_cold,ff_low_hot,ss_fast_passives,ff_slow_passives -j 4
-
-The corners are those of runs/crossed.toml: ss at 1.08 V and 85 C (ss_hot), ff at 1.32 V and
--40 C (ff_cold), ff at 1.08 V and 85 C (ff_low_hot), ss at 1.08 V and -40 C with the fast
-resistor and capacitor corners (ss_fast_passives), and ff at 1.32 V and 85 C with the slow ones
-(ff_slow_passives). The startup, startup_dc and chip benches were not run at these corners, so
-the bias start-up, the common mode at READY and cal_div are not covered here.
-
-The table and the lines below are that run's own output, misses included. Two misses need a
-reading:
-
-- rx960 at ff_cold misses S11 (-4.5 dB) and prints a quadrature of 43 degrees. Its waveforms
-  show why: the baseband outputs sit at the rail for about 80 ns after the start and the Q pair
-  is still 0.25 V apart at 300 ns, so the 100 to 300 ns window holds a settling tail and its
-  gain, S11 and quadrature are not valid figures. The cause, found later at the slow corner, is
-  the deck's start with three B nodes floating away from 0 V; the receive-path decks now set them
-  to 0 V (design notes), but these crossings have not been run again. The gain of Q at
-  ss_fast_passives (38.4 dB against 29.7 dB for I) is likely the same effect.
-- The supply current row is stated at typical alone, so its value at ff_cold (6.14 mA) is no
-  miss of that row.
+Made by make crossed on 2026-12-20 from commit 9d96447:
+signoff sim runs/crossed.toml rx960 loops dacstep comparator startup startup_dc --corner ss_hot,ff_cold,ff_low_hot,ss_fast_passives,ff_slow_passives -j 8.
+The table and the lines below are that run's own output, misses included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 29.181 | dB | ss_hot | 29.181 | 33.309 | met on the schematic |
-| S11 at 960 MHz | at most -6 | -4.5282 | dB | ff_cold | -12.787 | -4.5282 | missed on the schematic |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 18.541 | dB | ff_low_hot | 18.541 | 23.609 | met on the schematic |
-| Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 6.1449 | mA | ff_cold | 3.8588 | 6.1449 | missed on the schematic |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 29.323 | dB | ss_hot | 29.323 | 32.034 | met on the schematic |
+| S11 at 960 MHz | at most -6 | -7.6654 | dB | ss_hot | -15.143 | -7.6654 | met on the schematic |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 18.873 | dB | ss_fast_passives | 18.873 | 23.79 | met on the schematic |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 241.33 | ns | ss_hot | 226.01 | 241.33 | met on the schematic |
+| Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 6.0445 | mA | ff_cold | 3.8702 | 6.0445 | missed on the schematic |
 | StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 2.1119 | mV | ss_hot, sigma of 30 samples | 0.83083 | 2.1119 | met on the schematic |
-| Phase margin of the Gm inverter's feedback loop | at least 45 | 52.59 | deg | ss_hot | 52.59 | 57.73 | met on the schematic |
-| Phase margin of the baseband buffer's differential loop | at least 45 | 76.35 | deg | ss_hot | 76.35 | 76.35 | met on the schematic |
-| Phase margin of the baseband buffer's common-mode loop | at least 45 | 66.36 | deg | ss_hot | 66.36 | 70.16 | met on the schematic |
-| DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99257 |  | ff_low_hot | 0.99257 | 1.0039 | met on the schematic |
-| Settled DAC step with the mute switch open over the step with it closed, LO held | at least 0.95, at most 1.05 | 1.0003 |  | ff_slow_passives | 0.99999 | 1.0003 | met on the schematic |
+| Phase margin of the Gm inverter's feedback loop | at least 45 | 59.34 | deg | ff_cold | 59.34 | 62.75 | met on the schematic |
+| Phase margin of the baseband buffer's differential loop | at least 45 | 70.9 | deg | ss_hot | 70.9 | 70.9 | met on the schematic |
+| Phase margin of the baseband buffer's common-mode loop | at least 45 | 66.4 | deg | ss_hot | 66.4 | 70.17 | met on the schematic |
+| DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.9927 |  | ff_low_hot | 0.9927 | 1.0043 | met on the schematic |
+| Settled DAC step with the mute switch open over the step with it closed, LO held | at least 0.95, at most 1.05 | 0.99965 |  | ff_low_hot | 0.99965 | 1 | met on the schematic |
+| Settled DAC step at the buffer output, mute switch open, LO held, within 0.8 to 1.2 of 3.35 mV | at least 2.68, at most 4.02 | 3.98 | mV | ff_cold | 2.8159 | 3.98 | met on the schematic |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 |  | ns |  |  |  | not measured |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 1.6157 | % | ss_hot | 0.3752 | 1.6157 | missed on the schematic |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 |  | % |  |  |  | not measured |
 
 ```
-rx960 ss_hot: idd=-0.0038588, idd_ma=3.8588, gain_db=29.181, gain_i_db=29.362, gain_q_db=29.181, quadrature_deg=89.35, rejection_db=23.599, s11_db=-7.5979, width_ps=198.28, overlap_ps=0
-rx960 ff_cold: idd=-0.0061449, idd_ma=6.1449, gain_db=33.309, gain_i_db=33.309, gain_q_db=37.639, quadrature_deg=43.102, rejection_db=20.104, s11_db=-4.5282, width_ps=221.13, overlap_ps=0
-rx960 ff_low_hot: idd=-0.0052281, idd_ma=5.2281, gain_db=29.967, gain_i_db=30.12, gain_q_db=29.967, quadrature_deg=88.404, rejection_db=18.541, s11_db=-11.413, width_ps=234.01, overlap_ps=0
-rx960 ss_fast_passives: idd=-0.0041863, idd_ma=4.1863, gain_db=29.683, gain_i_db=29.683, gain_q_db=38.447, quadrature_deg=90.867, rejection_db=18.965, s11_db=-12.787, width_ps=233.39, overlap_ps=0
-rx960 ff_slow_passives: idd=-0.0058662, idd_ma=5.8662, gain_db=31.282, gain_i_db=31.282, gain_q_db=31.355, quadrature_deg=88.265, rejection_db=23.609, s11_db=-10.625, width_ps=207.02, overlap_ps=0
+rx960 ss_hot: idd=-0.0038702, idd_ma=3.8702, gain_db=29.323, gain_i_db=29.441, gain_q_db=29.323, quadrature_deg=88.385, gain_imbalance_db=0.1184, phase_imbalance_deg=1.6153, rejection_db=23.79, s11_db=-7.6654, width_ps=198.27, overlap_ps=0
+rx960 ff_cold: idd=-0.0060445, idd_ma=6.0445, gain_db=32.034, gain_i_db=32.067, gain_q_db=32.034, quadrature_deg=89.66, gain_imbalance_db=0.0337, phase_imbalance_deg=0.34, rejection_db=19.1, s11_db=-15.143, width_ps=220.95, overlap_ps=0
+rx960 ff_low_hot: idd=-0.0052305, idd_ma=5.2305, gain_db=30.195, gain_i_db=30.222, gain_q_db=30.195, quadrature_deg=89.542, gain_imbalance_db=0.027, phase_imbalance_deg=0.4576, rejection_db=18.874, s11_db=-11.842, width_ps=234.01, overlap_ps=0
+rx960 ss_fast_passives: idd=-0.0039975, idd_ma=3.9975, gain_db=30.021, gain_i_db=30.105, gain_q_db=30.021, quadrature_deg=89.047, gain_imbalance_db=0.0833, phase_imbalance_deg=0.9534, rejection_db=18.873, s11_db=-10.664, width_ps=233.36, overlap_ps=0
+rx960 ff_slow_passives: idd=-0.005869, idd_ma=5.869, gain_db=31.395, gain_i_db=31.395, gain_q_db=31.428, quadrature_deg=89.643, gain_imbalance_db=0.0327, phase_imbalance_deg=0.3566, rejection_db=23.776, s11_db=-11.262, width_ps=207.02, overlap_ps=0
+startup ss_hot: ready_ns=1404.2, vbn_ns=221.98, vbn_release_pct=0.1987, vbn_remaining_pct=0.0245, vdac_ns=27.3, vdac_release_pct=-0.0349, vdac_remaining_pct=-0.0001, cm_i_ns=241.33, cm_i_release_pct=-1.5708, cm_i_remaining_pct=0.0402, cm_q_ns=241.31, cm_q_release_pct=-1.6157, cm_q_remaining_pct=0.0379, settle_ns=241.33, release_pct=1.6157
+startup ff_cold: ready_ns=1404.2, vbn_ns=222.15, vbn_release_pct=0.3752, vbn_remaining_pct=-0, vdac_ns=12.98, vdac_release_pct=-0.009, vdac_remaining_pct=0, cm_i_ns=226.01, cm_i_release_pct=-0.1041, cm_i_remaining_pct=-0.0064, cm_q_ns=226.01, cm_q_release_pct=0.1331, cm_q_remaining_pct=-0.0149, settle_ns=226.01, release_pct=0.3752
+startup ff_low_hot: ready_ns=1404.2, vbn_ns=221.91, vbn_release_pct=-0.2598, vbn_remaining_pct=0.003, vdac_ns=32.13, vdac_release_pct=-0.01, vdac_remaining_pct=-0, cm_i_ns=227.11, cm_i_release_pct=-0.4951, cm_i_remaining_pct=0.0037, cm_q_ns=227.12, cm_q_release_pct=-0.4608, cm_q_remaining_pct=0.0084, settle_ns=227.12, release_pct=0.4951
+startup ss_fast_passives: ready_ns=1404.2, vbn_ns=221.94, vbn_release_pct=0.1882, vbn_remaining_pct=0.0006, vdac_ns=28.87, vdac_release_pct=-0.0452, vdac_remaining_pct=-0, cm_i_ns=226.82, cm_i_release_pct=-0.8177, cm_i_remaining_pct=0.0054, cm_q_ns=226.82, cm_q_release_pct=-0.8752, cm_q_remaining_pct=0.0038, settle_ns=226.82, release_pct=0.8752
+startup ff_slow_passives: ready_ns=1404.2, vbn_ns=222.33, vbn_release_pct=0.4128, vbn_remaining_pct=-0.0024, vdac_ns=39.71, vdac_release_pct=-0.0081, vdac_remaining_pct=-0, cm_i_ns=227.43, cm_i_release_pct=0.3407, cm_i_remaining_pct=-0.0058, cm_q_ns=227.43, cm_q_release_pct=0.3966, cm_q_remaining_pct=-0.0074, settle_ns=227.43, release_pct=0.4128
 comparator ss_hot mismatch: offset_mv=-4.2734..4.1328(sigma 2.11)
 comparator ff_cold mismatch: offset_mv=-2.0391..2.1641(sigma 1.16)
 comparator ff_low_hot mismatch: offset_mv=-2.3516..2.5547(sigma 1.37)
 comparator ss_fast_passives mismatch: offset_mv=-1.8359..1.4297(sigma 0.831)
 comparator ff_slow_passives mismatch: offset_mv=-3.1328..3.2734(sigma 1.64)
-loops ss_hot: lna_off_pm_deg=76.35, lna_on_pm_deg=52.59, lna_pm_deg=52.59, buffer_dm_pm_deg=76.35, buffer_cm_pm_deg=66.36
-loops ff_cold: lna_off_pm_deg=76.35, lna_on_pm_deg=57.73, lna_pm_deg=57.73, buffer_dm_pm_deg=76.35, buffer_cm_pm_deg=70.16
-loops ff_low_hot: lna_off_pm_deg=76.35, lna_on_pm_deg=53.91, lna_pm_deg=53.91, buffer_dm_pm_deg=76.35, buffer_cm_pm_deg=67.2
-loops ss_fast_passives: lna_off_pm_deg=76.35, lna_on_pm_deg=54.92, lna_pm_deg=54.92, buffer_dm_pm_deg=76.35, buffer_cm_pm_deg=68.97
-loops ff_slow_passives: lna_off_pm_deg=76.35, lna_on_pm_deg=57.19, lna_pm_deg=57.19, buffer_dm_pm_deg=76.35, buffer_cm_pm_deg=68.56
-dacstep ss_hot: closed_before=0.0013107, closed_strobe=0.0039582, closed_settled=0.0039685, strobe_closed_mv=2.6474, step_closed_mv=2.6578, settled_over_strobe=1.0039, open_before=0.0026394, open_settled=0.0052972, step_open_mv=2.6578, open_over_closed=1, half_unit_mv=1.3287
-dacstep ff_cold: closed_before=0.0020766, closed_strobe=0.006267, closed_settled=0.0062554, strobe_closed_mv=4.1904, step_closed_mv=4.1787, settled_over_strobe=0.99722, open_before=0.004166, open_settled=0.0083447, step_open_mv=4.1787, open_over_closed=1, half_unit_mv=2.0893
-dacstep ff_low_hot: closed_before=0.0018152, closed_strobe=0.0055036, closed_settled=0.0054761, strobe_closed_mv=3.6883, step_closed_mv=3.6609, settled_over_strobe=0.99257, open_before=0.0036384, open_settled=0.0072999, step_open_mv=3.6616, open_over_closed=1.0002, half_unit_mv=1.8231
-dacstep ss_fast_passives: closed_before=0.0011065, closed_strobe=0.0034171, closed_settled=0.00341, strobe_closed_mv=2.3106, step_closed_mv=2.3035, settled_over_strobe=0.99693, open_before=0.0022583, open_settled=0.0045617, step_open_mv=2.3035, open_over_closed=0.99999, half_unit_mv=1.1517
-dacstep ff_slow_passives: closed_before=0.0022113, closed_strobe=0.0066336, closed_settled=0.0066475, strobe_closed_mv=4.4223, step_closed_mv=4.4363, settled_over_strobe=1.0032, open_before=0.0044183, open_settled=0.008856, step_open_mv=4.4377, open_over_closed=1.0003, half_unit_mv=2.207
-row gain_960, met on the schematic: 29.1812 dB (at least 20) at ss_hot; 5 values from 29.181 to 33.309
-row s11_960, missed on the schematic: -4.5282 dB (at most -6) at ff_cold; 5 values from -12.787 to -4.5282, 1 outside
-row rejection_960, met on the schematic: 18.5411 dB (at least 15) at ff_low_hot; 5 values from 18.541 to 23.609
-row supply_current, missed on the schematic: 6.144908 mA (at most 6) at ff_cold; 5 values from 3.8588 to 6.1449, 1 outside
+loops ss_hot: lna_off_pm_deg=70.9, lna_on_pm_deg=62.75, lna_pm_deg=62.75, buffer_dm_pm_deg=70.9, buffer_cm_pm_deg=66.4
+loops ff_cold: lna_off_pm_deg=70.9, lna_on_pm_deg=59.34, lna_pm_deg=59.34, buffer_dm_pm_deg=70.9, buffer_cm_pm_deg=70.17
+loops ff_low_hot: lna_off_pm_deg=70.9, lna_on_pm_deg=62.04, lna_pm_deg=62.04, buffer_dm_pm_deg=70.9, buffer_cm_pm_deg=67
+loops ss_fast_passives: lna_off_pm_deg=70.9, lna_on_pm_deg=61.51, lna_pm_deg=61.51, buffer_dm_pm_deg=70.9, buffer_cm_pm_deg=68.89
+loops ff_slow_passives: lna_off_pm_deg=70.9, lna_on_pm_deg=59.82, lna_pm_deg=59.82, buffer_dm_pm_deg=70.9, buffer_cm_pm_deg=68.55
+dacstep ss_hot: closed_before=0.0013876, closed_strobe=0.0041934, closed_settled=0.0042036, strobe_closed_mv=2.8057, step_closed_mv=2.8159, settled_over_strobe=1.0036, open_before=0.0027954, open_settled=0.0056112, step_open_mv=2.8159, open_over_closed=0.99998, half_unit_mv=1.4078
+dacstep ff_cold: closed_before=0.0019785, closed_strobe=0.0059695, closed_settled=0.0059585, strobe_closed_mv=3.991, step_closed_mv=3.98, settled_over_strobe=0.99724, open_before=0.0039685, open_settled=0.0079485, step_open_mv=3.98, open_over_closed=1, half_unit_mv=1.99
+dacstep ff_low_hot: closed_before=0.0014663, closed_strobe=0.0044403, closed_settled=0.0044186, strobe_closed_mv=2.974, step_closed_mv=2.9523, settled_over_strobe=0.9927, open_before=0.0029338, open_settled=0.005885, step_open_mv=2.9513, open_over_closed=0.99965, half_unit_mv=1.4675
+dacstep ss_fast_passives: closed_before=0.0015177, closed_strobe=0.0047035, closed_settled=0.0046932, strobe_closed_mv=3.1858, step_closed_mv=3.1756, settled_over_strobe=0.99679, open_before=0.0031054, open_settled=0.006281, step_open_mv=3.1756, open_over_closed=0.99999, half_unit_mv=1.5878
+dacstep ff_slow_passives: closed_before=0.0018496, closed_strobe=0.005542, closed_settled=0.005558, strobe_closed_mv=3.6924, step_closed_mv=3.7084, settled_over_strobe=1.0043, open_before=0.003691, open_settled=0.0073982, step_open_mv=3.7072, open_over_closed=0.99967, half_unit_mv=1.8414
+startup_dc ss_hot: the post of bench startup_dc exited with 1: post_startup: cm_i: value still moves by +0.227% after 1664.3 ns, more than 0.200%, so it is not final; see build/crossed/spec/startup_dc/ss_hot/post.log
+startup_dc ff_cold: ready_ns=1404.2, vbn_ns=222.15, vbn_release_pct=0.3779, vbn_remaining_pct=-0, vdac_ns=12.98, vdac_release_pct=-0.009, vdac_remaining_pct=0, cm_i_ns=226, cm_i_release_pct=-0.1043, cm_i_remaining_pct=-0.0082, cm_q_ns=226.01, cm_q_release_pct=0.1519, cm_q_remaining_pct=-0.0091, settle_ns=226.01, release_pct=0.3779
+startup_dc ff_low_hot: ready_ns=1404.2, vbn_ns=221.91, vbn_release_pct=-0.259, vbn_remaining_pct=-0, vdac_ns=32.13, vdac_release_pct=-0.01, vdac_remaining_pct=-0, cm_i_ns=227.09, cm_i_release_pct=-0.4765, cm_i_remaining_pct=0.0104, cm_q_ns=227.09, cm_q_release_pct=-0.4364, cm_q_remaining_pct=0.0357, settle_ns=227.09, release_pct=0.4765
+startup_dc ss_fast_passives: ready_ns=1404.2, vbn_ns=221.94, vbn_release_pct=0.1831, vbn_remaining_pct=-0.0001, vdac_ns=28.87, vdac_release_pct=-0.0455, vdac_remaining_pct=-0, cm_i_ns=226.79, cm_i_release_pct=-0.7973, cm_i_remaining_pct=0.0388, cm_q_ns=226.8, cm_q_release_pct=-0.8537, cm_q_remaining_pct=0.0456, settle_ns=226.8, release_pct=0.8537
+startup_dc ff_slow_passives: ready_ns=1404.2, vbn_ns=222.33, vbn_release_pct=0.4113, vbn_remaining_pct=0, vdac_ns=39.71, vdac_release_pct=-0.0081, vdac_remaining_pct=-0, cm_i_ns=227.51, cm_i_release_pct=0.3169, cm_i_remaining_pct=-0.0747, cm_q_ns=227.5, cm_q_release_pct=0.381, cm_q_remaining_pct=-0.0708, settle_ns=227.51, release_pct=0.4113
+row gain_960, met on the schematic: 29.3227 dB (at least 20) at ss_hot; 5 values from 29.323 to 32.034
+row s11_960, met on the schematic: -7.6654 dB (at most -6) at ss_hot; 5 values from -15.143 to -7.6654
+row rejection_960, met on the schematic: 18.8732 dB (at least 15) at ss_fast_passives; 5 values from 18.873 to 23.79
+row startup_433, met on the schematic: 241.33 ns (at most 400) at ss_hot; 5 values from 226.01 to 241.33
+row supply_current, missed on the schematic: 6.044517 mA (at most 6) at ff_cold; 5 values from 3.8702 to 6.0445, 1 outside
 row comparator_offset, met on the schematic: 2.111922 mV (at most 2.5) at ss_hot, sigma of 30 samples; 5 values from 0.83083 to 2.1119
-row stability_lna, met on the schematic: 52.59 deg (at least 45) at ss_hot; 5 values from 52.59 to 57.73
-row stability_buffer_dm, met on the schematic: 76.35 deg (at least 45) at ss_hot; 5 values from 76.35 to 76.35
-row stability_buffer_cm, met on the schematic: 66.36 deg (at least 45) at ss_hot; 5 values from 66.36 to 70.16
-row dac_step_settled, met on the schematic: 0.992568 (at least 0.9, at most 1.1) at ff_low_hot; 5 values from 0.99257 to 1.0039
-row dac_step_release, met on the schematic: 1.00032 (at least 0.95, at most 1.05) at ff_slow_passives; 5 values from 0.99999 to 1.0003
-Not a sign-off. Schematic of offset_dac, strongarm, bias, lo_div2, lo_pulse and 1 more; runs in /tmp/crossed1/spec
+row stability_lna, met on the schematic: 59.34 deg (at least 45) at ff_cold; 5 values from 59.34 to 62.75
+row stability_buffer_dm, met on the schematic: 70.9 deg (at least 45) at ss_hot; 5 values from 70.9 to 70.9
+row stability_buffer_cm, met on the schematic: 66.4 deg (at least 45) at ss_hot; 5 values from 66.4 to 70.17
+row dac_step_settled, met on the schematic: 0.992696 (at least 0.9, at most 1.1) at ff_low_hot; 5 values from 0.9927 to 1.0043
+row dac_step_release, met on the schematic: 0.999646 (at least 0.95, at most 1.05) at ff_low_hot; 5 values from 0.99965 to 1
+row dac_step_size, met on the schematic: 3.98 mV (at least 2.68, at most 4.02) at ff_cold; 5 values from 2.8159 to 3.98
+row startup_433_dc, not measured: 1 of 5 runs gave no value: at ss_hot, the post of bench startup_dc exited with 1: post_startup: cm_i: value still moves by +0.227% after 1664.3 ns, more than 0.200%, so it is not final; see build/crossed/spec/startup_dc/ss_hot/post.log
+row startup_release, missed on the schematic: 1.6157 % (at most 1) at ss_hot; 5 values from 0.3752 to 1.6157, 1 outside
+row startup_release_dc, not measured: 1 of 5 runs gave no value: at ss_hot, the post of bench startup_dc exited with 1: post_startup: cm_i: value still moves by +0.227% after 1664.3 ns, more than 0.200%, so it is not final; see build/crossed/spec/startup_dc/ss_hot/post.log
+Not a sign-off. Schematic of offset_dac, strongarm, bias, lo_div2, lo_pulse and 1 more; runs in build/crossed/spec
 ```
