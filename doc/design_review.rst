@@ -44,8 +44,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - FAST closes an NMOS clamp from RFIN to VSS while the LO runs.
      - startup (behind 100 pF) and startup_dc (DC-coupled)
-     - met behind 100 pF: 222 and 224 ns at tt and slow in the sign-off run of commit cc95715;
-       DC-coupled, see R3.5
+     - met at tt, slow and fast, behind 100 pF and DC-coupled: 228 ns at most in the CI run of
+       commit bd8c378; see R3.5
    * - DR5
      - A -30 dBm in-band tone leaves 4.4 mV at the output through the mute switch, so the residual
        reaches 10.4 mV.
@@ -82,7 +82,7 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - Benches start near steady state and record at most one 500 ns window.
      - minutes of each bench in the CI run (Run time, below)
-     - missed: 310 bench minutes against 198 planned, 54 minutes of CI against 30 (CI run of cc95715, table below)
+     - missed: 300 bench minutes against 198 planned, 50 minutes of CI against 30 (CI run of bd8c378, table below)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
@@ -129,9 +129,9 @@ test or run that covers it and where that stands. Figures name their run in the 
        the search, so the buffer's DC network is the same during the search and after it.
      - offset bench, 20 samples at three corners, the model's codes read on transistors after
        release; dacstep with the mute switch open and closed
-     - met at every corner over 20 samples in the sign-off run of commit cc95715: the residual on
-       transistors after release is at most 2.56, 2.08 and 4.92 mV at tt, slow and fast (model
-       2.57, 2.08 and 4.90 mV); the DAC step with the mute switch open over closed is within 5%
+     - met at every corner over 20 samples in the CI run of commit bd8c378: the residual on
+       transistors after release is at most 2.93, 2.14 and 4.11 mV at tt, slow and fast (model
+       2.92, 2.12 and 4.11 mV); the DAC step with the mute switch open over closed is within 5%
        at every corner in the sign-off run of commit d883f63
    * - R3.2
      - The always-on half unit only moved the code, so the residual reached 9.1 mV at fast.
@@ -149,8 +149,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - dacstep at three corners (row dac_step_size); the offset bench prints the range
      - the switch passes the reference at every corner; with the constant-gm reference alone the
        step at slow was 0.65 of typical (sign-off run of commit cc95715), so the bias cell gained a
-       Vgs-over-R branch (design notes); block runs of dacstep give 3.32, 3.11 and 3.41 mV at tt,
-       slow and fast, held by the row dac_step_size
+       Vgs-over-R branch (design notes); the CI run of bd8c378 gives 3.32, 3.11 and 3.41 mV at
+       tt, slow and fast, held by the row dac_step_size, and 2.82 to 3.98 mV at the crossings
    * - R3.4
      - The offset before trim was close to the DAC's range (sigma 30 mV muted at slow).
      - serious
@@ -167,9 +167,10 @@ test or run that covers it and where that stands. Figures name their run in the 
        to the final value after READY, which the run shows to be final.
      - unit tests; the start-up benches prove their final value in their own runs
      - the unit tests pass; the step at READY exceeded the 1% band at slow and fast until the
-       coupling capacitors' precharge was mended (design notes); block runs of 577bbb4 at tt, slow
-       and fast: settle_ns 227 ns at most and the step at READY 0.47% at most, with the source
-       behind 100 pF and DC-coupled
+       coupling capacitors' precharge was mended (design notes); CI run of bd8c378 at tt, slow
+       and fast: settle_ns 228 ns at most and the step at READY 0.47% at most, with the source
+       behind 100 pF and DC-coupled; 1.62% at the crossing ss, 1.08 V, 85 C (listed, Crossed
+       corners)
    * - R3.6
      - With DIVSEL high READY came 9.5 periods after EN, 2.43 us at 501 MHz.
      - minor
@@ -209,12 +210,12 @@ passives before the precharge of the coupling capacitors was mended.
 Run time
 --------
 
-The CI run of commit cc95715 on 2026-12-20 took 54 minutes on 8 cores (make test, 3217 s, of
-which the netlists, the layout, the unit tests and signoff/rx_core.toml took about 7 minutes).
-The minutes of each bench below come from that run's folder
+The CI run of commit bd8c378 on 2026-12-20 took 50 minutes on 8 cores (make test, 3006 s; the
+first bench started 2.2 minutes after .ci/run began, after the installs, the netlists, the
+layout, the unit tests and signoff/rx_core.toml). The minutes of each bench below come from that run's folder
 (`python3 -m vitra.run_times build/signoff/vitra`, which reads the time stamps of each run's
 command and log). Each ngspice run is single-threaded, but eight ran at once on the 8 cores, so a
-run took longer than alone: startup at slow took 20 minutes in CI against 11 to 15 in a run of
+run took longer than alone: startup at slow took 15.6 minutes in CI against 11 to 15 in a run of
 its own. The plan gives 60 minutes for rx433 and rx960 together; the table splits them evenly.
 The rx433 runs include its five mismatch samples, and offset counts each of its 20 samples at
 each of three corners as a run.
@@ -229,33 +230,33 @@ each of three corners as a run.
      - Planned, min
    * - chip
      - 3
-     - 24.6
-     - 64.1
+     - 28.6
+     - 74.7
      - 45
    * - comparator
      - 90
      - 0.1
-     - 6.1
+     - 6.0
      - 25
    * - dacstep
      - 3
-     - 3.1
-     - 9.0
+     - 4.2
+     - 12.5
      - not planned
    * - iip3
      - 1
-     - 8.1
-     - 8.1
+     - 9.2
+     - 9.2
      - 12
    * - loops
      - 3
-     - 1.0
-     - 2.8
+     - 1.4
+     - 4.2
      - 2
    * - loops, fault buffer_cmfb_uncompensated
      - 3
-     - 1.0
-     - 2.8
+     - 0.9
+     - 2.7
      - not planned
    * - noise
      - 3
@@ -264,41 +265,42 @@ each of three corners as a run.
      - 2
    * - offset
      - 60
-     - 0.7
-     - 29.6
+     - 0.8
+     - 31.4
      - 40
    * - rx433
      - 8
-     - 11.1
-     - 52.9
+     - 6.0
+     - 40.4
      - 30
    * - rx960
      - 3
-     - 12.6
-     - 36.2
+     - 7.4
+     - 20.5
      - 30
    * - startup
      - 3
-     - 21.7
-     - 57.7
+     - 18.9
+     - 52.6
      - 12
    * - startup_dc
      - 3
-     - 14.1
-     - 40.1
+     - 16.6
+     - 46.0
      - not planned
    * - all
      - 183
      -
-     - 309.7
+     - 300.4
      - 198
 
 Against the first CI run (commit af7392b, 64 minutes, 312 bench minutes) the same bench minutes
 now carry the offset bench, the extracted core, the rx433 mismatch samples and the start-up with a
-DC-coupled source as a bench of its own. chip fell from 52.5 to 24.6 minutes at its longest run
+DC-coupled source as a bench of its own. chip fell from 52.5 to 28.6 minutes at its longest run
 with the lighter divider (93 transistors against 260), and the start-up case that ran two
-transients of 1040 ns now runs as two benches of 1670 ns side by side. In that run signoff
-started the benches in the order of signoff/vitra.toml, so startup_dc began only at minute 32
-and ended last; the benches are now listed longest first. The 30 minute aim is missed: the
-bench minutes alone, spread evenly on 8 cores, come to about 39 minutes.
+transients of 1040 ns now runs as two benches of 1670 ns side by side. signoff starts the runs in
+the order of the rows that use them, locked rows first, so startup_dc, whose rows are the
+project's last, began only at minute 32 and ended last, at minute 49; the order of the benches in
+signoff/vitra.toml does not change that. The 30 minute aim is missed: the bench minutes alone,
+spread evenly on 8 cores, come to about 38 minutes.
 
