@@ -184,13 +184,13 @@ C {lab_pin.sym} 620 470 0 1 {name=l905 lab=VDD}
 C {lab_pin.sym} 620 530 0 1 {name=l906 lab=VY}
 C {lab_pin.sym} 620 500 0 1 {name=l907 lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l908 lab=VZ}
-T {feeds MA the branch current} 650 490 0 0 0.2 0.2 {}
+T {same as MPZ: feeds MA the branch current} 650 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPO l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1220 470 0 1 {name=l909 lab=VDD}
 C {lab_pin.sym} 1220 530 0 1 {name=l910 lab=VR}
 C {lab_pin.sym} 1220 500 0 1 {name=l911 lab=VDD}
 C {lab_pin.sym} 1180 500 0 0 {name=l912 lab=VZ}
-T {adds the Vgs/R1 current into M8} 1250 490 0 0 0.2 0.2 {}
+T {same as MPZ: adds the Vgs/R1 current 1:1 into M8} 1250 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MA l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 20 770 0 1 {name=l913 lab=VY}
 C {lab_pin.sym} 20 830 0 1 {name=l914 lab=VSS}
@@ -206,38 +206,38 @@ T {follower: VY stays 0.3 V below VDD at slow} 650 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R1 w=0.5u l=90u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 770 0 1 {name=l921 lab=VX}
 C {lab_pin.sym} 1200 830 0 1 {name=l922 lab=VSS}
-T {R1 46 kOhm: 6 uA at tt, matched to Rf} 1230 790 0 0 0.2 0.2 {}
+T {R1 46 kOhm: 6 uA at tt, rppd like Rf so that Rf/R1 holds over corners} 1230 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CY model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l923 lab=VY}
 C {lab_pin.sym} 1800 830 0 0 {name=l924 lab=VSS}
-T {CY 0.6 pF: the loop through MPY rang at fast without it} 1830 790 0 0 0.2 0.2 {}
+T {CY 0.6 pF: without it the loop through MPY oscillated with the start-up at fast} 1830 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MS5 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 1070 0 1 {name=l925 lab=VDD}
 C {lab_pin.sym} 20 1130 0 1 {name=l926 lab=SU}
 C {lab_pin.sym} 20 1100 0 1 {name=l927 lab=VDD}
 C {lab_pin.sym} -20 1100 0 0 {name=l928 lab=OFF}
-T {start-up: weak pull-up, on while enabled} 50 1090 0 0 0.2 0.2 {}
+T {W/L 0.15/8 as MS1: weak start-up pull-up, on while enabled} 50 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 620 1070 0 1 {name=l929 lab=SU}
 C {lab_pin.sym} 620 1130 0 1 {name=l930 lab=VSS}
 C {lab_pin.sym} 620 1100 0 1 {name=l931 lab=VSS}
 C {lab_pin.sym} 580 1100 0 0 {name=l932 lab=VY}
-T {releases the start-up once VY rises} 650 1090 0 0 0.2 0.2 {}
+T {minimum: releases the start-up once VY rises} 650 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MS7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1220 1070 0 1 {name=l933 lab=VZ}
 C {lab_pin.sym} 1220 1130 0 1 {name=l934 lab=VSS}
 C {lab_pin.sym} 1220 1100 0 1 {name=l935 lab=VSS}
 C {lab_pin.sym} 1180 1100 0 0 {name=l936 lab=SU}
-T {start-up: pulls VZ down while the branch is off} 1250 1090 0 0 0.2 0.2 {}
+T {minimum: pulls VZ down while the branch is off} 1250 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MD5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1820 1070 0 1 {name=l937 lab=VDD}
 C {lab_pin.sym} 1820 1130 0 1 {name=l938 lab=VZ}
 C {lab_pin.sym} 1820 1100 0 1 {name=l939 lab=VDD}
 C {lab_pin.sym} 1780 1100 0 0 {name=l940 lab=ON}
-T {off: mirror gate to VDD} 1850 1090 0 0 0.2 0.2 {}
+T {minimum: off, mirror gate to VDD} 1850 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2420 1070 0 1 {name=l941 lab=VY}
 C {lab_pin.sym} 2420 1130 0 1 {name=l942 lab=VSS}
 C {lab_pin.sym} 2420 1100 0 1 {name=l943 lab=VSS}
 C {lab_pin.sym} 2380 1100 0 0 {name=l944 lab=OFF}
-T {off: VY to VSS} 2450 1090 0 0 0.2 0.2 {}
+T {minimum: off, VY to VSS} 2450 1090 0 0 0.2 0.2 {}

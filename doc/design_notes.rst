@@ -239,9 +239,10 @@ The DAC step fell to 0.66 of typical at slow
    the loop through MPY ran as a relaxation oscillator with the start-up at fast (period about
    200 ns); 0.6 pF on VY holds it, and a transient from EN reached the operating point's IREF by
    100 ns at tt, slow and fast. The start-up benches now also print vdac_ns, the settling of M8's
-   gate. Block runs of dacstep on the new bias cell: 3.32 mV at typical, 3.11 mV at slow (0.94)
-   and 3.41 mV at fast (1.03). A project row, dac_step_size, holds the step within 0.8 to 1.2 of
-   the planned 3.35 mV at every corner.
+   gate. Block runs of dacstep on the cells of commit 9d96447 (extracted core): 3.32 mV at
+   typical, 3.11 mV at slow (0.94) and 3.41 mV at fast (1.03), the same as the CI run of bd8c378.
+   A project row, dac_step_size, holds the step within 0.8 to 1.2 of the planned 3.35 mV at every
+   corner.
 
 The half unit did not round the search
    An always-on half unit only moved the code. Its switch MSH now takes MUTE as its gate, so the

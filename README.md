@@ -77,8 +77,9 @@ vitra_cal are not built. The settling rows count from EN until READY, and the st
 its own rows. The DAC's reference follows the resistors, so its step holds within 0.8 to 1.2 of
 the planned 3.35 mV at every corner (row dac_step_size, design notes). The noise figure row is a
 stretch row and gates nothing: its frozen-phase estimate does not see the 4-path conversion gain,
-so the noise figure is not known yet. Runs at crossed corners are in runs/crossed.md: there the
-step at READY is 1.62% at ss, 1.08 V, 85 C, a listed miss (design review, Crossed corners).
+so the noise figure is not known yet. Runs at crossed corners are in runs/crossed.md, made by
+`make crossed` on commit 9d96447 with the extracted core: there the step at READY is 1.62% at ss,
+1.08 V, 85 C, a listed miss (design review, Crossed corners).
 
 ## Running it
 
