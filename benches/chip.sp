@@ -28,9 +28,9 @@ rpd 0 pd_pin 1k
 rdivsel high divsel 1k
 
 * calibration logic, preset two steps before the end of the search
-aadc [calclk pd_pin en_pin cmpi cmpq] [d_calclk d_pd d_en d_cmpi d_cmpq] to_digital
+aadc [calclk pd_pin en_pin divsel cmpi cmpq] [d_calclk d_pd d_en d_divsel d_cmpi d_cmpq] to_digital
 .model to_digital adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
-acal [d_calclk d_pd d_en d_cmpi d_cmpq]
+acal [d_calclk d_pd d_en d_divsel d_cmpi d_cmpq]
 + [d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
 + d_mute d_fast d_loen d_cmpen d_diven d_ready d_on] vitra_cal
 .model vitra_cal d_cosim simulation="$ROOT/build/cosim/vitra_cal_cosim.so"

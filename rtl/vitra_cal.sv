@@ -4,6 +4,7 @@ module vitra_cal (
     input  logic       CALCLK,
     input  logic       PD,
     input  logic       EN,
+    input  logic       DIVSEL,
     input  logic       CMPI,
     input  logic       CMPQ,
     output logic [5:0] DACI,
@@ -23,6 +24,7 @@ module vitra_cal (
     logic       clear;
     logic [1:0] sync;
     logic       settled;
+    logic       armed;
     logic       searching;
     logic [5:0] trial;
     logic       done;
@@ -37,9 +39,12 @@ module vitra_cal (
         else       sync <= {sync[0], 1'b1};
     end
 
+    // Skip the settle step above 500 MHz
+    // With DIVSEL high the period is at least 133 ns, so the first strobe still comes 3 periods
+    // (400 ns) after EN. With DIVSEL low one settle step puts it 4 periods (512 ns at 128 ns) after.
+    assign armed = settled | DIVSEL;
+
     // Step through settle, search and release
-    // One settle step after the synchroniser puts the first strobe 3.5 periods after EN at the
-    // earliest, which is 448 ns at the shortest CALCLK period (128 ns).
     always_ff @(posedge CALCLK or posedge clear) begin
         if (clear) begin
             settled   <= 1'b0;
@@ -47,7 +52,7 @@ module vitra_cal (
             trial     <= 6'b000000;
             done      <= 1'b0;
         end else if (sync[1] && !done) begin
-            if (!settled) begin
+            if (!armed) begin
                 settled <= 1'b1;
             end else if (!searching) begin
                 searching <= 1'b1;
@@ -66,7 +71,7 @@ module vitra_cal (
         if (PD) begin
             DACI <= MID_SCALE;
             DACQ <= MID_SCALE;
-        end else if (run && sync[1] && settled && !done) begin
+        end else if (run && sync[1] && armed && !done) begin
             if (!searching) begin
                 DACI <= 6'b100000;
                 DACQ <= 6'b100000;
@@ -83,7 +88,7 @@ module vitra_cal (
 
     // Release FAST one step before HOLD so the bias nodes recover before the first strobe
     assign FAST  = run & ~sync[1];
-    assign LOEN  = ~(run & settled & ~done);
+    assign LOEN  = ~(run & sync[1] & armed & ~done);
     assign MUTE  = run & ~done;
     assign DIVEN = run & ~done;
     assign READY = done;

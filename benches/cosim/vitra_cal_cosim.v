@@ -12,7 +12,7 @@
 `endif
 
 module vitra_cal_cosim (
-    input  wire [4:0]  pins_in,
+    input  wire [5:0]  pins_in,
     output wire [18:0] pins_out
 );
 
@@ -21,9 +21,10 @@ module vitra_cal_cosim (
     wire mute, fast, loen, cmpen, diven, ready, on;
 
     vitra_cal cal (
-        .CALCLK(pins_in[4]),
-        .PD    (pins_in[3]),
-        .EN    (pins_in[2]),
+        .CALCLK(pins_in[5]),
+        .PD    (pins_in[4]),
+        .EN    (pins_in[3]),
+        .DIVSEL(pins_in[2]),
         .CMPI  (pins_in[1]),
         .CMPQ  (pins_in[0]),
         .DACI  (daci),

@@ -21,7 +21,7 @@ module offset_search;
     real enable_ns;
 
     vitra_cal cal (
-        .CALCLK(calclk), .PD(pd), .EN(en), .CMPI(cmpi), .CMPQ(cmpq),
+        .CALCLK(calclk), .PD(pd), .EN(en), .DIVSEL(1'b0), .CMPI(cmpi), .CMPQ(cmpq),
         .DACI(daci), .DACQ(dacq), .MUTE(mute), .FAST(fast), .LOEN(loen),
         .CMPEN(cmpen), .DIVEN(diven), .READY(ready), .ON(on)
     );
