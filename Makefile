@@ -7,12 +7,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := rx_core bias lo_div2 lo_pulse div_gate div2 div_select bb_buffer offset_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/vitra_cal_cosim.so
+COSIM_RUN := build/cosim/vitra_cal_run.so
 CONFIG := signoff/vitra.toml
 MODEL := build/model/offset_search.vvp
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout plots cosim model typical test unit signoff times crossed clean
+.PHONY: all netlists layout plots cosim model typical test unit signoff times crossed fullcal iip3sweep clean
 
 all: netlists layout cosim model
 
@@ -49,6 +50,15 @@ $(COSIM): benches/cosim/vitra_cal_cosim.v rtl/vitra_cal.sv
 		ngspice vlnggen $(CURDIR)/benches/cosim/vitra_cal_cosim.v $(CURDIR)/rtl/vitra_cal.sv \
 		< /dev/null > vlnggen.log 2>&1
 	@test -f $(COSIM) || { echo "vlnggen made no library"; tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# The same logic from reset, for the full calibration on transistors
+$(COSIM_RUN): benches/cosim/vitra_cal_run.v rtl/vitra_cal.sv
+	@mkdir -p build/cosim
+	@echo "building the co-simulation library from reset"
+	@cd build/cosim && rm -rf vitra_cal_run_obj_dir vitra_cal_run.so && \
+		ngspice vlnggen $(CURDIR)/benches/cosim/vitra_cal_run.v $(CURDIR)/rtl/vitra_cal.sv \
+		< /dev/null > vlnggen_run.log 2>&1
+	@test -f $(COSIM_RUN) || { echo "vlnggen made no library"; tail -20 build/cosim/vlnggen_run.log; exit 1; }
 
 # Build the calibration search on the offset model for the offset bench
 model: $(MODEL)
@@ -93,6 +103,17 @@ crossed: all
 	   echo "The table and the lines below are that run's own output, misses included."; echo; \
 	   cat build/crossed/spec/table.md; echo; echo '```'; cat build/crossed.log; echo '```'; } > runs/crossed.md
 	@echo "wrote runs/crossed.md"
+
+# Calibrate two mismatch samples on transistors from EN through READY and record it, misses too
+fullcal: all $(COSIM_RUN)
+	@mkdir -p build
+	-signoff sim runs/fullcal.toml fullcal --corner tt --samples 2 -j 2 --out build/fullcal > build/fullcal.log 2>&1
+	@{ echo "# Full calibration on transistors"; echo; \
+	   echo "Made by make fullcal on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
+	   echo "signoff sim runs/fullcal.toml fullcal --corner tt --samples 2 -j 2."; \
+	   echo "The table and the lines below are that run's own output, misses included."; echo; \
+	   cat build/fullcal/spec/table.md; echo; echo '```'; cat build/fullcal.log; echo '```'; } > runs/fullcal.md
+	@echo "wrote runs/fullcal.md"
 
 clean:
 	rm -rf build
