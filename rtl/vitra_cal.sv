@@ -86,7 +86,9 @@ module vitra_cal (
     // searching and done change only on the rising edge, while ~CALCLK is low, so CMPEN has no glitch.
     assign CMPEN = run & searching & ~done & ~CALCLK;
 
-    // Release FAST one step before HOLD so the bias nodes recover before the first strobe
+    // Release FAST with the synchroniser and hold the LO (LOEN low) once the search is armed
+    // With DIVSEL low the settle step puts one period between them, so the bias nodes recover
+    // with the LO running. With DIVSEL high both happen at once, 1.5 periods before the first strobe.
     assign FAST  = run & ~sync[1];
     assign LOEN  = ~(run & sync[1] & armed & ~done);
     assign MUTE  = run & ~done;
