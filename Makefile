@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/vitra_cal_cosim.so
 COSIM_RUN := build/cosim/vitra_cal_run.so
 CONFIG := signoff/vitra.toml
-MODEL := build/model/offset_search.vvp
+MODEL := build/model/offset_search.vvp build/model/model915.vvp build/model/calibration.vvp
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
@@ -60,12 +60,22 @@ $(COSIM_RUN): benches/cosim/vitra_cal_run.v rtl/vitra_cal.sv
 		< /dev/null > vlnggen_run.log 2>&1
 	@test -f $(COSIM_RUN) || { echo "vlnggen made no library"; tail -20 build/cosim/vlnggen_run.log; exit 1; }
 
-# Build the calibration search on the offset model for the offset bench
+# Build the real-number models and the search that runs on the offset model
 model: $(MODEL)
 
-$(MODEL): rtl/vitra_cal.sv model/baseband_offset.sv benches/offset/offset_search.sv
+build/model/offset_search.vvp: rtl/vitra_cal.sv model/baseband_offset.sv benches/offset/offset_search.sv
 	@mkdir -p build/model
 	@echo "building the offset model's search"
+	@iverilog -g2012 -o $@ $^
+
+build/model/model915.vvp: model/complex_math.sv model/rx_path.sv benches/model/model915.sv
+	@mkdir -p build/model
+	@echo "building the receive-path model"
+	@iverilog -g2012 -o $@ $^
+
+build/model/calibration.vvp: model/complex_math.sv rtl/vitra_cal.sv model/baseband_offset.sv model/rx_path.sv benches/model/calibration.sv
+	@mkdir -p build/model
+	@echo "building the calibration model"
 	@iverilog -g2012 -o $@ $^
 
 # Run the calibration logic's bench and reset test
