@@ -12,7 +12,7 @@ MODEL := build/model/offset_search.vvp
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout plots cosim model typical test unit signoff times crossed clean
+.PHONY: all netlists layout plots cosim model flow typical test unit signoff times crossed clean
 
 all: netlists layout cosim model
 
@@ -57,6 +57,10 @@ $(MODEL): rtl/vitra_cal.sv model/baseband_offset.sv benches/offset/offset_search
 	@mkdir -p build/model
 	@echo "building the offset model's search"
 	@iverilog -g2012 -o $@ $^
+
+# Place and route the calibration logic with the stock flow
+flow:
+	flow/vitra_cal/run.sh
 
 # Run the receive path and the whole circuit at the typical corner
 typical: all
