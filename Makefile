@@ -13,7 +13,7 @@ MODEL := build/model/offset_search.vvp build/model/model915.vvp build/model/cali
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout plots cosim model logic typical test unit signoff times crossed fullcal iip3sweep clean
+.PHONY: all netlists layout plots cosim model logic flow typical test unit signoff times crossed fullcal iip3sweep clean
 
 all: netlists layout cosim model
 
@@ -81,6 +81,10 @@ build/model/calibration.vvp: model/complex_math.sv rtl/vitra_cal.sv model/baseba
 # Run the calibration logic's bench and reset test
 logic:
 	$(PYTHON) -m vitra.logic --out build/logic
+
+# Place and route the calibration logic with the stock flow
+flow:
+	flow/vitra_cal/run.sh
 
 # Run the receive path and the whole circuit at the typical corner
 typical: all
