@@ -133,5 +133,20 @@ fullcal: all $(COSIM_RUN)
 	   cat build/fullcal/spec/table.md; echo; echo '```'; cat build/fullcal.log; echo '```'; } > runs/fullcal.md
 	@echo "wrote runs/fullcal.md"
 
+# Sweep the blocker level of the out-of-band IIP3 at typical and record the fitted slopes, misses too
+IIP3_JOBS ?= 5
+
+iip3sweep: all
+	@mkdir -p build
+	-signoff sim runs/iip3_sweep.toml iip3_sweep --corner tt -j $(IIP3_JOBS) --out build/iip3sweep > build/iip3sweep.log 2>&1
+	@{ echo "# Out-of-band IIP3 sweep"; echo; \
+	   echo "Made by make iip3sweep on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
+	   echo "signoff sim runs/iip3_sweep.toml iip3_sweep --corner tt -j $(IIP3_JOBS), then $(PYTHON) -m vitra.iip3_sweep."; \
+	   echo "The table and the lines below are those runs' own output, misses included."; echo; \
+	   cat build/iip3sweep/spec/table.md; echo; \
+	   $(PYTHON) -m vitra.iip3_sweep build/iip3sweep 2>&1; echo; \
+	   echo '```'; cat build/iip3sweep.log; echo '```'; } > runs/iip3_sweep.md
+	@echo "wrote runs/iip3_sweep.md"
+
 clean:
 	rm -rf build

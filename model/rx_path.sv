@@ -1,45 +1,65 @@
 // Receive path of the 4-path front-end
 
-// Each switch's conductance over an LO period has the mean g0 and the fundamental g1. Averaged
-// over a period, a path's capacitor voltage vc follows
+// One switch's conductance over an LO period, g(t), has the Fourier coefficients g[m]. Path k
+// runs a quarter period after path k-1, so the four paths take from the RF voltage across the
+// network, v[n] = vi[n] - vo[n] at n fLO + offset, only the harmonics n = 1, -3, 5, -7, 9, -11.
+// Averaged over a period, path 1's capacitor voltage vc follows
 //
-//     yb vc = g1 (vi - vo) - g0 vc
+//     yb vc = sum over m of g[-m] v[m] - g[0] vc                                   (baseband)
 //
-// where yb = gb + j wo cb is the B node's baseband admittance at the offset wo (bank, wiring and
-// buffer input). The four paths draw from RFIN into OUT a current that a series resistance and a
-// parallel RLC at fLO carry:
+// where yb is the B node's baseband admittance (bank, wiring and buffer input). The paths draw
+// from RFIN into OUT the current
 //
-//     rs = 1 / (4 g0)
-//     rp = (g1^2 / g0) / (4 g0 (g0 + gb - g1^2 / g0))
-//     cp = 4 g0^2 cb / (2 g1^2)
-//     lp = 1 / (wlo^2 cp)
+//     i[n] = 4 sum over m of g[n-m] v[m] - 4 g[n] vc                               (network)
 //
-// The Gm stage is the two-port y of the path with every switch off, and the source is r_source.
-// With yn = 1 / (rs + z_tank) the node equations at RFIN (vi) and OUT (vo) are
+// and the Gm stage, the two-port y[n] of the path with every switch off, closes each harmonic
+// with the source r_source at RFIN:
 //
-//     (1/r_source + y11 + yn) vi + (y12 - yn) vo = vs / r_source
-//     (y21 - yn) vi + (y22 + yn) vo = 0
+//     (vi[n] - vs[n]) / r_source + y11[n] vi[n] + y12[n] vo[n] + i[n] = 0
+//     y21[n] vi[n] + y22[n] vo[n] - i[n] = 0
 //
-// The tank holds v_tank = (vi - vo) z_tank / (rs + z_tank), and the B nodes of one channel differ by
-// 2 v_tank g0 / g1. The buffer adds its gain a0, the high-pass corner ph of its coupling
-// capacitors and its poles p1 and p2. Gain is the differential output over half the source EMF.
+// With only n = 1 kept and g[0] + yb - |g[1]|^2 / g[0] written as the tank's loss, the network is
+// a series resistance 1 / (4 g[0]) and a parallel RLC at fLO. The higher harmonics see the Gm
+// stage's capacitances rather than a short, which lifts the tank's resistance, so the model keeps
+// them. The B nodes of one channel differ by 2 vc, and the buffer adds its gain a0, the high-pass
+// corner ph of its coupling capacitors and its poles p1 and p2. Gain is the differential output
+// over half the source EMF.
 
 module rx_path;
     import complex_math::*;
 
     localparam int PATHS = 4;
+    localparam int HARMONICS = 6;
+    localparam int FOURIER = 2 * (2 * HARMONICS - 1);
+    localparam int UNKNOWNS = 2 * HARMONICS + 1;
 
     real f_lo = 0.0;
     real r_source = 50.0;
-    real g0 = 0.0;
-    real g1 = 0.0;
     real gb = 0.0;
     real cb = 0.0;
     real a0 = 0.0;
     real ph = 0.0;
     real p1 = 0.0;
     real p2 = 0.0;
-    complex_t y11, y12, y21, y22;
+    complex_t g [0:FOURIER];
+    complex_t y11 [0:HARMONICS-1];
+    complex_t y12 [0:HARMONICS-1];
+    complex_t y21 [0:HARMONICS-1];
+    complex_t y22 [0:HARMONICS-1];
+
+    complex_t matrix [0:UNKNOWNS-1][0:UNKNOWNS];
+    complex_t solution [0:UNKNOWNS-1];
+
+    // Harmonic of the k-th kept term: 1, -3, 5, -7, 9, -11
+    function automatic int harmonic(input int k);
+        return (k % 2 == 0) ? 2 * k + 1 : -(2 * k + 1);
+    endfunction
+
+    // Fourier coefficient of the conductance, negative orders as conjugates
+    function automatic complex_t conductance(input int m);
+        if (m >= 0) return g[m];
+        return cx(re(g[-m]), -im(g[-m]));
+    endfunction
 
     // Read one parameter, or stop
     function automatic real parameter_value(input string name);
@@ -57,8 +77,6 @@ module rx_path;
         real offset;
         f_lo     = parameter_value("f_lo");
         r_source = parameter_value("r_source");
-        g0       = parameter_value("g0");
-        g1       = parameter_value("g1");
         offset   = parameter_value("f_offset");
         gb       = parameter_value("yb_re");
         cb       = parameter_value("yb_im") / (2.0 * PI * offset);
@@ -66,35 +84,36 @@ module rx_path;
         ph       = parameter_value("buffer_corner");
         p1       = parameter_value("buffer_pole1");
         p2       = parameter_value("buffer_pole2");
-        y11      = cx(parameter_value("y11_re"), parameter_value("y11_im"));
-        y12      = cx(parameter_value("y12_re"), parameter_value("y12_im"));
-        y21      = cx(parameter_value("y21_re"), parameter_value("y21_im"));
-        y22      = cx(parameter_value("y22_re"), parameter_value("y22_im"));
+        for (int m = 0; m <= FOURIER; m++)
+            g[m] = cx(parameter_value($sformatf("g%0d_re", m)), parameter_value($sformatf("g%0d_im", m)));
+        for (int k = 0; k < HARMONICS; k++) begin
+            y11[k] = cx(parameter_value($sformatf("y11_%0d_re", k)), parameter_value($sformatf("y11_%0d_im", k)));
+            y12[k] = cx(parameter_value($sformatf("y12_%0d_re", k)), parameter_value($sformatf("y12_%0d_im", k)));
+            y21[k] = cx(parameter_value($sformatf("y21_%0d_re", k)), parameter_value($sformatf("y21_%0d_im", k)));
+            y22[k] = cx(parameter_value($sformatf("y22_%0d_re", k)), parameter_value($sformatf("y22_%0d_im", k)));
+        end
     endtask
 
-    // Series resistance and tank of the four paths
+    // Fundamental-only tank: series resistance and parallel RLC at fLO
     function automatic real r_series();
-        return 1.0 / (PATHS * g0);
+        return 1.0 / (PATHS * re(g[0]));
     endfunction
 
     function automatic real r_parallel();
-        return (g1 * g1 / g0) / (PATHS * g0 * (g0 + gb - g1 * g1 / g0));
+        real mean, fundamental;
+        mean = re(g[0]);
+        fundamental = magnitude(g[1]);
+        return (fundamental * fundamental / mean) / (PATHS * mean * (mean + gb - fundamental * fundamental / mean));
     endfunction
 
     function automatic real c_parallel();
-        return PATHS * g0 * g0 * cb / (2.0 * g1 * g1);
+        return PATHS * re(g[0]) * re(g[0]) * cb / (2.0 * magnitude(g[1]) * magnitude(g[1]));
     endfunction
 
     function automatic real l_parallel();
         real w_lo;
         w_lo = 2.0 * PI * f_lo;
         return 1.0 / (w_lo * w_lo * c_parallel());
-    endfunction
-
-    function automatic complex_t z_tank(input real f);
-        real w;
-        w = 2.0 * PI * f;
-        return inv(cx(1.0 / r_parallel(), w * c_parallel() - 1.0 / (w * l_parallel())));
     endfunction
 
     // Buffer gain with its coupling corner and two poles at the baseband frequency
@@ -104,29 +123,83 @@ module rx_path;
         return div(mul(cx(a0, 0.0), coupling), mul(cx(1.0, f_baseband / p1), cx(1.0, f_baseband / p2)));
     endfunction
 
+    // Add value to the matrix entry of row and column
+    function automatic void stamp(input int row, input int column, input complex_t value);
+        matrix[row][column] = add(matrix[row][column], value);
+    endfunction
+
+    // Solve the harmonics and vc for a unit source EMF at offset
+    // Unknowns are vi[k] at 2k, vo[k] at 2k+1 and vc last. The source term is the last column.
+    function automatic void solve_harmonics(input real offset);
+        int last, pivot;
+        complex_t factor, swap;
+        last = UNKNOWNS - 1;
+        for (int row = 0; row < UNKNOWNS; row++)
+            for (int column = 0; column <= UNKNOWNS; column++)
+                matrix[row][column] = cx(0.0, 0.0);
+
+        for (int k = 0; k < HARMONICS; k++) begin
+            stamp(2 * k, 2 * k, add(cx(1.0 / r_source, 0.0), y11[k]));
+            stamp(2 * k, 2 * k + 1, y12[k]);
+            stamp(2 * k + 1, 2 * k, y21[k]);
+            stamp(2 * k + 1, 2 * k + 1, y22[k]);
+            for (int j = 0; j < HARMONICS; j++) begin
+                factor = mul(cx(PATHS, 0.0), conductance(harmonic(k) - harmonic(j)));
+                stamp(2 * k, 2 * j, factor);
+                stamp(2 * k, 2 * j + 1, sub(cx(0.0, 0.0), factor));
+                stamp(2 * k + 1, 2 * j, sub(cx(0.0, 0.0), factor));
+                stamp(2 * k + 1, 2 * j + 1, factor);
+            end
+            factor = mul(cx(PATHS, 0.0), conductance(harmonic(k)));
+            stamp(2 * k, last, sub(cx(0.0, 0.0), factor));
+            stamp(2 * k + 1, last, factor);
+            stamp(2 * k, UNKNOWNS, cx(harmonic(k) == 1 ? 1.0 / r_source : 0.0, 0.0));
+        end
+        for (int j = 0; j < HARMONICS; j++) begin
+            stamp(last, 2 * j, sub(cx(0.0, 0.0), conductance(-harmonic(j))));
+            stamp(last, 2 * j + 1, conductance(-harmonic(j)));
+        end
+        stamp(last, last, add(conductance(0), cx(gb, 2.0 * PI * offset * cb)));
+
+        // Gaussian elimination with partial pivoting
+        for (int column = 0; column < UNKNOWNS; column++) begin
+            pivot = column;
+            for (int row = column + 1; row < UNKNOWNS; row++)
+                if (magnitude(matrix[row][column]) > magnitude(matrix[pivot][column])) pivot = row;
+            for (int entry = 0; entry <= UNKNOWNS; entry++) begin
+                swap = matrix[column][entry];
+                matrix[column][entry] = matrix[pivot][entry];
+                matrix[pivot][entry] = swap;
+            end
+            for (int row = column + 1; row < UNKNOWNS; row++) begin
+                factor = div(matrix[row][column], matrix[column][column]);
+                for (int entry = column; entry <= UNKNOWNS; entry++)
+                    matrix[row][entry] = sub(matrix[row][entry], mul(factor, matrix[column][entry]));
+            end
+        end
+        for (int row = UNKNOWNS - 1; row >= 0; row--) begin
+            solution[row] = matrix[row][UNKNOWNS];
+            for (int column = row + 1; column < UNKNOWNS; column++)
+                solution[row] = sub(solution[row], mul(matrix[row][column], solution[column]));
+            solution[row] = div(solution[row], matrix[row][row]);
+        end
+    endfunction
+
     // B-node difference of one channel over half the source EMF, RF at f_lo + offset
     function automatic complex_t b_difference(input real offset);
-        complex_t z_path, yn, a11, a12, a21, a22, det, vi, vo, v_tank;
-        real vs;
-        vs = 1.0;
-        z_path = add(cx(r_series(), 0.0), z_tank(f_lo + offset));
-        yn = inv(z_path);
-
-        a11 = add(cx(1.0 / r_source, 0.0), add(y11, yn));
-        a12 = sub(y12, yn);
-        a21 = sub(y21, yn);
-        a22 = add(y22, yn);
-        det = sub(mul(a11, a22), mul(a12, a21));
-        vi = div(mul(cx(vs / r_source, 0.0), a22), det);
-        vo = div(mul(cx(-vs / r_source, 0.0), a21), det);
-
-        v_tank = div(mul(sub(vi, vo), z_tank(f_lo + offset)), z_path);
-        return mul(cx(2.0 * g0 / g1 / (vs / 2.0), 0.0), v_tank);
+        solve_harmonics(offset);
+        return mul(cx(2.0 / 0.5, 0.0), solution[UNKNOWNS - 1]);
     endfunction
 
     // Differential baseband gain, RF at f_lo + offset
     function automatic real gain(input real offset);
         return magnitude(mul(b_difference(offset), buffer(offset)));
+    endfunction
+
+    // RFIN over the source EMF, for the input match
+    function automatic real input_ratio(input real offset);
+        solve_harmonics(offset);
+        return magnitude(solution[0]);
     endfunction
 
     // Envelope time constant of the tank, from the -3 dB offset of the B-node difference
@@ -135,6 +208,7 @@ module rx_path;
         reference = magnitude(b_difference(1e4));
         low = 1e4;
         high = 1e9;
+        middle = low;
         for (int step = 0; step < 60; step++) begin
             middle = $sqrt(low * high);
             if (magnitude(b_difference(middle)) > reference / $sqrt(2.0)) low = middle;

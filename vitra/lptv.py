@@ -76,70 +76,46 @@ cloadqp bbqp 0 0.5p
 cloadqn bbqn 0 0.5p
 """
 
-# Test currents: into RFIN, into OUT, and differentially into B1 and B3
-FROZEN_ANALYSES = """\
-irf 0 vp dc 0 ac 0
-iout 0 out dc 0 ac 0
-ib1 0 b1 dc 0 ac 0
-ib3 b3 0 dc 0 ac 0
+# Harmonics of fLO that the four paths couple to the baseband, and the conductance's Fourier orders
+HARMONICS = (1, -3, 5, -7, 9, -11)
+FOURIER = 22
 
-.control
-set num_threads=1
-op
-let vbn = v(vbn)
-let mid_i = v(bbip) - v(bbin)
-let mid_q = v(bbqp) - v(bbqn)
-echo "vbn = $&vbn"
-echo "mid_i = $&mid_i"
-echo "mid_q = $&mid_q"
 
-* port 1 driven, then port 2
-alter irf ac = 1
-ac lin 1 {rf} {rf}
-let z11_re = real(v(vp))
-let z11_im = imag(v(vp))
-let z21_re = real(v(out))
-let z21_im = imag(v(out))
-echo "z11_re = $&z11_re"
-echo "z11_im = $&z11_im"
-echo "z21_re = $&z21_re"
-echo "z21_im = $&z21_im"
-destroy $curplot
-alter irf ac = 0
-alter iout ac = 1
-ac lin 1 {rf} {rf}
-let z12_re = real(v(vp))
-let z12_im = imag(v(vp))
-let z22_re = real(v(out))
-let z22_im = imag(v(out))
-echo "z12_re = $&z12_re"
-echo "z12_im = $&z12_im"
-echo "z22_re = $&z22_re"
-echo "z22_im = $&z22_im"
-destroy $curplot
+def harmonic_frequency(lo, offset, harmonic):
+    """Physical frequency of harmonic n at n fLO + offset; a negative n is read at its conjugate."""
+    return abs(harmonic * lo + offset)
 
-* baseband load of a path and the buffer's transfer, both channels' nodes driven apart
-alter iout ac = 0
-alter ib1 ac = 1
-alter ib3 ac = 1
-ac dec 20 {low} {high}
-let bnode = 2/(v(b1) - v(b3))
-let buffer = (v(bbip) - v(bbin))/(v(b1) - v(b3))
-wrdata {folder}/bnode.txt bnode
-wrdata {folder}/buffer.txt buffer
-destroy $curplot
 
-* DAC bit 5 cleared, for the offset path's step
-alterparam dac5 = 0
-reset
-op
-let low_i = v(bbip) - v(bbin)
-let low_q = v(bbqp) - v(bbqn)
-echo "low_i = $&low_i"
-echo "low_q = $&low_q"
-.endc
-.end
-"""
+def frozen_analyses(lo, offset, folder, low="0.5meg", high="300meg"):
+    """Control section: operating point, the two-port at each harmonic, the baseband sweep, bit 5 off."""
+    lines = ["* test currents: into RFIN, into OUT, and apart into B1 and B3",
+             "irf 0 vp dc 0 ac 0", "iout 0 out dc 0 ac 0", "ib1 0 b1 dc 0 ac 0", "ib3 b3 0 dc 0 ac 0", "",
+             ".control", "set num_threads=1", "op",
+             "let vbn = v(vbn)", "let mid_i = v(bbip) - v(bbin)", "let mid_q = v(bbqp) - v(bbqn)",
+             'echo "vbn = $&vbn"', 'echo "mid_i = $&mid_i"', 'echo "mid_q = $&mid_q"']
+    for index, harmonic in enumerate(HARMONICS):
+        frequency = harmonic_frequency(lo, offset, harmonic)
+        for port, source in ((1, "irf"), (2, "iout")):
+            other = "iout" if source == "irf" else "irf"
+            lines += ["", f"* harmonic {harmonic}, port {port} driven",
+                      f"alter {source} ac = 1", f"alter {other} ac = 0",
+                      f"ac lin 1 {frequency:.6g} {frequency:.6g}"]
+            for node, row in (("vp", 1), ("out", 2)):
+                for part in ("real", "imag"):
+                    name = f"z{row}{port}_{index}_{part[:2]}"
+                    lines += [f"let {name} = {part}(v({node}))", f'echo "{name} = $&{name}"']
+            lines.append("destroy $curplot")
+    lines += ["", "* baseband load of a path and the buffer's transfer, both channels' nodes driven apart",
+              "alter irf ac = 0", "alter iout ac = 0", "alter ib1 ac = 1", "alter ib3 ac = 1",
+              f"ac dec 20 {low} {high}",
+              "let bnode = 2/(v(b1) - v(b3))", "let buffer = (v(bbip) - v(bbin))/(v(b1) - v(b3))",
+              f"wrdata {folder}/bnode.txt bnode", f"wrdata {folder}/buffer.txt buffer", "destroy $curplot",
+              "", "* DAC bit 5 cleared, for the offset path's step",
+              "alterparam dac5 = 0", "reset", "op",
+              "let low_i = v(bbip) - v(bbin)", "let low_q = v(bbqp) - v(bbqn)",
+              'echo "low_i = $&low_i"', 'echo "low_q = $&low_q"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
 
 # One switch's conductance against its gate, with RFIN and B1 held by sources
 SWITCH = """\
@@ -163,7 +139,7 @@ rb4 b4 0 1g
 
 .control
 set num_threads=1
-dc vlo1 0 {top} {step}
+dc vlo1 {bottom} {top} {step}
 let conductance = -i(vb1)/{probe}
 wrdata {folder}/switch.txt conductance
 .endc
@@ -270,18 +246,23 @@ def at_frequency(frequency, value, wanted):
 
 
 def two_port(figures):
-    """Admittance matrix of the Gm stage with every path off, from the open-circuit impedances."""
-    names = [f"z{port}_{part}" for port in ("11", "21", "12", "22") for part in ("re", "im")]
-    values = need(figures, names, "frozen")
-    z11, z21, z12, z22 = (complex(values[index], values[index + 1]) for index in range(0, 8, 2))
-    impedance = np.array([[z11, z12], [z21, z22]])
-    if abs(np.linalg.det(impedance)) == 0:
-        raise measure.MeasureError("the two-port's impedance matrix is singular")
-    return np.linalg.inv(impedance)
+    """Admittance matrices of the Gm stage with every path off, one a harmonic, from its impedances."""
+    matrices = []
+    for index, harmonic in enumerate(HARMONICS):
+        names = [f"z{row}{port}_{index}_{part}" for row, port in ((1, 1), (1, 2), (2, 1), (2, 2))
+                 for part in ("re", "im")]
+        values = need(figures, names, "frozen")
+        z11, z12, z21, z22 = (complex(values[entry], values[entry + 1]) for entry in range(0, 8, 2))
+        impedance = np.array([[z11, z12], [z21, z22]])
+        if abs(np.linalg.det(impedance)) == 0:
+            raise measure.MeasureError(f"the two-port's impedance matrix at harmonic {harmonic} is singular")
+        admittance = np.linalg.inv(impedance)
+        matrices.append(admittance if harmonic > 0 else np.conj(admittance))
+    return matrices
 
 
-def conductance_harmonics(time, gate, table_gate, table_conductance, period, start, stop):
-    """Mean and fundamental of one switch's conductance over whole LO periods."""
+def conductance_harmonics(time, gate, table_gate, table_conductance, period, start, stop, orders=FOURIER):
+    """Fourier coefficients of one switch's conductance over whole LO periods, and its peak."""
     periods = math.floor((stop - start) / period + 1e-9)
     if periods < 1:
         raise measure.MeasureError("the LO window holds no whole period")
@@ -292,13 +273,13 @@ def conductance_harmonics(time, gate, table_gate, table_conductance, period, sta
         raise measure.MeasureError("the switch sweep is not in rising gate voltage")
     samples = np.linspace(start, stop, periods * 400, endpoint=False)
     gate = np.interp(samples, time, gate)
-    if gate.max() > table_gate[-1] + 0.05 or gate.min() < table_gate[0] - 0.05:
+    if gate.max() > table_gate[-1] or gate.min() < table_gate[0]:
         raise measure.MeasureError(f"the LO swings from {gate.min():.3f} to {gate.max():.3f} V, "
                                    f"beyond the sweep of {table_gate[0]:.3f} to {table_gate[-1]:.3f} V")
     conductance = np.interp(gate, table_gate, table_conductance)
-    mean = float(np.mean(conductance))
-    fundamental = complex(np.mean(conductance * np.exp(-2j * math.pi * samples / period)))
-    return mean, fundamental, float(conductance.max())
+    phase = 2j * math.pi * samples / period
+    coefficients = [complex(np.mean(conductance * np.exp(-order * phase))) for order in range(orders + 1)]
+    return coefficients, float(conductance.max())
 
 
 def fit_buffer(frequency, response, low, high):
@@ -358,11 +339,10 @@ def run_model(program, folder, name, plusargs):
 
 def block_parameters(header, netlist, root, folder, lo, offset, vdd):
     """Run the frozen path and the switch sweep; return the model's parameters but the LO's."""
-    rf = lo + offset
     title = f"Vitra receive path with every path off, fLO {lo / 1e6:.0f} MHz"
     core = core_with_output(netlist, os.path.join(folder, "rx_core_out.spice"))
     deck = FROZEN.format(title=title, header=header, netlist=netlist, core=core) + \
-        FROZEN_ANALYSES.format(rf=f"{rf:.6g}", low="0.5meg", high="300meg", folder=folder)
+        frozen_analyses(lo, offset, folder)
     figures = run_ngspice(deck, folder, "frozen")
     admittance = two_port(figures)
     (vbn,) = need(figures, ["vbn"], "frozen")
@@ -382,10 +362,11 @@ def block_parameters(header, netlist, root, folder, lo, offset, vdd):
                                    f"{measure.db(abs(fitted) / abs(measured)):.2f} dB")
 
     deck = SWITCH.format(title="Vitra switch conductance against its gate", header=header, netlist=netlist,
-                         probe="1e-4", step="0.005", top=f"{vdd:.4f}", folder=folder)
+                         probe="1e-4", step="0.005", bottom="-0.2", top=f"{vdd + 0.2:.4f}",
+                         folder=folder)
     run_ngspice(deck, folder, "switch")
     table_gate, table_conductance = read_real(os.path.join(folder, "switch.txt"))
-    if table_gate[-1] < vdd - 0.01 or np.any(table_conductance < -1e-9):
+    if table_gate[0] > -0.19 or table_gate[-1] < vdd + 0.19 or np.any(table_conductance < -1e-9):
         raise measure.MeasureError("the switch sweep is short or gives a negative conductance")
 
     offsets = dict(zip(("mid_i", "mid_q", "low_i", "low_q"),
@@ -403,25 +384,28 @@ def block_parameters(header, netlist, root, folder, lo, offset, vdd):
 
 
 def lo_harmonics(parameters, time, gate, lo, start, stop):
-    """Add the switch conductance's mean and fundamental from the running LO to the parameters."""
+    """Add the switch conductance's Fourier coefficients from the running LO to the parameters."""
     table_gate, table_conductance = parameters["table"]
-    mean, fundamental, peak = conductance_harmonics(time, gate, table_gate, table_conductance, 1 / lo, start, stop)
-    parameters["g0"] = mean
-    parameters["g1"] = abs(fundamental)
-    parameters["width_ps"] = 1e12 * mean / (peak * lo)
+    coefficients, peak = conductance_harmonics(time, gate, table_gate, table_conductance, 1 / lo, start, stop)
+    parameters["fourier"] = coefficients
+    parameters["g0"] = coefficients[0].real
+    parameters["g1"] = abs(coefficients[1])
+    parameters["width_ps"] = 1e12 * coefficients[0].real / (peak * lo)
     return parameters
 
 
 def model_plusargs(parameters, lo, offset):
     """Plusargs of the receive-path model."""
-    admittance = parameters["admittance"]
     plusargs = {"f_lo": lo, "f_offset": offset, "r_source": SOURCE_OHMS,
-                "g0": parameters["g0"], "g1": parameters["g1"],
                 "yb_re": parameters["bnode"].real, "yb_im": parameters["bnode"].imag,
                 "buffer_gain": parameters["buffer_gain"], "buffer_corner": parameters["buffer_corner"],
                 "buffer_pole1": parameters["buffer_pole1"], "buffer_pole2": parameters["buffer_pole2"]}
-    for row in range(2):
-        for column in range(2):
-            plusargs[f"y{row + 1}{column + 1}_re"] = admittance[row, column].real
-            plusargs[f"y{row + 1}{column + 1}_im"] = admittance[row, column].imag
+    for order, value in enumerate(parameters["fourier"]):
+        plusargs[f"g{order}_re"] = value.real
+        plusargs[f"g{order}_im"] = value.imag
+    for index, admittance in enumerate(parameters["admittance"]):
+        for row in range(2):
+            for column in range(2):
+                plusargs[f"y{row + 1}{column + 1}_{index}_re"] = admittance[row, column].real
+                plusargs[f"y{row + 1}{column + 1}_{index}_im"] = admittance[row, column].imag
     return plusargs

@@ -56,7 +56,7 @@ def main():
         return 1
 
     admittance = parameters["admittance"]
-    rows = [("gm_ms", 1e3 * admittance[1, 0].real),
+    rows = [("gm_ms", 1e3 * admittance[0][1, 0].real),
             ("switch_g0_ms", 1e3 * parameters["g0"]),
             ("switch_g1_ms", 1e3 * parameters["g1"]),
             ("width_ps", parameters["width_ps"]),
@@ -64,8 +64,8 @@ def main():
             ("buffer_corner_mhz", parameters["buffer_corner"] / 1e6),
             ("buffer_pole1_mhz", parameters["buffer_pole1"] / 1e6),
             ("buffer_pole2_mhz", parameters["buffer_pole2"] / 1e6)]
-    rows += [(name, figures[name]) for name in ("r_series_ohm", "r_parallel_ohm", "c_parallel_pf", "l_parallel_nh")
-             if name in figures]
+    rows += [(name, figures[name]) for name in ("r_series_ohm", "r_parallel_ohm", "c_parallel_pf", "l_parallel_nh",
+                                                 "tau_tank_ns", "input_ratio") if name in figures]
     rows += [("model_gain_db", model_db), ("transistor_gain_db", transistor_db),
              ("error_db", abs(model_db - transistor_db))]
     for name, value in rows:

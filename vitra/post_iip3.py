@@ -12,6 +12,11 @@ SIGNALS = ["bbip", "bbin", "bbqp", "bbqn"]
 
 def iip3_dbm(signals, blocker_dbm, blocker_emf, reference_emf, near, far, reference, start, stop):
     """Input-referred third-order intercept of the weaker channel, from the in-band gain at reference."""
+    return weaker_channel(signals, blocker_dbm, blocker_emf, reference_emf, near, far, reference, start, stop)[0]
+
+
+def weaker_channel(signals, blocker_dbm, blocker_emf, reference_emf, near, far, reference, start, stop):
+    """Intercept, in-band gain in dB and input-referred product in dB of the channel with the lower intercept."""
     time = signals["time"]
     intermod = 2 * near - far
     if intermod <= 0:
@@ -24,13 +29,15 @@ def iip3_dbm(signals, blocker_dbm, blocker_emf, reference_emf, near, far, refere
         product = abs(fitted[intermod]) / gain
         ratio_db = measure.db(product / (blocker_emf / 2))
         intercept = blocker_dbm - ratio_db / 2
-        worst = intercept if worst is None else min(worst, intercept)
+        if worst is None or intercept < worst[0]:
+            worst = (intercept, measure.db(gain), measure.db(product / (blocker_emf / 2)) + blocker_dbm)
     return worst
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocker-dbm", type=float, default=-30.0)
+    parser.add_argument("--blocker-dbm", type=float,
+                        default=float(os.environ.get("SIGNOFF_BLOCKER_DBM", "-30")))
     parser.add_argument("--near", type=float, default=12e6)
     parser.add_argument("--far", type=float, default=22e6)
     parser.add_argument("--reference", type=float, default=4e6)
@@ -47,11 +54,15 @@ def main(argv=None):
     print(f"post_iip3: reading {options.folder}", file=sys.stderr)
     try:
         signals = measure.read_wrdata(os.path.join(options.folder, "iip3.txt"), SIGNALS)
-        value = iip3_dbm(signals, options.blocker_dbm, emf(options.blocker_dbm), emf(options.reference_dbm),
-                         options.near, options.far, options.reference, options.start, options.stop)
+        value, gain_db, product_dbm = weaker_channel(
+            signals, options.blocker_dbm, emf(options.blocker_dbm), emf(options.reference_dbm),
+            options.near, options.far, options.reference, options.start, options.stop)
     except measure.MeasureError as error:
         print(f"post_iip3: {error}", file=sys.stderr)
         return 1
+    print(f"blocker_dbm = {options.blocker_dbm:.2f}")
+    print(f"gain_db = {gain_db:.2f}")
+    print(f"product_dbm = {product_dbm:.2f}")
     print(f"iip3_dbm = {value:.2f}")
     return 0
 

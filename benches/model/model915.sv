@@ -14,6 +14,7 @@ module model915;
         $display("c_parallel_pf = %.6g", 1e12 * path.c_parallel());
         $display("l_parallel_nh = %.6g", 1e9 * path.l_parallel());
         $display("tau_tank_ns = %.6g", 1e9 * path.tau_tank());
+        $display("input_ratio = %.6f", path.input_ratio(path.parameter_value("f_offset")));
         $display("model_gain_db = %.6f", db20(path.gain(path.parameter_value("f_offset"))));
         $finish;
     end
