@@ -70,55 +70,56 @@ def test_intercept_fails_on_a_garbled_file(tmp_path):
 
 
 def test_noise_figure_of_a_known_density():
-    from vitra import post_noise
+    from vitra import noise
     kelvin = 300.0
-    source = 4 * post_noise.BOLTZMANN * kelvin * 50
-    reference = 4 * post_noise.BOLTZMANN * post_noise.REFERENCE_KELVIN * 50
+    source = 4 * noise.BOLTZMANN * kelvin * 50
+    reference = 4 * noise.BOLTZMANN * noise.REFERENCE_KELVIN * 50
     # Added noise of three times the reference gives 6.02 dB
     density = math.sqrt(source + 3 * reference)
-    assert post_noise.noise_figure_db([density] * 4, kelvin) == pytest.approx(10 * math.log10(4), abs=0.01)
+    assert noise.noise_figure_db([density] * 4, kelvin) == pytest.approx(10 * math.log10(4), abs=0.01)
 
 
 def test_noise_figure_averages_power_not_density():
-    from vitra import post_noise
+    from vitra import noise
     kelvin = 290.0
-    source = 4 * post_noise.BOLTZMANN * kelvin * 50
+    source = 4 * noise.BOLTZMANN * kelvin * 50
     densities = [math.sqrt(source * 2), math.sqrt(source * 6), math.sqrt(source * 2), math.sqrt(source * 6)]
-    assert post_noise.noise_figure_db(densities, kelvin) == pytest.approx(10 * math.log10(4), abs=0.01)
+    assert noise.noise_figure_db(densities, kelvin) == pytest.approx(10 * math.log10(4), abs=0.01)
 
 
-def test_noise_figure_reads_four_phases(tmp_path, capsys):
-    from vitra import post_noise
-    source = 4 * post_noise.BOLTZMANN * 300.15 * 50
-    reference = 4 * post_noise.BOLTZMANN * post_noise.REFERENCE_KELVIN * 50
+def test_noise_figure_reads_four_phases(tmp_path):
+    from vitra import noise
     for phase in range(1, 5):
-        (tmp_path / f"noise_phase{phase}.txt").write_text(f" 4.0e+06  {math.sqrt(source + 3 * reference):.6e}\n")
-    assert post_noise.main(["--folder", str(tmp_path), "--temp", "27"]) == 0
-    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(6.02, abs=0.01)
+        (tmp_path / f"noise_phase{phase}.txt").write_text(f" 4.0e+06  {phase * 1e-9:.6e}\n")
+    assert noise.read_densities(str(tmp_path), 4e6) == pytest.approx([1e-9, 2e-9, 3e-9, 4e-9])
 
 
 @pytest.mark.parametrize("line", [" 1.0e+06  1.0e-09\n", " 4.0e+07  1.0e-09\n", " 1.0e-09\n", " 4.0e+06  1.0e-09\n 5.0e+06  1.0e-09\n"])
-def test_noise_figure_fails_at_another_frequency(tmp_path, capsys, line):
-    from vitra import post_noise
+def test_noise_figure_fails_at_another_frequency(tmp_path, line):
+    from vitra import noise
     for phase in range(1, 5):
         (tmp_path / f"noise_phase{phase}.txt").write_text(" 4.0e+06  1.0e-09\n" if phase < 4 else line)
-    assert post_noise.main(["--folder", str(tmp_path)]) == 1
-    assert "noise_phase4.txt" in capsys.readouterr().err
-
-
-def test_noise_figure_reads_the_frequency_it_is_given(tmp_path, capsys):
-    from vitra import post_noise
-    for phase in range(1, 5):
-        (tmp_path / f"noise_phase{phase}.txt").write_text(" 1.0e+06  1.0e-09\n")
-    assert post_noise.main(["--folder", str(tmp_path), "--frequency", "1e6"]) == 0
-    assert post_noise.main(["--folder", str(tmp_path)]) == 1
+    with pytest.raises(measure.MeasureError, match="noise_phase4.txt"):
+        noise.read_densities(str(tmp_path), 4e6)
 
 
 def test_noise_figure_fails_on_three_phases(tmp_path):
-    from vitra import post_noise
+    from vitra import noise
     for phase in range(1, 4):
         (tmp_path / f"noise_phase{phase}.txt").write_text(" 4.0e+06  1.0e-09\n")
-    assert post_noise.main(["--folder", str(tmp_path)]) == 1
+    with pytest.raises(measure.MeasureError):
+        noise.read_densities(str(tmp_path), 4e6)
+
+
+def test_output_noise_is_referred_through_the_running_gain():
+    from vitra import noise
+    # 26.02 dB is a gain of 20 over half the EMF, 10 over the EMF, and both sidebands fold
+    referred = noise.referred([10e-9, 20e-9], 20 * math.log10(20))
+    assert referred == pytest.approx([1e-9 / math.sqrt(2), 2e-9 / math.sqrt(2)])
+    # Output noise of twice the source's own through both sidebands reads 3.01 dB
+    source = math.sqrt(4 * noise.BOLTZMANN * 290 * 50)
+    output = [source * 10 * math.sqrt(2) * math.sqrt(2)] * 4
+    assert noise.noise_figure_db(noise.referred(output, 20 * math.log10(20)), 290) == pytest.approx(3.01, abs=0.01)
 
 
 def test_ring_decay_gives_the_damping():
