@@ -12,7 +12,7 @@ MODEL := build/model/offset_search.vvp
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout plots cosim model typical test unit signoff times crossed clean
+.PHONY: all netlists layout plots schematics cosim model typical test unit signoff times crossed clean
 
 all: netlists layout cosim model
 
@@ -37,6 +37,10 @@ $(LAYOUT): layout/rx_core.py
 # Plot the core's layout and schematic for the documents
 plots: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_rx_core.py
+
+# Plot every leaf schematic into doc/schematic_CELL.png
+schematics:
+	$(PYTHON) layout/plot_schematics.py
 
 # Build the calibration logic for d_cosim
 # vlnggen names the library after the first Verilog file and works in the current folder.
