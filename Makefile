@@ -13,7 +13,7 @@ MODEL := build/model/offset_search.vvp build/model/model915.vvp build/model/cali
 CORE_CONFIG := signoff/rx_core.toml
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout plots schematics cosim model logic flow typical test unit signoff times crossed fullcal iip3sweep clean
+.PHONY: all netlists layout plots schematics datasheet cosim model logic flow typical test unit signoff times crossed fullcal iip3sweep clean
 
 all: netlists layout cosim model
 
@@ -151,6 +151,15 @@ iip3sweep: all
 	   $(PYTHON) -m vitra.iip3_sweep build/iip3sweep 2>&1; echo; \
 	   echo '```'; cat build/iip3sweep.log; echo '```'; } > runs/iip3_sweep.md
 	@echo "wrote runs/iip3_sweep.md"
+
+# Run the datasheet's benches and draw its plots; make fullcal first for the calibration sequence
+DATASHEET_JOBS ?= 6
+
+datasheet: all
+	@mkdir -p build
+	signoff sim $(CONFIG) rx433 rx960 model915 calibration startup --corner tt -j $(DATASHEET_JOBS) --out build/datasheet
+	signoff sim $(CONFIG) offset --corner tt,slow,fast --samples 20 -j $(DATASHEET_JOBS) --out build/datasheet_offset
+	$(PYTHON) doc/plot_datasheet.py
 
 clean:
 	rm -rf build

@@ -202,6 +202,12 @@ module rx_path;
         return magnitude(solution[0]);
     endfunction
 
+    // S11 against r_source, from RFIN = vs (1 + s11) / 2
+    function automatic real s11_db(input real offset);
+        solve_harmonics(offset);
+        return db20(magnitude(sub(mul(cx(2.0, 0.0), solution[0]), cx(1.0, 0.0))));
+    endfunction
+
     // Envelope time constant of the tank, from the -3 dB offset of the B-node difference
     function automatic real tau_tank();
         real low, high, middle, reference;

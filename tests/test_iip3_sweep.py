@@ -9,7 +9,7 @@ def write_run(folder, name, blocker, product, gain=30.0):
     run = folder / "spec" / "iip3_sweep" / name
     run.mkdir(parents=True)
     intercept = blocker + (blocker - product) / 2
-    (run / "run.log").write_text(f"some ngspice line\nblocker_dbm = {blocker}\ngain_db = {gain}\n"
+    (run / "post.log").write_text(f"post_iip3: reading\nblocker_dbm = {blocker}\ngain_db = {gain}\n"
                                  f"product_dbm = {product}\niip3_dbm = {intercept}\n")
 
 

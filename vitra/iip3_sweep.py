@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("folder", help="the --out folder of the sweep")
     options = parser.parse_args(argv)
 
-    logs = sorted(glob.glob(os.path.join(options.folder, "spec", "iip3_sweep", "*", "run.log")))
+    logs = sorted(glob.glob(os.path.join(options.folder, "spec", "iip3_sweep", "*", "post.log")))
     print(f"iip3_sweep: reading {len(logs)} runs in {options.folder}", file=sys.stderr)
     try:
         if not logs:

@@ -23,8 +23,9 @@ def transistor_run(header, netlist, root, folder):
     run_ngspice(deck, folder, "receive")
     signals = measure.read_wrdata(os.path.join(folder, "rx.txt"), ["vs", "vp", "bbip", "bbin", "bbqp", "bbqn"])
     gain_i, gain_q, _ = measure.channel_gains(signals, OFFSET, EMF, START, STOP)
+    s11 = measure.s11_db(signals, LO + OFFSET, START, STOP, others=[LO, LO - OFFSET, 2 * LO, 3 * LO])
     lo = measure.read_wrdata(os.path.join(folder, "lo1.txt"), ["lo1"])
-    return measure.weaker(gain_i, gain_q), lo
+    return measure.weaker(gain_i, gain_q), s11, lo
 
 
 def main():
@@ -44,7 +45,7 @@ def main():
     try:
         # Block runs: the path with every switch off, the switch's conductance, the whole path
         parameters = lptv.block_parameters(header, netlist, root, folder, LO, OFFSET, vdd)
-        transistor_db, lo = transistor_run(header, netlist, root, folder)
+        transistor_db, transistor_s11, lo = transistor_run(header, netlist, root, folder)
         lptv.lo_harmonics(parameters, lo["time"], lo["lo1"], LO, START, STOP)
 
         # The model at the same corner
@@ -66,7 +67,8 @@ def main():
             ("buffer_pole2_mhz", parameters["buffer_pole2"] / 1e6)]
     rows += [(name, figures[name]) for name in ("r_series_ohm", "r_parallel_ohm", "c_parallel_pf", "l_parallel_nh",
                                                  "tau_tank_ns", "input_ratio") if name in figures]
-    rows += [("model_gain_db", model_db), ("transistor_gain_db", transistor_db),
+    rows += [("transistor_s11_db", transistor_s11),
+             ("model_gain_db", model_db), ("transistor_gain_db", transistor_db),
              ("error_db", abs(model_db - transistor_db))]
     for name, value in rows:
         print(f"{name} = {value:.4f}")
