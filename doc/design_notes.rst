@@ -404,8 +404,96 @@ VBN sets the start-up time
    settle_ns is 222 ns at most corners because VBN kicks by more than 1% when FAST opens at 1.5
    periods. The bias has settled by about 200 ns before that.
 
-The noise figure estimate reads high
+The noise figure estimate read high
    The frozen-phase .noise run sees a 4 MHz signal gain of about 13 dB with one switch held on,
-   far below the 31 to 33 dB conversion gain of the running 4-path network, so the estimate (28 to
-   31 dB) says little about the real noise figure. It is a stretch row and gates nothing. A better
-   estimate needs the LPTV conversion gain in the same run.
+   far below the 31 to 33 dB conversion gain of the running 4-path network, so the estimate that
+   referred the output noise through it read 26.5 to 29.8 dB (CI run of bd8c378). The noise bench
+   now takes the output density of each frozen phase and refers it through the running gain that
+   the model gives at 915 MHz, with both sidebands folding onto the baseband. A block run at tt on
+   commit b703a5a gives 13.5 dB. It is still an estimate, and it misses the stretch goal of 8 dB.
+
+Real-number model
+-----------------
+
+The fundamental alone sat 3.9 dB below the transistors
+   The first model kept only the fundamental of the 4-path network: each switch's conductance
+   over an LO period gives its mean g0 and fundamental g1, and the network is a series resistance
+   1/(4 g0) with a parallel RLC at fLO. At 915 MHz and typical it gave 27.2 dB against 31.1 dB on
+   the transistors, and an input at RFIN 1.3 dB too low. The tank's loss, g0 + gb - g1^2/g0, is a
+   small difference of large terms (1.2 mS out of 8 mS), and it assumes that the harmonics the
+   paths draw at 3fLO, 5fLO and above see a short. They see the Gm stage's capacitances and the
+   source instead, so less charge is lost to them. The model now solves the harmonics 1, -3, 5,
+   -7, 9 and -11 together with the baseband, each closed by the Gm stage's two-port measured at
+   that frequency on the extracted core. In block runs of model915 on commit 2696b49 the error is
+   0.10, 0.02 and 0.31 dB at tt, slow and fast, and the model's S11 at 919 MHz is -11.33 dB
+   against -11.20 dB on the transistors at tt.
+
+The buffer is a band-pass
+   The coupling capacitors and Rin put a high-pass corner at 1.0 to 1.5 MHz, so a fit of a gain
+   and two poles found no real poles. The fit now has the coupling corner too, and it is checked
+   against the response at 4 MHz within 0.2 dB before the model uses it.
+
+The switch gate swings beyond the rails
+   The LO at the switch gate rings from -0.05 to 1.27 V at typical, so the first conductance sweep
+   from 0 to VDD did not cover it. The sweep runs from -0.2 V to VDD + 0.2 V, and a gate outside
+   it stops the bench.
+
+OUT is not a port of rx_core
+   The Gm stage's two-port needs a current into OUT. The bench copies rx_core from the run's
+   netlist, extracted, with OUT as one more port, and fails if OUT is missing.
+
+Tool traps in the model
+   Braces are not evaluated inside .control, so the sweep's end is written as a number. solve is a
+   SystemVerilog keyword, and Icarus has no unpacked structs, so a complex value is two doubles
+   packed into one vector.
+
+The calibration time exceeds 2 us above 500 MHz
+   With DIVSEL high READY comes 8.5 periods after EN, and the gain needs another 60 ns to come
+   within 1 dB (tank and buffer poles). The model gives 2.23 us at 501 MHz and 2.06 us at 544 MHz,
+   under 2 us from about 560 MHz (calibration bench at tt). The locked row holds at 433 MHz only.
+
+A circuit fault that the model must see
+   tests/faults/cal_div_taps_swapped.patch swaps the divider taps at cal_div's select, so DIVSEL
+   low picks fLO/128. The calibration bench measures CALCLK on cal_div's transistors, so the model
+   reads a 295.6 ns period and READY at 2.81 us: calibration_time reads 2870 ns at tt on commit
+   2696b49 with the patch, against 1466 ns without it.
+
+Calibration logic
+-----------------
+
+The first strobe with DIVSEL high has no margin at 960 MHz
+   The first strobe comes exactly 3 periods after EN, 400.0 ns at 960 MHz. The testbench accepts
+   it, but an LO above 960 MHz would put it under 400 ns. With DIVSEL low it comes 4 periods after
+   EN (512 ns at 500 MHz), not 3.5 periods as planned, because the search starts one period after
+   the settle step.
+
+Codes with EN low alone at power-up
+   With PD low from power-up the codes stay unknown until the first search step writes all six
+   bits, which it does before the first strobe while the receiver is off. The reset test checks
+   that nothing is unknown once that step has run. The PD reset of the codes is an edge in the
+   RTL, so testbenches raise PD after time zero.
+
+Icarus reduction of unknowns
+   In Icarus 13, $isunknown of a concatenation returned 1 for known values. The testbenches test
+   the XOR reduction against 1'bx instead.
+
+Constraints of the flow
+   A 10 ns bound from the static pins to the outputs was read as an output delay of 123 ns, and
+   CMPEN, the clock gated by the search, was timed as data against the next rising edge. The
+   static pins are now bounded to the registers' data and reset pins, and CALCLK to CMPEN has a
+   2 ns bound of its own. OpenSTA infers no clock-gating check on CMPEN's gate, so the flow does
+   not prove that CMPEN cannot glitch; the argument in the RTL (search and done change only while
+   CALCLK is high) stands for it. The 5% derate is in the SDC, so repair sees it, and again in the
+   report. In this OpenROAD, worst slack per corner comes from sta::worst_slack_scene.
+
+Leaf schematics
+---------------
+
+Drawn again with wires
+   bias, lo_div2, lo_pulse, bb_buffer, offset_dac and strongarm were redrawn as circuits. Each new
+   netlist was compared device by device with the old one, and all six are identical. xschem
+   orders a subcircuit's ports by the order of its pin instances in the file, and a pin or wire end
+   that lies on another wire joins it: a draft of strongarm reordered the ports and a draft of
+   lo_div2 shorted S1B to S1, and the comparison caught both. The planted buffer fault was
+   rewritten for the new drawing, and its netlist differs from the design's by CSP and CSN alone.
+

@@ -29,16 +29,17 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - EN low or PD high clears the synchroniser, the sequencer and READY asynchronously and keeps the
        codes. cal_div runs on DIVEN, which is EN and not done.
-     - the logic bench (pending); the start-up benches no longer pulse EN twice, because they drive
-       the logic's pins themselves
-     - pending (logic bench)
+     - logic bench: EN 1-0-1 after READY, EN low at each bit in both phases, EN while PD is high,
+       power-up with PD high, and the Icarus reset test
+     - met: 0 failures over 97 full calibrations (logic bench on commit 85ae572)
    * - DR3
      - Two synchroniser periods and one wait period put the first strobe at 321 to 385 ns at 7.8 MHz.
      - serious
-     - One settle step after the synchroniser puts the first strobe 3.5 periods after EN at the
-       earliest, 448 ns at the shortest CALCLK period of 128 ns.
-     - logic bench (pending)
-     - pending (logic bench)
+     - One settle step after the synchroniser puts the first strobe 4 periods after EN, 512 ns at
+       the shortest CALCLK period of 128 ns (3.5 periods were planned). With DIVSEL high it comes
+       3 periods after EN, 400 ns at 133.3 ns (R3.6).
+     - logic bench at 128, 147.8, 133.3 and 255.5 ns
+     - met: first strobe at 512 ns and 400.0 ns at the shortest periods, 0 failures
    * - DR4
      - With a source open at DC only Rb discharges about 100 pF, so the common mode needs 0.7 to 3.5 us.
      - serious
@@ -74,9 +75,12 @@ test or run that covers it and where that stands. Figures name their run in the 
    * - DR9
      - A purely resistive LPTV model sits 1.6 to 5 dB above the transistors.
      - serious
-     - The model is to take the Gm stage's complex admittance and the measured LO width.
-     - model915 (pending, needs the model)
-     - pending
+     - The model takes the Gm stage's two-port admittance at each LO harmonic from .ac runs of
+       the extracted core, and the switch conductance's Fourier series from the LO at the switch
+       gate. The fundamental alone still sat 3.9 dB low, so the harmonics up to the eleventh are
+       kept (design notes).
+     - model915 at every corner, which also prints the Gm stage's gm
+     - met in block runs on commit 2696b49: 0.10, 0.02 and 0.31 dB at tt, slow and fast
    * - DR10
      - The first bench table came to about 620 CPU-minutes.
      - serious
@@ -88,8 +92,9 @@ test or run that covers it and where that stands. Figures name their run in the 
      - minor
      - A thin co-simulation top with one input vector and one output vector. The chip bench replays
        the two search steps from the comparator levels and fails on any other code or READY.
-     - chip at every corner; the logic fault is pending
-     - met at tt, slow and fast: codes 32 and 32 and READY after the second step; the logic fault is pending
+     - chip at every corner; the planted logic fault strobe_wrong_phase
+     - met at tt, slow and fast: codes 32 and 32 and READY after the second step; the logic bench
+       catches the fault with 3015 failures
    * - DR12
      - The kit's bondpad model is empty, so S11 would miss the pad.
      - minor
@@ -118,8 +123,8 @@ test or run that covers it and where that stands. Figures name their run in the 
        at a lower bit.
      - serious
      - PD high clears the synchroniser, the sequencer and READY as EN low does, and resets the codes.
-     - logic bench (pending, its cases are listed)
-     - fixed in the logic; its bench is pending
+     - logic bench: PD pulsed with EN high after READY and at each bit
+     - met: each gives a full calibration from mid-scale, 0 failures
    * - R3.1
      - The mute switch shorted the buffer inputs behind the coupling capacitors, where Rin gives
        them a DC path to SUM, so the offset trimmed while muted was not the offset after release
@@ -137,7 +142,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - The always-on half unit only moved the code, so the residual reached 9.1 mV at fast.
      - serious
      - The half unit is switched on by MUTE low, and sent to VSS during the search.
-     - offset bench at three corners; the logic bench case is pending
+     - offset bench at three corners; the logic bench checks the residual with the half unit on
+       after READY
      - met: the release step at code 32 averages 1.63 mV at tt against a mean step of 3.27 mV, half
        a step (offset bench, sign-off run of commit cc95715)
    * - R3.3
@@ -174,18 +180,19 @@ test or run that covers it and where that stands. Figures name their run in the 
    * - R3.6
      - With DIVSEL high READY came 9.5 periods after EN, 2.43 us at 501 MHz.
      - minor
-     - Not built in this revision: the settle step is to be dropped with DIVSEL high together with
-       the logic bench that checks the first strobe time.
-     - logic bench and calibration bench (pending)
-     - pending
+     - vitra_cal drops the settle step when DIVSEL is high, so READY comes 8.5 periods after EN.
+       The datasheet gives the calibration time over the band from the model.
+     - logic bench (first strobe and READY with DIVSEL low and high); calibration bench
+     - met at 433 MHz: 1466, 1476 and 1456 ns at tt, slow and fast (calibration bench on commit
+       2696b49). The model still gives 2.23 us at 501 MHz and under 2 us only above about
+       560 MHz, stated in the datasheet
    * - R3.7
      - Every leaf schematic was a grid of devices joined only by net labels.
      - minor
-     - rx_core is redrawn with wires, and cal_div is now built from the div2 leaf with div_gate
-       and div_select, each drawn with wires. bias, lo_div2, lo_pulse, bb_buffer, offset_dac and
-       strongarm are still grids.
-     - the schematic's PNG (doc/rx_core_schematic.png)
-     - built for rx_core, div2, div_gate and div_select; open for the other six leaf cells
+     - Every leaf cell is drawn with wires, and cal_div is built from the div2 leaf with div_gate
+       and div_select. The six cells redrawn last have netlists identical to the grids'.
+     - the schematics' PNGs (doc/schematic_CELL.png, make schematics) in the datasheet
+     - built
 
 Crossed corners
 ---------------

@@ -1,0 +1,169 @@
+# Vitra receiver front-end
+
+Vitra is a self-calibrating receiver front-end for 433 to 960 MHz on IHP SG13G2. You connect a
+50 ohm antenna port with no external parts, a differential clock at twice the LO frequency and a
+1.08 to 1.32 V supply, and you get differential I and Q baseband with at least 20 dB of gain. Within
+2 us of enable at 433 MHz its own calibration removes the baseband offset, so the radio can
+duty-cycle.
+
+The receiver is a gain-boosted 4-path switched-capacitor network in the feedback of an inverter Gm
+stage, after Lin, Mak and Martins, "A Sub-GHz Multi-ISM-Band ZigBee Receiver Using Function-Reuse and
+Gain-Boosted N-Path Techniques for IoT Applications" (IEEE Journal of Solid-State Circuits, Dec.
+2014), Section III.A. Four NMOS switches, driven by non-overlapping pulses a little under 25% wide,
+connect RFIN to four MIM banks whose other plates sit on the inverter's output. The network sets
+the input match, filters the RF at the inverter's input and output, and holds the baseband on the
+banks. Baseband buffers amplify the I difference (B1 minus B3) and the Q difference (B2 minus B4).
+A 6-bit current DAC per channel, a StrongARM comparator per channel and a successive-approximation
+search in the calibration logic set both offset codes at once, one bit per calibration clock.
+
+```
+  RFIN --+-- Rb, FAST clamp
+         +-- Cgn --> NMOS gate <-- VBN (bias)
+         +-- Cgp --> PMOS gate <-- RF from OUT       inverter --> OUT
+         +-- S1..S4 -- B1..B4 --||C1..C4-- OUT
+  B1,B3 --> bb_buffer I --> BBIP/BBIN --> strongarm I --+
+  B2,B4 --> bb_buffer Q --> BBQP/BBQN --> strongarm Q --+--> vitra_cal --> codes, MUTE, FAST, LOEN, READY
+                 ^ SUM <-- offset_dac I, Q
+  CK2P/CK2N --> lo_div2 --> 4 x lo_pulse (LOEN) --> LO1..LO4
+                    +--> cal_div (fLO/64 or fLO/128) --> CALCLK
+```
+
+The 4-path core (rx_core) is drawn and extracted. Its schematic and layout are below. The
+schematics of the other leaf cells are in doc/schematic_CELL.png.
+
+![rx_core schematic](rx_core_schematic.png)
+
+![rx_core layout, 323 by 205 um](rx_core_layout.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V for the analog blocks and the logic |
+| RFIN | input | 50 ohm RF input at DC 0 V, 433 to 960 MHz |
+| CK2P, CK2N | input | differential rail-to-rail clock at 2fLO (866 MHz to 1.92 GHz) |
+| BBIP, BBIN, BBQP, BBQN | output | differential I and Q baseband, common mode near VDD/2 |
+| PD | input | high turns everything off and resets both codes to mid-scale |
+| EN | input | a rising edge powers up and calibrates, low powers down and keeps the codes |
+| DIVSEL | input | low for fLO below 500 MHz (CALCLK at fLO/64), high above (fLO/128) |
+| READY | output | high once both codes are final |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| LO frequency | 433 to 960 MHz |
+| Source | 50 ohm, DC-coupled or behind a series capacitor, with 150 fF of pad capacitance and the kit's 2 kV ESD pair |
+| Clock | 2fLO through 100 ohm with 40 ps edges |
+| Load on each baseband output | 20 kOhm to VDD/2 and 0.5 pF to ground (the next filter stage) |
+
+## Calibration sequence
+
+You start the receiver by raising EN with PD low. Hold DIVSEL at its level for the band before EN
+rises. The sequence then runs by itself:
+
+1. The bias starts and FAST closes the RFIN clamp and the buffers' bias paths. CALCLK starts from
+   reset, so its first rising edge comes half a period after EN.
+2. FAST opens when the enable synchroniser completes, 1.5 periods after EN. With DIVSEL low one
+   settle step follows. The LO is then held (LOEN low) and MUTE shorts the buffer inputs on the
+   B-node side of the coupling capacitors, so the search sees the offset of the circuit that will
+   run after READY.
+3. The search sets bit 5 down to bit 0 of both codes, one bit per period. The code changes on the
+   rising edge of CALCLK and the comparators are strobed in its low phase.
+4. After bit 0 the LO starts, MUTE opens, the DAC's half unit turns on, which rounds the search's
+   result to half an LSB, and READY rises.
+
+| Event, counted from EN | DIVSEL low (fLO/64) | DIVSEL high (fLO/128) |
+|---|---|---|
+| First CALCLK rising edge | 0.5 periods | 0.5 periods |
+| FAST opens | 1.5 periods | 1.5 periods |
+| LO held, search armed | 2.5 periods | 1.5 periods |
+| First comparator strobe | 4 periods (512 ns at 500 MHz) | 3 periods (400 ns at 960 MHz) |
+| READY | 9.5 periods (1.40 us at 433 MHz) | 8.5 periods (1.13 us at 960 MHz) |
+
+EN low or PD high clears the synchroniser, the sequencer and READY at once. EN low keeps the codes,
+so a later EN edge runs a full calibration from them, and PD high resets them to mid-scale. Note
+that with only EN low at power-up the codes are unknown until the first search step sets them,
+while the receiver is off.
+
+The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
+in co-simulation, on a fixed-seed mismatch sample (make fullcal, runs/fullcal.md). The outputs jump
+when the LO holds and again when READY releases it.
+
+![Full calibration on transistors](plot_calibration.png)
+
+The calibration time, from EN until both codes are final and the gain is within 1 dB of its settled
+value, comes from the real-number model. At 433 MHz it is 1.47 us at typical. Over the band it
+follows the CALCLK period, and with DIVSEL high it exceeds 2 us from 501 MHz to about 560 MHz
+(2.23 us at 501 MHz, 2.06 us at 544 MHz), because the period there is up to 255.5 ns. The
+specification's 2 us holds at 433 MHz, and from about 560 MHz up.
+
+![Calibration time over the band, model](plot_calibration_time.png)
+
+## Start-up
+
+From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
+the slowest corner, with the source behind 100 pF or DC-coupled. The LO runs until the search holds
+it, and READY restarts it with a step of at most 0.47% of the final common mode. The plot shows VBN,
+the DAC reference and both common modes at typical with the source behind 100 pF (bench startup).
+
+![Start-up from EN, typical](plot_startup.png)
+
+## Results
+
+RESULTS_TABLE
+
+The model's gain against the RF offset is plotted with the transistor points of the rx433 and
+model915 benches. The S11 plot shows the model's input match around 433 and 915 MHz and the
+transistors at 433, 915 and 960 MHz.
+
+![Gain against RF offset](plot_gain.png)
+
+![S11 against frequency](plot_s11.png)
+
+The residual offset after release, with the codes that the model's search found applied on the
+transistors, is below 8 mV on every sample at every corner. Grey markers give the offset before
+trim.
+
+![Residual offset over 20 samples at three corners](plot_residual.png)
+
+## Calibration logic
+
+vitra_cal is synthesised and placed and routed by the stock OpenROAD flow on sg13g2_stdcell
+(flow/vitra_cal, make flow) on a 100 by 100 um die with a 65 by 65 um core. It is timed at a
+128 ns CALCLK period, the shortest, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library
+corners with a 5% derate. Its self-checking testbench (benches/logic) runs 97 full calibrations
+against the offset model, including the DAC's range ends, EN and PD at every step of the search,
+and the first strobe time at the shortest and longest periods of both DIVSEL settings. An Icarus
+reset test fails on any unknown output after reset.
+
+## Real-number model
+
+The model (model/) represents the 4-path network by its LPTV equations. The switch conductance is
+taken from the LO waveform at the switch gate, and the Gm stage by its two-port admittance at each
+LO harmonic that the four paths couple to, measured by .ac on the extracted core with every switch
+off. With the fundamental alone the network is a series resistance and a parallel RLC at fLO. The
+higher harmonics meet the Gm stage's capacitances rather than a short, which lowers the tank's
+loss, so the model keeps them up to the eleventh. The buffer enters with its gain, coupling corner
+and two poles, fitted to its .ac response. The offset path holds the DAC bit weights, the half unit
+and the comparator offset, and the calibration model adds the divider's measured CALCLK timing and
+the slowest start-up time constant of the bias. Every parameter comes from block simulations that
+the same bench runs at the same corner.
+
+## Noise and linearity
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise is
+taken by .noise with one switch frozen on at a time, and referred to the source through the running
+network's conversion gain from the model, with both sidebands folding onto the baseband. The
+out-of-band IIP3, with two tones at fLO+12 and fLO+22 MHz and the in-band gain from a -60 dBm tone
+at fLO+4 MHz, is in runs/iip3_sweep.md over blocker levels from -40 to -20 dBm (make iip3sweep).
+
+## Known limits
+
+- The noise figure estimate misses the specification's stretch goal of 8 dB.
+- The calibration time exceeds 2 us from 501 to about 560 MHz (above).
+- At the crossing ss, 1.08 V, 85 C the common-mode step at READY is 1.62% against 1%, and the
+  supply current at ff, 1.32 V, -40 C is 6.04 mA, where the specification states it at typical
+  (runs/crossed.md).
