@@ -140,26 +140,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd())
     arguments = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"calibration: {error} is not set; the bench runs under signoff", file=sys.stderr)
-        return 2
-    root = os.path.abspath(arguments.root)
 
     try:
+        bench = lptv.Bench("calibration", arguments.root)
+        header, netlist, folder, root, vdd = bench.header, bench.netlist, bench.folder, bench.root, bench.vdd
+
         # Block runs: the divider, the bias start-up, the path frozen, the switch and the LO
         first_edge, period = divider_timing(header, netlist, root, folder, vdd)
         constants = start_up(header, netlist, folder, period)
         parameters = lptv.block_parameters(header, netlist, root, folder, LO, OFFSET, vdd)
-        deck = lptv.RECEIVE.format(title="Vitra LO at the switch gates, fLO 433 MHz", header=header,
-                                   netlist=netlist, root=root, flo=f"{LO:.6g}", emf="0",
-                                   offset=f"{OFFSET:.6g}", stop=f"{LO_STOP + 2e-9:.6g}", folder=folder)
-        run_ngspice(deck, folder, "lo")
-        lo = measure.read_wrdata(os.path.join(folder, "lo1.txt"), ["lo1"])
+        lo = lptv.lo_waveform(bench, LO, LO_STOP + 2e-9)
         lptv.lo_harmonics(parameters, lo["time"], lo["lo1"], LO, LO_START, LO_STOP)
 
         # Offset path at mid-scale and the step of bit 5, spread over binary weights

@@ -166,6 +166,30 @@ wrdata {folder}/lo1.txt v(xfront.lo1)
 """
 
 
+class Bench:
+    """What signoff hands a command bench: the model header, the netlist, the run folder and the corner."""
+
+    def __init__(self, name, root):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        except (KeyError, ValueError) as error:
+            raise measure.MeasureError(f"{error} is not set; {name} runs under signoff") from error
+        self.root = os.path.abspath(root)
+
+
+def lo_waveform(bench, lo, stop):
+    """Run the whole receive path at rest for stop seconds and return LO1 at the switch gate."""
+    deck = RECEIVE.format(title=f"Vitra LO at the switch gates, fLO {lo / 1e6:.0f} MHz", header=bench.header,
+                          netlist=bench.netlist, root=bench.root, flo=f"{lo:.6g}", emf="0", offset="4e6",
+                          stop=f"{stop:.6g}", folder=bench.folder)
+    run_ngspice(deck, bench.folder, "lo")
+    return measure.read_wrdata(os.path.join(bench.folder, "lo1.txt"), ["lo1"])
+
+
 def core_with_output(netlist, path):
     """Copy rx_core from the netlist with its internal node OUT as one more port."""
     try:

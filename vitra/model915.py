@@ -32,19 +32,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd())
     arguments = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model915: {error} is not set; the bench runs under signoff", file=sys.stderr)
-        return 2
-    root = os.path.abspath(arguments.root)
 
     try:
+        bench = lptv.Bench("model915", arguments.root)
+        header, netlist, folder, root = bench.header, bench.netlist, bench.folder, bench.root
+
         # Block runs: the path with every switch off, the switch's conductance, the whole path
-        parameters = lptv.block_parameters(header, netlist, root, folder, LO, OFFSET, vdd)
+        parameters = lptv.block_parameters(header, netlist, root, folder, LO, OFFSET, bench.vdd)
         transistor_db, transistor_s11, lo = transistor_run(header, netlist, root, folder)
         lptv.lo_harmonics(parameters, lo["time"], lo["lo1"], LO, START, STOP)
 

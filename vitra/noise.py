@@ -93,18 +93,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd())
     arguments = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError) as error:
-        print(f"noise: {error} is not set; the bench runs under signoff", file=sys.stderr)
-        return 2
-    root = os.path.abspath(arguments.root)
 
     try:
+        bench = lptv.Bench("noise", arguments.root)
+        header, netlist, folder, root = bench.header, bench.netlist, bench.folder, bench.root
+
         # Output noise of each frozen phase
         phases = "\n".join(PHASE.format(phase=phase, channel=channel, positive=positive, negative=negative,
                                         frequency=f"{OFFSET:.6g}", folder=folder)
@@ -114,17 +107,13 @@ def main():
         output = read_densities(folder, OFFSET)
 
         # Running conversion gain from the model, whose block runs are those of model915
-        parameters = lptv.block_parameters(header, netlist, root, folder, LO, OFFSET, vdd)
-        deck = lptv.RECEIVE.format(title="Vitra LO at the switch gates, fLO 915 MHz", header=header,
-                                   netlist=netlist, root=root, flo=f"{LO:.6g}", emf="0",
-                                   offset=f"{OFFSET:.6g}", stop=f"{LO_STOP + 2e-9:.6g}", folder=folder)
-        run_ngspice(deck, folder, "lo")
-        lo = measure.read_wrdata(os.path.join(folder, "lo1.txt"), ["lo1"])
+        parameters = lptv.block_parameters(header, netlist, root, folder, LO, OFFSET, bench.vdd)
+        lo = lptv.lo_waveform(bench, LO, LO_STOP + 2e-9)
         lptv.lo_harmonics(parameters, lo["time"], lo["lo1"], LO, LO_START, LO_STOP)
         program = os.path.join(root, "build", "model", "model915.vvp")
         figures = lptv.run_model(program, folder, "model", lptv.model_plusargs(parameters, LO, OFFSET))
         (gain_db,) = lptv.need(figures, ["model_gain_db"], "the model")
-        value = noise_figure_db(referred(output, gain_db), kelvin)
+        value = noise_figure_db(referred(output, gain_db), bench.kelvin)
     except measure.MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -49,31 +49,21 @@ module calibration;
     baseband_offset channel_q (.code(dacq), .mute(mute), .strobe(cmpen), .decision(cmpq));
     rx_path path ();
 
-    // Read one parameter, or stop
-    function automatic real parameter_value(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value)) begin
-            $display("missing plusarg +%s", name);
-            $fatal(1);
-        end
-        return value;
-    endfunction
-
     // Load the offset path and the time constants
     initial begin
-        period_ns      = parameter_value("period_ns");
-        first_edge_ns  = parameter_value("first_edge_ns");
-        tau_start_ns   = parameter_value("tau_start_ns");
+        period_ns      = path.parameter_value("period_ns");
+        first_edge_ns  = path.parameter_value("first_edge_ns");
+        tau_start_ns   = path.parameter_value("tau_start_ns");
         path.load();
         tau_tank_ns    = 1e9 * path.tau_tank();
         tau_buffer1_ns = 1e9 / (2.0 * PI * path.p1);
         tau_buffer2_ns = 1e9 / (2.0 * PI * path.p2);
-        divsel         = parameter_value("divsel") > 0.5;
-        channel_i.v_search = parameter_value("i_search");
-        channel_q.v_search = parameter_value("q_search");
+        divsel         = path.parameter_value("divsel") > 0.5;
+        channel_i.v_search = path.parameter_value("i_search");
+        channel_q.v_search = path.parameter_value("q_search");
         for (int k = 0; k < 6; k++) begin
-            channel_i.weight[k] = parameter_value($sformatf("i_weight%0d", k));
-            channel_q.weight[k] = parameter_value($sformatf("q_weight%0d", k));
+            channel_i.weight[k] = path.parameter_value($sformatf("i_weight%0d", k));
+            channel_q.weight[k] = path.parameter_value($sformatf("q_weight%0d", k));
         end
         channel_i.v_half = channel_i.weight[0] / 2.0;
         channel_q.v_half = channel_q.weight[0] / 2.0;
