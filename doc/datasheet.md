@@ -156,9 +156,25 @@ the same bench runs at the same corner.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise is
 taken by .noise with one switch frozen on at a time, and referred to the source through the running
-network's conversion gain from the model, with both sidebands folding onto the baseband. The
-out-of-band IIP3, with two tones at fLO+12 and fLO+22 MHz and the in-band gain from a -60 dBm tone
-at fLO+4 MHz, is in runs/iip3_sweep.md over blocker levels from -40 to -20 dBm (make iip3sweep).
+network's conversion gain from the model, with both sidebands folding onto the baseband.
+
+The out-of-band IIP3 uses two tones at fLO+12 and fLO+22 MHz and takes the in-band gain from a
+-60 dBm tone at fLO+4 MHz, at 433 MHz and typical conditions. The row is judged at -30 dBm
+blockers. make iip3sweep (runs/iip3_sweep.md, commit 18a5db9) repeats it from -40 to -20 dBm:
+
+| Blockers (dBm) | In-band gain (dB) | Product, input-referred (dBm) | IIP3 (dBm) |
+|---|---|---|---|
+| -40 | 32.84 | -89.82 | -15.09 |
+| -35 | 32.82 | -85.88 | -9.56 |
+| -30 | 32.70 | -82.37 | -3.81 |
+| -25 | 32.57 | -74.18 | -0.41 |
+| -20 | 29.35 | -48.52 | -5.74 |
+
+The product does not follow a slope of 3. It rises by only 0.7 to 0.8 dB per dB up to -30 dBm,
+where it sits near a floor of about -90 dBm whose cause was not traced, and by 5 dB per dB from -25
+to -20 dBm, where the gain compresses by 3.2 dB. The fitted slope over all five levels is 1.9, and
+a line of slope 3 through them meets the blockers' line at -6.9 dBm. Below -30 dBm the intercept
+read from one level is therefore pessimistic, and the stretch goal of -18 dBm is met at every level.
 
 ## Known limits
 
