@@ -38,8 +38,9 @@ a listed miss.
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with Verilator, Icarus Verilog, xschem,
-KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the
-project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While
+KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), the stock
+OpenROAD flow under `$FLOW_HOME` (by default /opt/orfs/flow) with Yosys and OpenROAD, and
+`signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. While
 items stand in `signoff/pending`, a full run ends with SIGNOFF OPEN.
 
 Run the receive path at 433 and 960 MHz and the whole circuit with its calibration logic at the
