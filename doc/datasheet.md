@@ -102,12 +102,17 @@ specification's 2 us holds at 433 MHz, and from about 560 MHz up.
 
 ![Calibration time over the band, model](plot_calibration_time.png)
 
+The plots in this datasheet are drawn by doc/plot_datasheet.py from the runs of `make datasheet`
+on commit 28d189e at typical conditions (offset at all three corners), and the calibration
+sequence from `make fullcal`.
+
 ## Start-up
 
 From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
 the slowest corner, with the source behind 100 pF or DC-coupled. The LO runs until the search holds
 it, and READY restarts it with a step of at most 0.47% of the final common mode. The plot shows VBN,
 the DAC reference and both common modes at typical with the source behind 100 pF (bench startup).
+The I and Q common modes lie on top of each other.
 
 ![Start-up from EN, typical](plot_startup.png)
 
