@@ -57,7 +57,6 @@ cloadin bbin 0 0.5p
 cloadqp bbqp 0 0.5p
 cloadqn bbqn 0 0.5p
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save en_pin calclk cmpen cmpi cmpq mute ready i5 i4 i3 i2 i1 i0 q5 q4 q3 q2 q1 q0 bbip bbin bbqp bbqn
