@@ -11,6 +11,7 @@ COSIM_RUN := build/cosim/vitra_cal_run.so
 CONFIG := signoff/vitra.toml
 MODEL := build/model/offset_search.vvp build/model/model915.vvp build/model/calibration.vvp
 CORE_CONFIG := signoff/rx_core.toml
+COMMIT := $(shell git rev-parse --short HEAD)
 LAYOUT := build/layout/rx_core.gds
 
 .PHONY: all netlists layout plots schematics datasheet cosim model logic flow typical test unit signoff times crossed fullcal iip3sweep clean
@@ -120,7 +121,7 @@ crossed: all
 	@mkdir -p build
 	-signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(CROSSED_JOBS) --out build/crossed > build/crossed.log 2>&1
 	@{ echo "# Crossed corners"; echo; \
-	   echo "Made by make crossed on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
+	   echo "Made by make crossed on $$(date -u +%F) from commit $(COMMIT):"; \
 	   echo "signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(CROSSED_JOBS)."; \
 	   echo "The table and the lines below are that run's own output, misses included."; echo; \
 	   cat build/crossed/spec/table.md; echo; echo '```'; cat build/crossed.log; echo '```'; } > runs/crossed.md
@@ -131,7 +132,7 @@ fullcal: all $(COSIM_RUN)
 	@mkdir -p build
 	-signoff sim runs/fullcal.toml fullcal --corner tt --samples 2 -j 2 --out build/fullcal > build/fullcal.log 2>&1
 	@{ echo "# Full calibration on transistors"; echo; \
-	   echo "Made by make fullcal on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
+	   echo "Made by make fullcal on $$(date -u +%F) from commit $(COMMIT):"; \
 	   echo "signoff sim runs/fullcal.toml fullcal --corner tt --samples 2 -j 2."; \
 	   echo "The table and the lines below are that run's own output, misses included."; echo; \
 	   cat build/fullcal/spec/table.md; echo; echo '```'; cat build/fullcal.log; echo '```'; } > runs/fullcal.md
@@ -144,7 +145,7 @@ iip3sweep: all
 	@mkdir -p build
 	-signoff sim runs/iip3_sweep.toml iip3_sweep --corner tt -j $(IIP3_JOBS) --out build/iip3sweep > build/iip3sweep.log 2>&1
 	@{ echo "# Out-of-band IIP3 sweep"; echo; \
-	   echo "Made by make iip3sweep on $$(date -u +%F) from commit $$(git rev-parse --short HEAD):"; \
+	   echo "Made by make iip3sweep on $$(date -u +%F) from commit $(COMMIT):"; \
 	   echo "signoff sim runs/iip3_sweep.toml iip3_sweep --corner tt -j $(IIP3_JOBS), then $(PYTHON) -m vitra.iip3_sweep."; \
 	   echo "The table and the lines below are those runs' own output, misses included."; echo; \
 	   cat build/iip3sweep/spec/table.md; echo; \
