@@ -254,6 +254,14 @@ The comparator pair is 24 um2
    seeds, too close to the 2.5 mV limit. The pair is 24/1 um, a PMOS pair because the common mode
    is 0.53 V at slow.
 
+The full calibration on transistors ran out of time
+   The first make fullcal ran the whole receiver from EN through READY and 500 ns beyond with gear
+   integration and reltol 1e-4, which the offset bench needs at its operating points. Both samples
+   were still running after signoff's 120 minutes. Its record (runs/fullcal.md as of commit de89a7a)
+   names commit 5cd29a0, the commit when it ended, though it started on the sources of commit
+   7cf4f4e; the targets now name the commit they start from. The deck now uses the configuration's
+   own integration and reltol of 1e-3, as the chip bench does, with 240 minutes allowed.
+
 Calibration logic
 -----------------
 
@@ -457,6 +465,14 @@ A circuit fault that the model must see
    low picks fLO/128. The calibration bench measures CALCLK on cal_div's transistors, so the model
    reads a 295.6 ns period and READY at 2.81 us: calibration_time reads 2870 ns at tt on commit
    2696b49 with the patch, against 1466 ns without it.
+
+The full calibration on transistors ran out of time
+   The first make fullcal ran the whole receiver from EN through READY and 500 ns beyond with gear
+   integration and reltol 1e-4, which the offset bench needs at its operating points. Both samples
+   were still running after signoff's 120 minutes. Its record (runs/fullcal.md as of commit de89a7a)
+   names commit 5cd29a0, the commit when it ended, though it started on the sources of commit
+   7cf4f4e; the targets now name the commit they start from. The deck now uses the configuration's
+   own integration and reltol of 1e-3, as the chip bench does, with 240 minutes allowed.
 
 Calibration logic
 -----------------
