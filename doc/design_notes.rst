@@ -356,7 +356,7 @@ Cut and garbled waveforms passed
    A cut lo.txt still gave a width and an overlap, and a garbled first line was dropped as a
    header. Every window measurement now fails when the waveform does not cover its window, lo.txt
    must share rx.txt's time axis, and a first line is a header only if it holds exactly one name a
-   column and no number. post_noise reads its frequency field and fails unless it is the 4 MHz
+   column and no number. the noise bench reads its frequency field and fails unless it is the 4 MHz
    that the bench asks for.
 
 The start-up final value was taken during HOLD
@@ -512,4 +512,11 @@ Drawn again with wires
    that lies on another wire joins it: a draft of strongarm reordered the ports and a draft of
    lo_div2 shorted S1B to S1, and the comparison caught both. The planted buffer fault was
    rewritten for the new drawing, and its netlist differs from the design's by CSP and CSN alone.
+
+The same seeds gave other samples
+   The CI run of commit 5cd29a0 gives other offsets sample by sample than that of bd8c378, with
+   the same seeds: the worst residual after release moved from 4.11 mV at fast to 3.05 mV at slow
+   and fast, and the worst rx433 mismatch sample from 31.96 to 32.76 dB. The redrawn netlists hold
+   the same devices in another order, and the likely cause is that each device then draws another
+   share of the seeded mismatch. This was not traced further.
 

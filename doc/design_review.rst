@@ -86,7 +86,8 @@ test or run that covers it and where that stands. Figures name their run in the 
      - serious
      - Benches start near steady state and record at most one 500 ns window.
      - minutes of each bench in the CI run (Run time, below)
-     - missed: 300 bench minutes against 198 planned, 50 minutes of CI against 30 (CI run of bd8c378, table below)
+     - missed: 522 bench minutes against 246 planned and 80 minutes of CI against 30, with two
+       make fullcal runs sharing the machine (CI run of 5cd29a0, table below)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
@@ -134,9 +135,10 @@ test or run that covers it and where that stands. Figures name their run in the 
        the search, so the buffer's DC network is the same during the search and after it.
      - offset bench, 20 samples at three corners, the model's codes read on transistors after
        release; dacstep with the mute switch open and closed
-     - met at every corner over 20 samples in the CI run of commit bd8c378: the residual on
-       transistors after release is at most 2.93, 2.14 and 4.11 mV at tt, slow and fast (model
-       2.92, 2.12 and 4.11 mV); the DAC step with the mute switch open over closed is within 5%
+     - met at every corner over 20 samples in the CI run of commit 5cd29a0: the residual on
+       transistors after release is at most 2.94, 3.05 and 3.05 mV at tt, slow and fast (model
+       2.94, 3.03 and 3.04 mV), against 2.93, 2.14 and 4.11 mV in the CI run of bd8c378 (design notes,
+       Leaf schematics); the DAC step with the mute switch open over closed is within 5%
        at every corner in the sign-off run of commit d883f63
    * - R3.2
      - The always-on half unit only moved the code, so the residual reached 9.1 mV at fast.
@@ -168,7 +170,7 @@ test or run that covers it and where that stands. Figures name their run in the 
      - The measurement code passed cut and garbled input, misread the damping after a lone
        overshoot, took the start-up final value during HOLD, and let a settling tail bias the gain.
      - serious
-     - Cut, shifted and garbled waveforms fail, post_noise checks its frequency, the damping comes
+     - Cut, shifted and garbled waveforms fail, the noise bench checks its frequency, the damping comes
        from the overshoot, the gain fit carries a settling tail, and the start-up band is referred
        to the final value after READY, which the run shows to be final.
      - unit tests; the start-up benches prove their final value in their own runs
@@ -217,15 +219,16 @@ passives before the precharge of the coupling capacitors was mended.
 Run time
 --------
 
-The CI run of commit bd8c378 on 2026-12-20 took 50 minutes on 8 cores (make test, 3006 s; the
-first bench started 2.2 minutes after .ci/run began, after the installs, the netlists, the
-layout, the unit tests and signoff/rx_core.toml). The minutes of each bench below come from that run's folder
-(`python3 -m vitra.run_times build/signoff/vitra`, which reads the time stamps of each run's
-command and log). Each ngspice run is single-threaded, but eight ran at once on the 8 cores, so a
-run took longer than alone: startup at slow took 15.6 minutes in CI against 11 to 15 in a run of
-its own. The plan gives 60 minutes for rx433 and rx960 together; the table splits them evenly.
-The rx433 runs include its five mismatch samples, and offset counts each of its 20 samples at
-each of three corners as a run.
+The CI run of commit 5cd29a0 on 2026-12-20 took 80 minutes on 8 cores (make test, 4820 s; the
+first bench started 2.3 minutes after .ci/run began, after the installs, the netlists, the layout,
+the unit tests and signoff/rx_core.toml). Two runs of make fullcal, single-threaded each, shared
+the machine with it from start to end, so every run below took longer than it would have with
+eight at once alone: chip's longest run took 46.2 minutes against 28.6 in the CI run of bd8c378.
+The minutes of each bench come from that run's folder (`python3 -m vitra.run_times
+build/signoff/vitra`, which reads the time stamps of each run's command and log). The plan gives
+60 minutes for rx433 and rx960 together; the table splits them evenly. The rx433 runs include its
+five mismatch samples, offset counts each of its 20 samples at each of three corners as a run, and
+runs of a planted fault are counted apart.
 
 .. list-table::
    :header-rows: 1
@@ -235,79 +238,104 @@ each of three corners as a run.
      - Longest run, min
      - Total, min
      - Planned, min
+   * - calibration
+     - 3
+     - 5.9
+     - 17.2
+     - 6
+   * - calibration, fault cal_div_taps_swapped
+     - 3
+     - 4.9
+     - 14.5
+     - not planned
    * - chip
      - 3
-     - 28.6
-     - 74.7
+     - 46.2
+     - 121.7
      - 45
    * - comparator
      - 90
-     - 0.1
-     - 6.0
+     - 0.2
+     - 8.0
      - 25
    * - dacstep
      - 3
-     - 4.2
-     - 12.5
+     - 5.9
+     - 16.1
      - not planned
+   * - flow
+     - 1
+     - 2.1
+     - 2.1
+     - 10
    * - iip3
      - 1
-     - 9.2
-     - 9.2
+     - 13.5
+     - 13.5
      - 12
+   * - logic
+     - 1
+     - 0.0
+     - 0.0
+     - 2
+   * - logic, fault strobe_wrong_phase
+     - 1
+     - 0.0
+     - 0.0
+     - not planned
    * - loops
      - 3
-     - 1.4
-     - 4.2
+     - 2.1
+     - 5.2
      - 2
    * - loops, fault buffer_cmfb_uncompensated
      - 3
-     - 0.9
-     - 2.7
+     - 1.0
+     - 2.6
      - not planned
+   * - model915
+     - 3
+     - 9.1
+     - 25.0
+     - 30
    * - noise
      - 3
-     - 0.1
-     - 0.3
+     - 1.5
+     - 4.2
      - 2
    * - offset
      - 60
-     - 0.8
-     - 31.4
+     - 1.0
+     - 48.2
      - 40
    * - rx433
      - 8
-     - 6.0
-     - 40.4
+     - 9.2
+     - 56.3
      - 30
    * - rx960
      - 3
-     - 7.4
-     - 20.5
+     - 11.8
+     - 33.1
      - 30
    * - startup
      - 3
-     - 18.9
-     - 52.6
+     - 31.0
+     - 87.8
      - 12
    * - startup_dc
      - 3
-     - 16.6
-     - 46.0
+     - 23.1
+     - 66.7
      - not planned
    * - all
-     - 183
+     - 195
      -
-     - 300.4
-     - 198
+     - 522.3
+     - 246
 
-Against the first CI run (commit af7392b, 64 minutes, 312 bench minutes) the same bench minutes
-now carry the offset bench, the extracted core, the rx433 mismatch samples and the start-up with a
-DC-coupled source as a bench of its own. chip fell from 52.5 to 28.6 minutes at its longest run
-with the lighter divider (93 transistors against 260), and the start-up case that ran two
-transients of 1040 ns now runs as two benches of 1670 ns side by side. signoff starts the runs in
-the order of the rows that use them, locked rows first, so startup_dc, whose rows are the
-project's last, began only at minute 32 and ended last, at minute 49; the order of the benches in
-signoff/vitra.toml does not change that. The 30 minute aim is missed: the bench minutes alone,
-spread evenly on 8 cores, come to about 38 minutes.
-
+signoff starts the runs in the order of the rows that use them, locked rows first. The rows of
+startup_dc, the project's own, now come first among the project's rows, but every locked row's
+bench still comes before it, so it began at minute 45 and ended last, at minute 71; the three
+faults took the last 10 minutes. The 30 minute aim is missed: the bench minutes alone, spread
+evenly on 8 cores, come to about 65 minutes in this run.

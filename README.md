@@ -24,16 +24,16 @@ SystemVerilog remove the baseband offset within 2 us of enable.
 
 The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, the calibration
 sequence with its timing, and the results of every row with its source and the run that made it.
-In short, on the extracted core at the slow, typical and fast corners, the receiver gives more
-than 30 dB of gain at 433 and 960 MHz, S11 below -7.7 dB, at least 19 dB of rejection at
-fLO+50 MHz, and less than 5 mA at typical. Its calibration leaves at most 4.2 mV of residual
-offset on 20 fixed-seed samples at each corner, and the model puts the calibration time at
-1.47 us at 433 MHz. The model's gain lies within 0.4 dB of the transistors at 915 MHz.
+In short, in the CI run of commit 5cd29a0, on the extracted core at the slow, typical and fast
+corners, the receiver gives at least 30.1 dB of gain at 433 and 960 MHz, S11 of -7.7 dB or
+below, at least 18.9 dB of rejection at fLO+50 MHz, and 4.9 mA at typical. Its calibration leaves
+at most 3.1 mV of residual offset on 20 fixed-seed samples at each corner, and the model puts the
+calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.32 dB of the
+transistors at 915 MHz. Both configurations ended SIGNOFF PASS.
 
-Open items stand in `signoff/pending` with their reasons. The noise figure is a stretch row that
-gates nothing, and its estimate misses the 8 dB goal. Runs at crossed corners are in
-runs/crossed.md (make crossed), where the common-mode step at READY is 1.62% at ss, 1.08 V, 85 C,
-a listed miss.
+The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.5 dB) misses
+the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed), where the
+common-mode step at READY is 1.62% at ss, 1.08 V, 85 C, a listed miss.
 
 ## Running it
 
