@@ -356,7 +356,7 @@ Cut and garbled waveforms passed
    A cut lo.txt still gave a width and an overlap, and a garbled first line was dropped as a
    header. Every window measurement now fails when the waveform does not cover its window, lo.txt
    must share rx.txt's time axis, and a first line is a header only if it holds exactly one name a
-   column and no number. the noise bench reads its frequency field and fails unless it is the 4 MHz
+   column and no number. The noise bench reads its frequency field and fails unless it is the 4 MHz
    that the bench asks for.
 
 The start-up final value was taken during HOLD
