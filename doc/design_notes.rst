@@ -262,6 +262,17 @@ The full calibration on transistors ran out of time
    7cf4f4e; the targets now name the commit they start from. The deck now uses the configuration's
    own integration and reltol of 1e-3, as the chip bench does, with 240 minutes allowed.
 
+The outputs step apart at READY
+   The second make fullcal (commit bab4d7a, runs/fullcal.md) calibrated both samples as the
+   comparator decisions imply: READY at 1406 ns, the first strobe at 593 ns, codes 33 and 29 on
+   sample 1 and 29 and 29 on sample 2. When READY starts the LO and opens the mute switch, the
+   differential outputs step by up to 16 and 20 mV (sample 1) and decay over about 400 ns. The
+   record averages 150 to 450 ns after READY and reads 5.33 mV at most, which still holds part of
+   that tail: read from the same waveforms, the last 100 ns of the run average 0.44 and 2.69 mV
+   (sample 1) and -0.03 and 0.56 mV (sample 2), still falling. The cause of the step was not
+   traced (the B nodes held through HOLD against their level with the LO running is a candidate),
+   and no row covers a differential step at READY. A longer run would give the settled residual.
+
 Calibration logic
 -----------------
 
@@ -473,6 +484,17 @@ The full calibration on transistors ran out of time
    names commit 5cd29a0, the commit when it ended, though it started on the sources of commit
    7cf4f4e; the targets now name the commit they start from. The deck now uses the configuration's
    own integration and reltol of 1e-3, as the chip bench does, with 240 minutes allowed.
+
+The outputs step apart at READY
+   The second make fullcal (commit bab4d7a, runs/fullcal.md) calibrated both samples as the
+   comparator decisions imply: READY at 1406 ns, the first strobe at 593 ns, codes 33 and 29 on
+   sample 1 and 29 and 29 on sample 2. When READY starts the LO and opens the mute switch, the
+   differential outputs step by up to 16 and 20 mV (sample 1) and decay over about 400 ns. The
+   record averages 150 to 450 ns after READY and reads 5.33 mV at most, which still holds part of
+   that tail: read from the same waveforms, the last 100 ns of the run average 0.44 and 2.69 mV
+   (sample 1) and -0.03 and 0.56 mV (sample 2), still falling. The cause of the step was not
+   traced (the B nodes held through HOLD against their level with the LO running is a candidate),
+   and no row covers a differential step at READY. A longer run would give the settled residual.
 
 Calibration logic
 -----------------

@@ -1,17 +1,17 @@
 # Full calibration on transistors
 
-Made by make fullcal on 2026-12-20 from commit 5cd29a0:
+Made by make fullcal on 2026-12-20 from commit bab4d7a:
 signoff sim runs/fullcal.toml fullcal --corner tt --samples 2 -j 2.
 The table and the lines below are that run's own output, misses included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual differential offset after a full calibration on transistors, fLO 433 MHz, two mismatch samples | at most 8 |  | mV |  |  |  | not measured |
-| EN to READY of a full calibration on transistors, fLO 433 MHz | at most 2000 |  | ns |  |  |  | not measured |
+| Residual differential offset after a full calibration on transistors, fLO 433 MHz, two mismatch samples | at most 8 | 5.327 | mV | tt sample 1 | 2.629 | 5.327 | met on the schematic |
+| EN to READY of a full calibration on transistors, fLO 433 MHz | at most 2000 | 1406 | ns | tt sample 2 | 1406 | 1406 | met on the schematic |
 
 ```
-fullcal tt mismatch: 2 of 2 runs failed: ngspice had not finished after 120 minutes (patience = 3 triples every time-out); see build/fullcal/spec/fullcal/tt_sample_1/run.log
-row full_calibration_residual, not measured: 2 of 2 runs gave no value: at tt sample 1, ngspice had not finished after 120 minutes (patience = 3 triples every time-out); see build/fullcal/spec/fullcal/tt_sample_1/run.log
-row full_calibration_ready, not measured: 2 of 2 runs gave no value: at tt sample 1, ngspice had not finished after 120 minutes (patience = 3 triples every time-out); see build/fullcal/spec/fullcal/tt_sample_1/run.log
+fullcal tt mismatch: code_i=29..33(sigma 2.83), code_q=29, first_strobe_ns=593.19..593.21(sigma 0.00891), ready_ns=1406..1406(sigma 0.00219), residual_i_mv=-1.7828..0.4146(sigma 1.55), residual_q_mv=2.629..5.327(sigma 1.91), residual_mv=2.629..5.327(sigma 1.91)
+row full_calibration_residual, met on the schematic: 5.327 mV (at most 8) at tt sample 1; 2 values from 2.629 to 5.327
+row full_calibration_ready, met on the schematic: 1406.037 ns (at most 2000) at tt sample 2; 2 values from 1406 to 1406
 Not a sign-off. Schematic of offset_dac, strongarm, bias, lo_div2, lo_pulse and 4 more; runs in build/fullcal/spec
 ```
