@@ -99,9 +99,11 @@ it is 2.7 mV at most.
 ![Full calibration on transistors](plot_calibration.png)
 
 The calibration time, from EN until both codes are final and the gain is within 1 dB of its settled
-value, comes from the real-number model. At 433 MHz it is 1.47 us at typical. Over the band it
-follows the CALCLK period, and with DIVSEL high it exceeds 2 us from 501 MHz to about 560 MHz
-(2.23 us at 501 MHz, 2.06 us at 544 MHz), because the period there is up to 255.5 ns. The
+value, comes from the real-number model with its parameters from block runs on the extracted
+core. At 433 MHz it is 1.47 us at typical and 1.48 us at the slowest corner (CI run of commit
+5cd29a0). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
+501 MHz to about 560 MHz (2.23 us at 501 MHz, 2.06 us at 544 MHz, model at typical, make
+datasheet on commit 28d189e), because the period there is up to 255.5 ns. The
 specification's 2 us holds at 433 MHz, and from about 560 MHz up.
 
 ![Calibration time over the band, model](plot_calibration_time.png)
@@ -114,7 +116,8 @@ sequence from `make fullcal`.
 
 From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
 the slowest corner, with the source behind 100 pF or DC-coupled. The LO runs until the search holds
-it, and READY restarts it with a step of at most 0.47% of the final common mode. The plot shows VBN,
+it, and READY restarts it with a step of at most 0.47% of the final common mode. Both figures are
+on the extracted core in the CI run of commit 5cd29a0. The plot shows VBN,
 the DAC reference and both common modes at typical with the source behind 100 pF (bench startup).
 The I and Q common modes lie on top of each other.
 
