@@ -91,11 +91,11 @@ logic:
 flow:
 	flow/vitra_cal/run.sh
 
-# Run the receive path and the whole circuit at the typical corner
+# Run the receive path and the whole circuit at the typical corner side by side, a core each
+TYPICAL_JOBS ?= 3
+
 typical: all
-	signoff sim $(CONFIG) rx433 --corner tt
-	signoff sim $(CONFIG) rx960 --corner tt
-	signoff sim $(CONFIG) chip --corner tt
+	signoff sim $(CONFIG) rx433 rx960 chip --corner tt -j $(TYPICAL_JOBS) --out build/typical
 
 unit:
 	$(PYTHON) -m pytest -q tests

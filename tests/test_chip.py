@@ -111,3 +111,18 @@ def test_chip_fails_on_a_truncated_file(tmp_path):
         for index, when in enumerate(waves["time"][:3000]):
             handle.write(" ".join(f"{when:.12e} {waves[name][index]:.12e}" for name in post_chip.SIGNALS) + "\n")
     assert post_chip.main(["--folder", str(tmp_path), "--supply", str(SUPPLY)]) == 1
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_chip_fails_on_a_value_that_is_not_finite(tmp_path, capsys, text):
+    print(f"a chip run with {text} on the Q output must fail")
+    waves = search_waves({"i": (True, True), "q": (False, False)})
+    waves["bbqp"][12000] = float(text)
+    with open(tmp_path / "chip.txt", "w") as handle:
+        for index, when in enumerate(waves["time"]):
+            handle.write(" ".join(f"{when:.12e} {waves[name][index]:.12e}" for name in post_chip.SIGNALS) + "\n")
+    capsys.readouterr()
+    assert post_chip.main(["--folder", str(tmp_path), "--supply", str(SUPPLY)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"line 12001: '{text}' is not a finite number" in captured.err

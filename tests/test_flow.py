@@ -66,6 +66,9 @@ def test_clean_route():
     CORNERS.replace("hold_slack_ns fast 0.0945\n", ""),
     CORNERS.replace("max_fanout_violations 1\n", ""),
     CORNERS.replace("0.0945", "nan"),
+    CORNERS.replace("0.0945", "inf"),
+    CORNERS.replace("0.0945", "-inf"),
+    CORNERS.replace("1.2536", "-nan"),
     CORNERS.replace("0.0945", "abc"),
     CORNERS.replace("1.6992", "1000000000000000019884624838656.0000"),
     CORNERS.replace("fast", "typ"),
@@ -84,6 +87,9 @@ def test_bad_corner_report_fails(text):
     (DRC, "{\"detailedroute__route__drc_errors\": "),
     (DRC, json.dumps({"detailedroute__route__vias": 861})),
     (DRC, json.dumps({"detailedroute__route__drc_errors": "2"})),
+    (DRC, "{\"detailedroute__route__drc_errors\": NaN}"),
+    (DRC, "{\"detailedroute__route__drc_errors\": Infinity}"),
+    (DRC, "{\"detailedroute__route__drc_errors\": -Infinity}"),
 ])
 def test_bad_drc_report_fails(report, metrics):
     with pytest.raises(FlowError):
@@ -101,3 +107,21 @@ def test_missing_antenna_count_fails(tmp_path, capsys):
     write_run(tmp_path, metrics=json.dumps({"detailedroute__route__drc_errors": 2}))
     assert flow.main([str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_run_with_a_slack_that_is_not_finite_prints_nothing(tmp_path, capsys, text):
+    print(f"a hold slack of {text} must fail the run and print no figure")
+    write_run(tmp_path, corners=CORNERS.replace("0.0945", text))
+    capsys.readouterr()
+    assert flow.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no timed path" in captured.err
+
+
+@pytest.mark.parametrize("text", ["NaN", "Infinity", "-Infinity"])
+def test_antenna_count_that_is_not_finite_fails(text):
+    with pytest.raises(FlowError, match="not a count"):
+        flow.metric(f'{{"detailedroute__antenna__violating__nets": {text}}}',
+                    "detailedroute__antenna__violating__nets")

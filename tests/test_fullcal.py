@@ -100,3 +100,26 @@ def test_truncated_run_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "fullcal.txt").write_text("0 1 0\n")
     assert post_fullcal.main(["--folder", str(tmp_path), "--supply", str(SUPPLY)]) == 1
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_residual_that_is_not_finite_fails(tmp_path, capsys, text):
+    print(f"a Q output of {text} after READY must fail, not leave the I residual as the worst")
+    signals, _, ready = search_waveforms([(1, 0)] * 6, residual_mv=(1.65, 0.2))
+    index = int(np.searchsorted(signals["time"], ready + 300e-9))
+    signals["bbqp"][index] = float(text)
+    write(tmp_path, signals)
+    assert post_fullcal.main(["--folder", str(tmp_path), "--supply", str(SUPPLY)]) == 1
+    captured = capsys.readouterr()
+    assert "residual_mv" not in captured.out
+    assert f"line {index + 1}: '{text}' is not a finite number" in captured.err
+
+
+def test_worst_residual_refuses_a_channel_that_is_not_finite(monkeypatch, tmp_path):
+    print("a Q residual of nan from the averaging must fail the worst residual")
+    signals, _, _ = search_waveforms([(1, 0)] * 6, residual_mv=(1.65, 0.2))
+    write(tmp_path, signals)
+    means = iter([1.65e-3, float("nan")])
+    monkeypatch.setattr(measure, "mean", lambda *arguments: next(means))
+    with pytest.raises(measure.MeasureError, match="residual_mv"):
+        post_fullcal.figures(str(tmp_path), SUPPLY, 150e-9, 300e-9)

@@ -52,3 +52,25 @@ def test_garbled_and_doubled_logs_fail(tmp_path):
 
 def test_no_runs_fail(tmp_path):
     assert iip3_sweep.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["blocker_dbm", "gain_db", "product_dbm", "iip3_dbm"])
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_figure_that_is_not_finite_fails(tmp_path, name, text):
+    print(f"a run log with {name} = {text} must fail")
+    run = tmp_path / "post.log"
+    figures = {"blocker_dbm": "-40", "gain_db": "30", "product_dbm": "-96", "iip3_dbm": "-12"}
+    figures[name] = text
+    run.write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+    with pytest.raises(measure.MeasureError, match=f"{name}: '{text}' is not a finite number"):
+        iip3_sweep.read_level(run)
+
+
+def test_sweep_with_a_level_that_is_not_finite_fails(tmp_path, capsys):
+    for index, blocker in enumerate((-40, -30, -20)):
+        write_run(tmp_path, f"tt_{index}", blocker, 3 * blocker + 24)
+    run = tmp_path / "spec" / "iip3_sweep" / "tt_3"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("blocker_dbm = -10\ngain_db = 30\nproduct_dbm = nan\niip3_dbm = nan\n")
+    assert iip3_sweep.main([str(tmp_path)]) == 1
+    assert "not a finite number" in capsys.readouterr().err

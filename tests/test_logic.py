@@ -24,7 +24,8 @@ def test_count_reads_a_known_count():
 
 
 @pytest.mark.parametrize("line", ["failures = 3x", "failures = -1", "failures: 2", "failures =",
-                                  "failures = 2.0", "Failures = 2", "failures = 1 2"])
+                                  "failures = 2.0", "Failures = 2", "failures = 1 2", "failures = nan",
+                                  "failures = inf", "failures = -inf"])
 def test_count_fails_on_a_garbled_line(line):
     print(f"a garbled count '{line}' must fail")
     with pytest.raises(MeasureError, match="garbled"):

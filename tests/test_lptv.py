@@ -1,6 +1,7 @@
 """Tests of the model's block-run measurements"""
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -101,3 +102,54 @@ def test_core_gets_its_output_port(tmp_path):
     netlist.write_text(".subckt rx_core VDD VSS RFIN\nX1 n1 RFIN VSS rppd\n.ends\n")
     with pytest.raises(measure.MeasureError):
         lptv.core_with_output(str(netlist), str(tmp_path / "core.spice"))
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_read_complex_refuses_a_value_that_is_not_finite(tmp_path, text):
+    print(f"a complex sweep with {text} in it must fail")
+    path = tmp_path / "buffer.txt"
+    for line in (f"2e6 {text} 4\n", f"2e6 3 {text}\n", f"{text} 3 4\n"):
+        path.write_text("1e6 1 2\n" + line + "3e6 5 6\n")
+        with pytest.raises(measure.MeasureError, match=f"line 2: '{text}' is not a finite number"):
+            lptv.read_complex(path)
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_read_real_refuses_a_value_that_is_not_finite(tmp_path, text):
+    print(f"a switch sweep with a conductance of {text} must fail")
+    path = tmp_path / "switch.txt"
+    path.write_text(f"-0.2 0\n0.5 {text}\n1.4 0.04\n")
+    with pytest.raises(measure.MeasureError, match=f"line 2: '{text}' is not a finite number"):
+        lptv.read_real(path)
+    path.write_text("-0.2 0\n0.5 0.01\n1.4 0.04\n")
+    gate, conductance = lptv.read_real(path)
+    assert gate.tolist() == [-0.2, 0.5, 1.4]
+    assert conductance.tolist() == [0.0, 0.01, 0.04]
+
+
+@pytest.mark.parametrize("name, text", [("SIGNOFF_VDD", "nan"), ("SIGNOFF_VDD", "inf"), ("SIGNOFF_TEMP", "-inf"),
+                                        ("SIGNOFF_TEMP", "nan")])
+def test_bench_refuses_a_corner_that_is_not_finite(monkeypatch, name, text):
+    print(f"{name} of {text} must stop a command bench")
+    corner = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": ".",
+              "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+    for key, value in corner.items():
+        monkeypatch.setenv(key, value)
+    assert lptv.Bench("model915", ".").vdd == 1.2
+    monkeypatch.setenv(name, text)
+    with pytest.raises(measure.MeasureError, match=f"{name}: '{text}' is not a finite number"):
+        lptv.Bench("model915", ".")
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_model_run_refuses_a_figure_that_is_not_finite(tmp_path, monkeypatch, text):
+    print(f"a model run that prints a gain of {text} must fail")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "vvp").write_text(f"#!/bin/sh\necho 'model_gain_db = {text}'\n")
+    (tools / "vvp").chmod(0o755)
+    program = tmp_path / "model915.vvp"
+    program.write_text("")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(measure.MeasureError, match=f"model, model_gain_db: '{text}' is not a finite number"):
+        lptv.run_model(str(program), str(tmp_path), "model", {"f_lo": 915e6})

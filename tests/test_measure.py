@@ -1,5 +1,6 @@
 """Tests of the baseband measurements"""
 
+import argparse
 import math
 import os
 
@@ -133,6 +134,84 @@ def test_truncated_waveform_fails():
 def test_bad_files_fail(name, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
+
+
+@pytest.mark.parametrize("name, message", [("nan_value.txt", "line 3: 'nan' is not a finite number"),
+                                           ("inf_value.txt", "line 3: 'inf' is not a finite number"),
+                                           ("minus_inf_value.txt", "line 4: '-inf' is not a finite number"),
+                                           ("nan_time.txt", "line 3: 'nan' is not a finite number")])
+def test_files_with_a_value_that_is_not_finite_fail(name, message):
+    print(f"{name} must fail with its line")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
+
+
+@pytest.mark.parametrize("text", ["nan", "-nan", "NaN", "inf", "-inf", "Infinity", "-Infinity", "1e999"])
+def test_finite_number_refuses_nan_and_inf(text):
+    print(f"'{text}' must be refused")
+    with pytest.raises(measure.MeasureError, match=f"deck, gain_db: '{text}' is not a finite number"):
+        measure.finite_number(text, "deck, gain_db")
+
+
+def test_finite_number_reads_numbers_and_refuses_garble():
+    assert measure.finite_number(" -1.25e-3 ", "deck") == -1.25e-3
+    assert measure.finite_number("31", "deck") == 31.0
+    with pytest.raises(measure.MeasureError, match="'1.2.3' is not a number"):
+        measure.finite_number("1.2.3", "deck")
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_finite_option_refuses_nan_and_inf(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="not a finite number"):
+        measure.finite_option(text)
+    assert measure.finite_option("1.08") == 1.08
+
+
+@pytest.mark.parametrize("values", [[1.65, math.nan], [math.nan, 1.65], [1.65, math.inf], [-math.inf, 1.65]])
+def test_worst_of_figures_refuses_a_value_that_is_not_finite(values):
+    print(f"the worst of {values} must fail, where max() and min() may skip the nan")
+    with pytest.raises(measure.MeasureError, match="residual_mv takes a value that is not finite"):
+        measure.largest(values, "residual_mv")
+    with pytest.raises(measure.MeasureError, match="residual_mv takes a value that is not finite"):
+        measure.smallest(values, "residual_mv")
+
+
+def test_worst_of_figures_in_both_orders():
+    assert measure.largest([1.65, -3.0, 2.0], "residual_mv") == 2.0
+    assert measure.smallest((value for value in [1.65, -3.0, 2.0]), "range_mv") == -3.0
+    with pytest.raises(measure.MeasureError, match="no values"):
+        measure.largest([], "residual_mv")
+
+
+@pytest.mark.parametrize("first, second", [(18.0, math.nan), (math.nan, 18.0), (18.0, math.inf), (-math.inf, 18.0)])
+def test_weaker_refuses_a_gain_that_is_not_finite(first, second):
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.weaker(first, second)
+
+
+@pytest.mark.parametrize("ratio", [math.nan, math.inf, -math.inf, 0.0])
+def test_decibels_of_a_ratio_that_is_not_finite_fail(ratio):
+    with pytest.raises(measure.MeasureError, match="no decibel value"):
+        measure.db(ratio)
+
+
+def test_post_rx_refuses_a_supply_that_is_not_finite(tmp_path, monkeypatch, capsys):
+    print("a supply of nan from the environment must stop post_rx before it reads a file")
+    monkeypatch.setenv("SIGNOFF_VDD", "nan")
+    with pytest.raises(SystemExit) as stopped:
+        post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)])
+    assert stopped.value.code == 2
+    assert "'nan' is not a finite number" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        post_rx.main(["--lo", "inf", "--folder", str(tmp_path), "--supply", "1.2"])
+
+
+def test_post_rx_fails_on_a_nan_in_its_lo_file(tmp_path, capsys):
+    time, lo = rx_run(tmp_path)
+    lo[2][len(time) // 2] = math.nan
+    write_wrdata(tmp_path / "lo.txt", time, lo)
+    assert post_rx.main(["--lo", str(LO), "--folder", str(tmp_path)]) == 1
+    assert "lo.txt line" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["two_signals.txt", "no_header.txt"])

@@ -138,3 +138,61 @@ def test_model_search_fails_without_its_program(tmp_path):
                                                 {"i": binary(LSB), "q": binary(LSB)}))
     with pytest.raises(MeasureError, match="missing"):
         offset.model_search(str(tmp_path), str(tmp_path), channels, {"i": 0.0, "q": 0.0})
+
+
+@pytest.mark.parametrize("text", ["nan", "-nan", "inf", "-inf"])
+def test_parse_figures_refuses_a_value_that_is_not_finite(text):
+    print(f"an echoed figure of {text} must fail, whichever line it is on")
+    for lines in ([f"bit3_q = {text}", "bit4_q = 51.2"], ["bit4_q = 51.2", f"bit3_q = {text}"]):
+        with pytest.raises(MeasureError, match=f"path, bit3_q: '{text}' is not a finite number"):
+            offset.parse_figures("\n".join(lines) + "\n", "path")
+
+
+def fake_tool(folder, name, output):
+    """A program on PATH that prints output and exits with 0."""
+    tools = folder / "tools"
+    tools.mkdir(exist_ok=True)
+    program = tools / name
+    program.write_text(f"#!/bin/sh\ncat <<'END'\n{output}END\n")
+    program.chmod(0o755)
+    return tools
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_ngspice_run_refuses_a_figure_that_is_not_finite(tmp_path, monkeypatch, text):
+    print(f"an ngspice run that echoes a bit weight of {text} must fail")
+    tools = fake_tool(tmp_path, "ngspice", f"mid_open_q = 1.25\nbit3_q = {text}\n")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(MeasureError, match=f"bit3_q: '{text}' is not a finite number"):
+        offset.run_ngspice("* deck\n.end\n", str(tmp_path), "path")
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_model_search_refuses_a_residual_that_is_not_finite(tmp_path, monkeypatch, text):
+    print(f"a search that prints a Q residual of {text} must fail")
+    program = tmp_path / "build" / "model" / "offset_search.vvp"
+    program.parent.mkdir(parents=True)
+    program.write_text("")
+    output = f"code_i = 31\ncode_q = 33\nmodel_i_mv = 0.8\nmodel_q_mv = {text}\nmute = 0\n"
+    tools = fake_tool(tmp_path, "vvp", output)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    channels = offset.characterise(path_figures({"i": 0.0, "q": 0.0}, {"i": 1.6, "q": 1.6},
+                                                {"i": binary(LSB), "q": binary(LSB)}))
+    with pytest.raises(MeasureError, match=f"model_q_mv: '{text}' is not a finite number"):
+        offset.model_search(str(tmp_path), str(tmp_path), channels, {"i": 0.0, "q": 0.0})
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_summary_fails_on_a_channel_that_is_not_finite(value):
+    print(f"a Q bit weight or residual of {value} must fail the summary, not drop out of the worst")
+    weights = {"i": binary(LSB), "q": binary(LSB)}
+    weights["q"][2] = value
+    channels = offset.characterise(path_figures({"i": 5.0, "q": -9.0}, {"i": 1.6, "q": 1.6}, weights))
+    finite = offset.characterise(path_figures({"i": 5.0, "q": -9.0}, {"i": 1.6, "q": 1.6},
+                                              {"i": binary(LSB), "q": binary(LSB)}))
+    comparators = {"i": 0.5, "q": -0.5}
+    codes = {"i": 30, "q": 35}
+    with pytest.raises(MeasureError, match="range_mv"):
+        offset.summary(channels, comparators, codes, {"i": 1.65, "q": 0.2}, {"i": 1.0, "q": 0.5})
+    with pytest.raises(MeasureError, match="residual_mv"):
+        offset.summary(finite, comparators, codes, {"i": 1.65, "q": value}, {"i": 1.0, "q": 0.5})

@@ -1,11 +1,16 @@
 """Tests of the loop and intercept figures"""
 
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from vitra import measure, post_iip3, post_loops
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def write_wrdata(path, time, columns):
@@ -69,6 +74,66 @@ def test_intercept_fails_on_a_garbled_file(tmp_path):
     assert post_iip3.main(["--folder", str(tmp_path)]) == 1
 
 
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_intercept_fails_on_a_value_that_is_not_finite(tmp_path, capsys, text):
+    print(f"an iip3.txt with {text} on one output must fail")
+    time = np.linspace(0, 600e-9, 60001)
+    columns = intercept_outputs(time, -10.0, -5.0)
+    columns[2][30000] = float(text)
+    write_wrdata(tmp_path / "iip3.txt", time, columns)
+    assert post_iip3.main(["--folder", str(tmp_path)]) == 1
+    assert f"line 30001: '{text}' is not a finite number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_intercept_refuses_a_blocker_level_that_is_not_finite(tmp_path, monkeypatch, capsys, text):
+    print(f"a blocker level of {text} from the environment must fail")
+    monkeypatch.setenv("SIGNOFF_BLOCKER_DBM", text)
+    with pytest.raises(SystemExit) as stopped:
+        post_iip3.main(["--folder", str(tmp_path)])
+    assert stopped.value.code == 2
+    assert f"'{text}' is not a finite number" in capsys.readouterr().err
+
+
+def test_loops_fail_on_a_nan_in_one_state(tmp_path, capsys):
+    print("a nan in one step response must fail, not leave the other state's margin")
+    loops_file(tmp_path / "loops_off.txt", (0.5, 0.4, 0.3))
+    loops_file(tmp_path / "loops_on.txt", (0.3, 0.5, 0.45))
+    lines = (tmp_path / "loops_on.txt").read_text().splitlines()
+    fields = lines[40000].split()
+    fields[3] = "nan"
+    lines[40000] = " ".join(fields)
+    (tmp_path / "loops_on.txt").write_text("\n".join(lines) + "\n")
+    assert post_loops.main(["--folder", str(tmp_path)]) == 1
+    assert "loops_on.txt line 40001: 'nan' is not a finite number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_core960_fails_on_a_value_that_is_not_finite(tmp_path, text):
+    print(f"a core.txt with {text} at the port must fail")
+    time = np.linspace(0, 320e-9, 64001)
+    source = 2e-3 * np.cos(2 * math.pi * 964e6 * time)
+    port = source / 3
+    port[100] = float(text)
+    write_wrdata(tmp_path / "core.txt", time, [source, port])
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_core960.py")],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "s11_db" not in result.stdout
+    assert f"line 101: '{text}' is not a finite number" in result.stderr
+
+
+def test_core960_reads_a_known_port(tmp_path):
+    print("a port of 25 ohm reads -9.54 dB")
+    time = np.linspace(0, 320e-9, 64001)
+    source = 2e-3 * np.cos(2 * math.pi * 964e6 * time)
+    write_wrdata(tmp_path / "core.txt", time, [source, source / 3])
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_core960.py")],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split(" = ")[1]) == pytest.approx(20 * math.log10(1 / 3), abs=0.05)
+
+
 def test_noise_figure_of_a_known_density():
     from vitra import noise
     kelvin = 300.0
@@ -100,6 +165,18 @@ def test_noise_figure_fails_at_another_frequency(tmp_path, line):
     for phase in range(1, 5):
         (tmp_path / f"noise_phase{phase}.txt").write_text(" 4.0e+06  1.0e-09\n" if phase < 4 else line)
     with pytest.raises(measure.MeasureError, match="noise_phase4.txt"):
+        noise.read_densities(str(tmp_path), 4e6)
+
+
+@pytest.mark.parametrize("line, part", [(" 4.0e+06  nan\n", "density"), (" 4.0e+06  inf\n", "density"),
+                                        (" 4.0e+06  -inf\n", "density"), (" nan  1.0e-09\n", "frequency"),
+                                        (" inf  1.0e-09\n", "frequency")])
+def test_noise_figure_fails_on_a_value_that_is_not_finite(tmp_path, line, part):
+    from vitra import noise
+    print(f"a phase whose {part} reads '{line.strip()}' must fail")
+    for phase in range(1, 5):
+        (tmp_path / f"noise_phase{phase}.txt").write_text(" 4.0e+06  1.0e-09\n" if phase != 2 else line)
+    with pytest.raises(measure.MeasureError, match=f"noise_phase2.txt {part}: .* is not a finite number"):
         noise.read_densities(str(tmp_path), 4e6)
 
 

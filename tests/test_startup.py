@@ -201,3 +201,28 @@ def test_garbled_run_fails(tmp_path, capsys):
     code, _, message = run_post(tmp_path, capsys)
     assert code == 1
     assert "line 5001" in message
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_run_with_a_value_that_is_not_finite_fails(tmp_path, capsys, text):
+    print(f"a start-up run with {text} in the common mode must fail")
+    startup_file(tmp_path / "startup.txt", taus=(20e-9, 30e-9, 40e-9))
+    lines = (tmp_path / "startup.txt").read_text().splitlines()
+    fields = lines[5000].split()
+    fields[9] = text
+    lines[5000] = " ".join(fields)
+    (tmp_path / "startup.txt").write_text("\n".join(lines) + "\n")
+    capsys.readouterr()
+    code, printed, message = run_post(tmp_path, capsys)
+    assert code == 1
+    assert printed == {}
+    assert f"line 5001: '{text}' is not a finite number" in message
+
+
+@pytest.mark.parametrize("text", ["nan", "inf"])
+def test_supply_that_is_not_finite_fails(tmp_path, capsys, text):
+    startup_file(tmp_path / "startup.txt", taus=(20e-9, 30e-9, 40e-9))
+    with pytest.raises(SystemExit) as stopped:
+        post_startup.main(["--folder", str(tmp_path), "--supply", text])
+    assert stopped.value.code == 2
+    assert f"'{text}' is not a finite number" in capsys.readouterr().err

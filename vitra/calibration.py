@@ -155,7 +155,7 @@ def main():
         # Offset path at mid-scale and the step of bit 5, spread over binary weights
         offsets = parameters["offsets"]
         plusargs = lptv.model_plusargs(parameters, LO, OFFSET)
-        plusargs.update({"tau_start_ns": 1e9 * max(constants.values()), "divsel": 0,
+        plusargs.update({"tau_start_ns": 1e9 * measure.largest(constants.values(), "tau_start_ns"), "divsel": 0,
                          "i_search": offsets["mid_i"], "q_search": offsets["mid_q"]})
         for channel in ("i", "q"):
             lsb = (offsets[f"mid_{channel}"] - offsets[f"low_{channel}"]) / 32

@@ -28,10 +28,7 @@ def read_level(path):
             continue
         if match.group(1) in found:
             raise measure.MeasureError(f"{path} prints {match.group(1)} twice")
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError as error:
-            raise measure.MeasureError(f"{path}: '{line.strip()}' is not a number") from error
+        found[match.group(1)] = measure.finite_number(match.group(2), f"{path}, {match.group(1)}")
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise measure.MeasureError(f"{path} prints no {', '.join(missing)}")

@@ -174,10 +174,12 @@ class Bench:
             self.header = os.environ["SIGNOFF_HEADER"]
             self.netlist = os.environ["SIGNOFF_NETLIST"]
             self.folder = os.environ["SIGNOFF_DIR"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        except (KeyError, ValueError) as error:
+            vdd = os.environ["SIGNOFF_VDD"]
+            temperature = os.environ["SIGNOFF_TEMP"]
+        except KeyError as error:
             raise measure.MeasureError(f"{error} is not set; {name} runs under signoff") from error
+        self.vdd = measure.finite_number(vdd, f"{name}: SIGNOFF_VDD")
+        self.kelvin = measure.finite_number(temperature, f"{name}: SIGNOFF_TEMP") + 273.15
         self.root = os.path.abspath(root)
 
 
@@ -228,10 +230,7 @@ def read_complex(path):
     for number, fields in enumerate(rows, 1):
         if len(fields) != 3:
             raise measure.MeasureError(f"{path} line {number} has {len(fields)} fields, expected 3")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError as error:
-            raise measure.MeasureError(f"{path} line {number}: {error}") from error
+        numbers = [measure.finite_number(field, f"{path} line {number}") for field in fields]
         frequency.append(numbers[0])
         value.append(complex(numbers[1], numbers[2]))
     frequency = np.array(frequency)
@@ -253,10 +252,7 @@ def read_real(path, columns=2):
     for number, fields in enumerate(rows, 1):
         if len(fields) != columns:
             raise measure.MeasureError(f"{path} line {number} has {len(fields)} fields, expected {columns}")
-        try:
-            data.append([float(field) for field in fields])
-        except ValueError as error:
-            raise measure.MeasureError(f"{path} line {number}: {error}") from error
+        data.append([measure.finite_number(field, f"{path} line {number}") for field in fields])
     data = np.array(data)
     return data[:, 0], data[:, 1]
 

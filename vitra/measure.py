@@ -1,5 +1,6 @@
 """Baseband measurements on ngspice waveforms"""
 
+import argparse
 import math
 
 import numpy as np
@@ -7,6 +8,49 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+def finite_number(text, source):
+    """The number that text spells, refused unless it is finite.
+
+    float() takes nan, inf and -inf. A nan then fails every comparison, so no limit check catches
+    it, and max() and min() skip it when it follows a number.
+    """
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{source}: '{text}' is not a number") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{source}: '{text}' is not a finite number")
+    return value
+
+
+def finite_option(text):
+    """A number on the command line or from the environment, for argparse, refused unless it is finite."""
+    try:
+        return finite_number(text, "option")
+    except MeasureError as error:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number") from error
+
+
+def largest(values, name):
+    """The largest of values, refused if any is not finite, since max() skips a nan that follows a number."""
+    return max(_finite_values(values, name))
+
+
+def smallest(values, name):
+    """The smallest of values, refused if any is not finite, since min() skips a nan that follows a number."""
+    return min(_finite_values(values, name))
+
+
+def _finite_values(values, name):
+    values = list(values)
+    if not values:
+        raise MeasureError(f"{name} has no values to choose from")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} takes a value that is not finite: {value}")
+    return values
 
 
 def read_wrdata(path, names):
@@ -39,8 +83,12 @@ def read_wrdata(path, names):
         except ValueError as error:
             raise MeasureError(f"{path} line {number}: {error}") from error
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
+
+    # Refuse nan and inf, which float() reads without complaint
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(f"{path} line {row + first}: '{lines[row][column]}' is not a finite number")
 
     # Check every signal shares one time axis
     time = data[:, 0]
@@ -205,7 +253,7 @@ def mean(time, value, start, stop):
 
 
 def db(ratio):
-    if not ratio > 0:
+    if not (math.isfinite(ratio) and ratio > 0):
         raise MeasureError(f"ratio {ratio} has no decibel value")
     return 20.0 * math.log10(ratio)
 
@@ -226,7 +274,7 @@ def channel_gains(signals, frequency, emf, start, stop, others=()):
 
 def weaker(first, second):
     """The worse of two gains, the one that the receiver is judged by."""
-    return min(first, second)
+    return smallest((first, second), "the weaker gain")
 
 
 def s11_db(signals, frequency, start, stop, others=()):
@@ -391,7 +439,7 @@ def damping_from_peaks(peaks, floor=0.01):
     if len(peaks) == 2:
         ratio = min(peaks[1], floor / peaks[1])
     else:
-        ratio = max(later / earlier for earlier, later in zip(peaks[1:], peaks[2:]))
+        ratio = largest((later / earlier for earlier, later in zip(peaks[1:], peaks[2:])), "the slowest decay")
     if ratio >= 1:
         raise MeasureError("the ring does not decay")
     return damping_from_overshoot(ratio)

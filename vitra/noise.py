@@ -68,11 +68,12 @@ def read_densities(folder, frequency, phases=4):
         try:
             with open(path) as handle:
                 rows = [line.split() for line in handle if line.strip()]
-            if len(rows) != 1 or len(rows[0]) != 2:
-                raise measure.MeasureError(f"{path} holds {len(rows)} lines, expected one line of frequency and density")
-            found, density = float(rows[0][0]), float(rows[0][1])
-        except (OSError, ValueError) as error:
+        except OSError as error:
             raise measure.MeasureError(f"cannot read {path}: {error}") from error
+        if len(rows) != 1 or len(rows[0]) != 2:
+            raise measure.MeasureError(f"{path} holds {len(rows)} lines, expected one line of frequency and density")
+        found = measure.finite_number(rows[0][0], f"{path} frequency")
+        density = measure.finite_number(rows[0][1], f"{path} density")
         if not abs(found - frequency) <= 1e-6 * frequency:
             raise measure.MeasureError(f"{path} is at {found:.6g} Hz, expected {frequency:.6g} Hz")
         densities.append(density)

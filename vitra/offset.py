@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from vitra.measure import MeasureError
+from vitra.measure import MeasureError, finite_number, largest, smallest
 
 CHANNELS = ("i", "q")
 BITS = range(6)
@@ -216,12 +216,8 @@ def parse_figures(text, name):
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError as error:
-            raise MeasureError(f"{name}: '{line.strip()}' is not a number") from error
+        if match:
+            figures[match.group(1)] = finite_number(match.group(2), f"{name}, {match.group(1)}")
     return figures
 
 
@@ -302,11 +298,14 @@ def summary(channels, comparators, codes, model, transistor):
                  (f"code_{channel}", codes[channel]),
                  (f"model_{channel}_mv", model[channel]),
                  (f"transistor_{channel}_mv", transistor[channel])]
-    rows += [("range_mv", min(min(values["reach_down"], values["reach_up"]) for values in channels.values())),
-             ("before_mv", max(abs(values["before"]) for values in channels.values())),
-             ("residual_mv", max(abs(value) for value in model.values())),
-             ("residual_transistor_mv", max(abs(value) for value in transistor.values())),
-             ("model_error_mv", max(abs(model[channel] - transistor[channel]) for channel in CHANNELS))]
+    reaches = [values[reach] for values in channels.values() for reach in ("reach_down", "reach_up")]
+    rows += [("range_mv", smallest(reaches, "range_mv")),
+             ("before_mv", largest((abs(values["before"]) for values in channels.values()), "before_mv")),
+             ("residual_mv", largest((abs(value) for value in model.values()), "residual_mv")),
+             ("residual_transistor_mv", largest((abs(value) for value in transistor.values()),
+                                                "residual_transistor_mv")),
+             ("model_error_mv", largest((abs(model[channel] - transistor[channel]) for channel in CHANNELS),
+                                        "model_error_mv"))]
     return rows
 
 
@@ -357,11 +356,12 @@ def main():
                 raise MeasureError(f"the second path run drew another sample: {channel.upper()} offset "
                                    f"{again:.4f} mV against {channels[channel]['before']:.4f} mV")
             transistor[channel] = trimmed
+        rows = summary(channels, comparators, codes, model, transistor)
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
-    for name, value in summary(channels, comparators, codes, model, transistor):
+    for name, value in rows:
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

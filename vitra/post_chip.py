@@ -69,14 +69,14 @@ def figures(folder, lo, tone, preset, supply, settle, window):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lo", type=float, default=868e6, help="LO frequency in Hz")
-    parser.add_argument("--tone", type=float, default=4e6, help="offset of the tone in Hz")
+    parser.add_argument("--lo", type=measure.finite_option, default=868e6, help="LO frequency in Hz")
+    parser.add_argument("--tone", type=measure.finite_option, default=4e6, help="offset of the tone in Hz")
     parser.add_argument("--preset-i", type=lambda text: int(text, 2), default=0b100010)
     parser.add_argument("--preset-q", type=lambda text: int(text, 2), default=0b100010)
-    parser.add_argument("--settle", type=float, default=80e-9, help="wait after READY in s")
-    parser.add_argument("--window", type=float, default=200e-9, help="gain window in s")
+    parser.add_argument("--settle", type=measure.finite_option, default=80e-9, help="wait after READY in s")
+    parser.add_argument("--window", type=measure.finite_option, default=200e-9, help="gain window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--supply", type=measure.finite_option, default=os.environ.get("SIGNOFF_VDD", "1.2"))
     options = parser.parse_args(argv)
 
     print(f"post_chip: reading {options.folder}", file=sys.stderr)

@@ -66,15 +66,15 @@ def figures(folder, supply, settle, window):
     return {"code_i": codes["i"], "code_q": codes["q"],
             "first_strobe_ns": 1e9 * (strobe - enable), "ready_ns": 1e9 * (ready - enable),
             "residual_i_mv": residual["i"], "residual_q_mv": residual["q"],
-            "residual_mv": max(abs(value) for value in residual.values())}
+            "residual_mv": measure.largest((abs(value) for value in residual.values()), "residual_mv")}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", type=float, default=150e-9, help="wait after READY in s")
-    parser.add_argument("--window", type=float, default=300e-9, help="averaging window in s")
+    parser.add_argument("--settle", type=measure.finite_option, default=150e-9, help="wait after READY in s")
+    parser.add_argument("--window", type=measure.finite_option, default=300e-9, help="averaging window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--supply", type=measure.finite_option, default=os.environ.get("SIGNOFF_VDD", "1.2"))
     options = parser.parse_args(argv)
 
     print(f"post_fullcal: reading {options.folder}", file=sys.stderr)

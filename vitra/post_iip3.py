@@ -21,29 +21,28 @@ def weaker_channel(signals, blocker_dbm, blocker_emf, reference_emf, near, far, 
     intermod = 2 * near - far
     if intermod <= 0:
         raise measure.MeasureError("the blockers put their product at a negative offset")
-    worst = None
+    channels = []
     tones = [intermod, reference, near, far]
     for positive, negative in (("bbip", "bbin"), ("bbqp", "bbqn")):
         fitted = measure.fit_tones(time, signals[positive] - signals[negative], tones, start, stop)
         gain = abs(fitted[reference]) / (reference_emf / 2)
         product = abs(fitted[intermod]) / gain
         ratio_db = measure.db(product / (blocker_emf / 2))
-        intercept = blocker_dbm - ratio_db / 2
-        if worst is None or intercept < worst[0]:
-            worst = (intercept, measure.db(gain), measure.db(product / (blocker_emf / 2)) + blocker_dbm)
-    return worst
+        channels.append((blocker_dbm - ratio_db / 2, measure.db(gain), ratio_db + blocker_dbm))
+    lowest = measure.smallest((channel[0] for channel in channels), "iip3_dbm")
+    return next(channel for channel in channels if channel[0] == lowest)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocker-dbm", type=float,
-                        default=float(os.environ.get("SIGNOFF_BLOCKER_DBM", "-30")))
-    parser.add_argument("--near", type=float, default=12e6)
-    parser.add_argument("--far", type=float, default=22e6)
-    parser.add_argument("--reference", type=float, default=4e6)
-    parser.add_argument("--reference-dbm", type=float, default=-60.0)
-    parser.add_argument("--start", type=float, default=100e-9)
-    parser.add_argument("--stop", type=float, default=600e-9)
+    parser.add_argument("--blocker-dbm", type=measure.finite_option,
+                        default=os.environ.get("SIGNOFF_BLOCKER_DBM", "-30"))
+    parser.add_argument("--near", type=measure.finite_option, default=12e6)
+    parser.add_argument("--far", type=measure.finite_option, default=22e6)
+    parser.add_argument("--reference", type=measure.finite_option, default=4e6)
+    parser.add_argument("--reference-dbm", type=measure.finite_option, default=-60.0)
+    parser.add_argument("--start", type=measure.finite_option, default=100e-9)
+    parser.add_argument("--stop", type=measure.finite_option, default=600e-9)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     options = parser.parse_args(argv)
 

@@ -30,16 +30,16 @@ def main(argv=None):
     try:
         off = margins(os.path.join(options.folder, "loops_off.txt"))
         on = margins(os.path.join(options.folder, "loops_on.txt"))
+        result = {
+            "lna_off_pm_deg": off["rfin"],
+            "lna_on_pm_deg": on["rfin"],
+            "lna_pm_deg": measure.smallest((off["rfin"], on["rfin"]), "lna_pm_deg"),
+            "buffer_dm_pm_deg": measure.smallest((off["dm_i"], on["dm_i"]), "buffer_dm_pm_deg"),
+            "buffer_cm_pm_deg": measure.smallest((off["cm_q"], on["cm_q"]), "buffer_cm_pm_deg"),
+        }
     except measure.MeasureError as error:
         print(f"post_loops: {error}", file=sys.stderr)
         return 1
-    result = {
-        "lna_off_pm_deg": off["rfin"],
-        "lna_on_pm_deg": on["rfin"],
-        "lna_pm_deg": min(off["rfin"], on["rfin"]),
-        "buffer_dm_pm_deg": min(off["dm_i"], on["dm_i"]),
-        "buffer_cm_pm_deg": min(off["cm_q"], on["cm_q"]),
-    }
     for name, value in result.items():
         print(f"{name} = {value:.2f}")
     return 0

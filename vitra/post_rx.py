@@ -37,24 +37,24 @@ def figures(folder, lo, near, far, emf, start, stop, supply):
         raise measure.MeasureError(f"lo.txt holds {time.size} points from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns "
                                    f"and rx.txt {signals['time'].size} from {signals['time'][0] * 1e9:.3f} to "
                                    f"{signals['time'][-1] * 1e9:.3f} ns, so they are not one run")
-    result["width_ps"] = 1e12 * min(measure.pulse_width(time, pulses[name], supply / 2, start, stop)
-                                    for name in LO_SIGNALS)
-    result["overlap_ps"] = 1e12 * max(
-        measure.overlap(time, pulses[LO_SIGNALS[index]], pulses[LO_SIGNALS[(index + 1) % 4]], 0.25, start, stop)
-        for index in range(4))
+    result["width_ps"] = 1e12 * measure.smallest(
+        (measure.pulse_width(time, pulses[name], supply / 2, start, stop) for name in LO_SIGNALS), "width_ps")
+    result["overlap_ps"] = 1e12 * measure.largest(
+        (measure.overlap(time, pulses[LO_SIGNALS[index]], pulses[LO_SIGNALS[(index + 1) % 4]], 0.25, start, stop)
+         for index in range(4)), "overlap_ps")
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency in Hz")
-    parser.add_argument("--near", type=float, default=4e6, help="offset of the wanted tone in Hz")
-    parser.add_argument("--far", type=float, default=50e6, help="offset of the out-of-band tone in Hz")
-    parser.add_argument("--emf", type=float, default=2e-3, help="peak source EMF of each tone in V")
-    parser.add_argument("--start", type=float, default=100e-9, help="start of the window in s")
-    parser.add_argument("--stop", type=float, default=300e-9, help="end of the window in s")
+    parser.add_argument("--lo", type=measure.finite_option, required=True, help="LO frequency in Hz")
+    parser.add_argument("--near", type=measure.finite_option, default=4e6, help="offset of the wanted tone in Hz")
+    parser.add_argument("--far", type=measure.finite_option, default=50e6, help="offset of the out-of-band tone in Hz")
+    parser.add_argument("--emf", type=measure.finite_option, default=2e-3, help="peak source EMF of each tone in V")
+    parser.add_argument("--start", type=measure.finite_option, default=100e-9, help="start of the window in s")
+    parser.add_argument("--stop", type=measure.finite_option, default=300e-9, help="end of the window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--supply", type=measure.finite_option, default=os.environ.get("SIGNOFF_VDD", "1.2"))
     options = parser.parse_args(argv)
 
     print(f"post_rx: reading {options.folder}", file=sys.stderr)

@@ -61,17 +61,18 @@ def settling(path, supply, settle, window, tolerance=0.01):
         result[f"{name}_ns"] = 1e9 * settled
         result[f"{name}_release_pct"] = 100 * float(max(value[after] - final, key=abs)) / abs(final)
         result[f"{name}_remaining_pct"] = 100 * remaining
-    result["settle_ns"] = max(result[f"{name}_ns"] for name in SETTLED)
-    result["release_pct"] = max(abs(result[f"{name}_release_pct"]) for name in SETTLED)
+    result["settle_ns"] = measure.largest((result[f"{name}_ns"] for name in SETTLED), "settle_ns")
+    result["release_pct"] = measure.largest((abs(result[f"{name}_release_pct"]) for name in SETTLED), "release_pct")
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", type=float, default=100e-9, help="wait after READY before the windows in s")
-    parser.add_argument("--window", type=float, default=50e-9, help="length of each final window in s")
+    parser.add_argument("--settle", type=measure.finite_option, default=100e-9,
+                        help="wait after READY before the windows in s")
+    parser.add_argument("--window", type=measure.finite_option, default=50e-9, help="length of each final window in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--supply", type=measure.finite_option, default=os.environ.get("SIGNOFF_VDD", "1.2"))
     options = parser.parse_args(argv)
 
     path = os.path.join(options.folder, "startup.txt")

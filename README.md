@@ -44,7 +44,8 @@ OpenROAD flow under `$FLOW_HOME` (by default /opt/orfs/flow) with Yosys and Open
 items stand in `signoff/pending`, a full run ends with SIGNOFF OPEN.
 
 Run the receive path at 433 and 960 MHz and the whole circuit with its calibration logic at the
-typical corner, and print their figures:
+typical corner, and print their figures. The three benches run side by side on three cores
+(`make typical TYPICAL_JOBS=1` runs them one after another), and their logs go to build/typical:
 
     make typical
 
