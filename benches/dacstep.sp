@@ -1,5 +1,5 @@
 Vitra DAC step at the buffer output, LO held, mute switch closed as in the search and open as after it
-.param lo1=0 lo2=0 lo3=0 lo4=0 mute=1 dstep=1 tstep=300n
+.param lo1=0 lo2=0 lo3=0 lo4=0 pre=0 mute=1 dstep=1 tstep=300n
 .include $ROOT/benches/frozen_body.sp
 
 .control

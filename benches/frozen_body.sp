@@ -21,13 +21,15 @@ rlo2 lo2_src lo2 100
 rlo3 lo3_src lo3 100
 rlo4 lo4_src lo4 100
 
-* enabled and settled, MUTE set by mute, the I code stepped from 32 to 32+dstep at tstep
+* enabled and settled, MUTE and PRE set by mute and pre, the I code stepped from 32 to 32+dstep at tstep
 vhigh high 0 {vdd}
 ron high on 1k
 rpd 0 pd 1k
 rfast 0 fast 1k
 vmute mute_src 0 {mute*vdd}
 rmute mute_src mute 1k
+vpre pre_src 0 {pre*vdd}
+rpre pre_src pre 1k
 rdac5 high dac5 1k
 rdac 0 daclow 1k
 vdac0i dac0i_src 0 pwl(0 0 {tstep} 0 {tstep+100p} {dstep*vdd})
@@ -36,8 +38,8 @@ rdac0i dac0i_src dac0i 1k
 * the receive path as rx_frontend builds it, with the LO held
 xbias vdd 0 pd on vbn irefi irefq bias
 xcore vdd 0 vp lo1 lo2 lo3 lo4 b1 b2 b3 b4 vbn on fast rx_core
-xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on bb_buffer
-xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on bb_buffer
+xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on pre bb_buffer
+xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on pre bb_buffer
 xdaci vdd 0 dac0i daclow daclow daclow daclow dac5 irefi sumip sumin on mute offset_dac
 xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on mute offset_dac
 xcmpi vdd 0 bbip bbin 0 cmpi strongarm

@@ -1,5 +1,5 @@
 Vitra feedback loops by step response, LO held
-.param lo1=0 lo2=0 lo3=0 lo4=0 mute=0 dstep=0 tstep=1
+.param lo1=0 lo2=0 lo3=0 lo4=0 pre=0 mute=0 dstep=0 tstep=1
 
 .include $ROOT/benches/frozen_body.sp
 
@@ -23,5 +23,13 @@ alterparam lo1=1
 reset
 tran 20p 700n 0 100p
 wrdata loops_on.txt v(vp) v(bbip)-v(bbin) (v(bbqp)+v(bbqn))/2
+
+* all paths off, mute switch closed and PRE high, as in a strobe half period
+alterparam lo1=0
+alterparam mute=1
+alterparam pre=1
+reset
+tran 20p 700n 0 100p
+wrdata loops_pre.txt v(vp) v(bbip)-v(bbin) (v(bbqp)+v(bbqn))/2
 .endc
 .end

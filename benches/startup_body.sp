@@ -45,7 +45,7 @@ rdac 0 daclow 1k
 
 * vitra_rx without cal_div, whose count the control steps stand for
 xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
-+ sumip sumin sumqp sumqn irefi irefq loi rx_frontend
++ sumip sumin sumqp sumqn irefi irefq loi cmpen rx_frontend
 xdaci vdd 0 daclow daclow daclow daclow daclow dac5 irefi sumip sumin on mute offset_dac
 xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on mute offset_dac
 xcmpi vdd 0 bbip bbin cmpen cmpi strongarm

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Baseband buffer: inverter Gm with Rf, Cf feedback, CMFB and replica for the FAST precharge} -1000 -300 0 0 0.4 0.4 {}
+T {Baseband buffer: inverter Gm with Rf, Cf feedback, CMFB, replica for the FAST precharge and per-side precharge on PRE} -1000 -300 0 0 0.4 0.4 {}
 T {Each half is drawn in two rows, P above and N below the shared bias. Control lines, VBN, SUMR, CX, CW and CMS reach their gates by label, and each row
 has its own labelled supply rails.} -1000 -240 0 0 0.25 0.25 {}
 T {B node wire
@@ -19,8 +19,9 @@ T {series switch, W 8u:
 80 ohm at slow beside
 Rin 3k; open in the
 search so Cin draws no
-DAC current; small
-gate charge at READY} -185 -80 0 0 0.2 0.2 {}
+DAC current, closed on
+PRE to hold its B side;
+small gate charge at READY} -185 -80 0 0 0.2 0.2 {}
 T {FAST: W 4u,
 185 ohm at
 slow, Cin
@@ -42,7 +43,7 @@ slow, where the NMOS
 is off at mid-rail} 570 -165 0 0 0.2 0.2 {}
 T {Rin 3k: with
 the 2k source
-sets gain} 780 30 0 0 0.2 0.2 {}
+sets gain} 745 30 0 1 0.2 0.2 {}
 T {2x the diode, L
 2u: largest
 offset term
@@ -95,10 +96,6 @@ T {W 2x nmos:
 equal edges} -585 1130 0 0 0.2 0.2 {}
 T {minimum logic
 inverter} -585 1455 0 0 0.2 0.2 {}
-T {W 2x nmos:
-equal edges} -305 1130 0 0 0.2 0.2 {}
-T {minimum logic
-inverter} -305 1455 0 0 0.2 0.2 {}
 T {W 48u: 16 mV
 drop at tt,
 shared so it
@@ -129,135 +126,136 @@ switched node:
 no body effect
 at mid-rail} 375 1535 0 0 0.2 0.2 {}
 T {CM sense 200k:
-light DM load} -925 2000 0 0 0.2 0.2 {}
+light DM load} -925 2560 0 0 0.2 0.2 {}
 T {Cs 50f: zero on
 the sense pole,
 CM loop 43 to 82
-deg} -785 2000 0 0 0.2 0.2 {}
+deg} -785 2560 0 0 0.2 0.2 {}
 T {CM sense 200k:
-light DM load} -645 2000 0 0 0.2 0.2 {}
+light DM load} -645 2560 0 0 0.2 0.2 {}
 T {Cs 50f: zero on
 the sense pole,
 CM loop 43 to 82
-deg} -505 2000 0 0 0.2 0.2 {}
+deg} -505 2560 0 0 0.2 0.2 {}
 T {L 1u with MCP,
 MCN: source
 mirror matched
-by area} -285 1935 0 0 0.2 0.2 {}
+by area} -285 2495 0 0 0.2 0.2 {}
 T {nmos pair:
 0.54 V inputs
-at slow} -340 2265 0 1 0.2 0.2 {}
+at slow} -340 2825 0 1 0.2 0.2 {}
 T {reference
-side diode} -110 1935 0 1 0.2 0.2 {}
+side diode} -110 2495 0 1 0.2 0.2 {}
 T {nmos pair:
 0.54 V inputs
-at slow} -30 2270 0 0 0.2 0.2 {}
+at slow} -30 2830 0 0 0.2 0.2 {}
 T {tail 18k: 10
-uA at tt} -180 2330 0 0 0.2 0.2 {}
+uA at tt} -180 2890 0 0 0.2 0.2 {}
 T {copy to the
-sink side} 155 1935 0 0 0.2 0.2 {}
+sink side} 155 2495 0 0 0.2 0.2 {}
 T {sink diode, L
-2u as MKP, MKN} 155 2215 0 0 0.2 0.2 {}
+2u as MKP, MKN} 155 2775 0 0 0.2 0.2 {}
 T {VDD/2
 reference
-100k} 420 1850 0 0 0.2 0.2 {}
+100k} 420 2410 0 0 0.2 0.2 {}
 T {VDD/2
 reference
-100k} 420 2220 0 0 0.2 0.2 {}
+100k} 420 2780 0 0 0.2 0.2 {}
 T {B node wire
 from the
-core} -805 2815 0 0 0.2 0.2 {}
+core} -805 3375 0 0 0.2 0.2 {}
 T {MUTE: W 10u, 68
 ohm at slow; holds
 the B node at 0 V
 through the
 search, no DC path
-to SUM} -565 2815 0 0 0.2 0.2 {}
+to SUM} -565 3375 0 0 0.2 0.2 {}
 T {FAST: B node
 clamp, 60 ohm
-at slow} -365 2815 0 0 0.2 0.2 {}
+at slow} -365 3375 0 0 0.2 0.2 {}
 T {series switch, W 8u:
 80 ohm at slow beside
 Rin 3k; open in the
 search so Cin draws no
-DAC current; small
-gate charge at READY} -185 2580 0 0 0.2 0.2 {}
+DAC current, closed on
+PRE to hold its B side;
+small gate charge at READY} -185 3140 0 0 0.2 0.2 {}
 T {FAST: W 4u,
 185 ohm at
 slow, Cin
 bottom plate
-to 0 V in 6 ns} -5 2755 0 0 0.2 0.2 {}
+to 0 V in 6 ns} -5 3315 0 0 0.2 0.2 {}
 T {Cin 32p: 1 MHz high-
 pass with 5k, bottom
 plate toward the B
 node, crossed for a
-noninverting gain} 100 2540 0 1 0.2 0.2 {}
+noninverting gain} 100 3100 0 1 0.2 0.2 {}
 T {W 8u: charges Cin
 well inside FAST
 at slow, small
-release kick} 335 2695 0 0 0.2 0.2 {}
+release kick} 335 3255 0 0 0.2 0.2 {}
 T {W 32u, well on the
 switched node: the
 precharge path at
 slow, where the NMOS
-is off at mid-rail} 570 2495 0 0 0.2 0.2 {}
+is off at mid-rail} 570 3055 0 0 0.2 0.2 {}
 T {Rin 3k: with
 the 2k source
-sets gain} 780 2690 0 0 0.2 0.2 {}
+sets gain} 745 3250 0 1 0.2 0.2 {}
 T {2x the diode, L
 2u: largest
 offset term
 through Rf,
-sized by area} -865 3265 0 0 0.2 0.2 {}
+sized by area} -865 3825 0 0 0.2 0.2 {}
 T {SUM wire
-to the DAC} -725 3265 0 0 0.2 0.2 {}
+to the DAC} -725 3825 0 0 0.2 0.2 {}
 T {2x the diode, L
 1u: its mismatch
 reaches the output
-through Rf} -545 3205 0 0 0.2 0.2 {}
+through Rf} -545 3765 0 0 0.2 0.2 {}
 T {Cg 1p: Rb Cg 100
 ns, so DAC steps
 at the strobe and
-settled agree} -395 3370 0 1 0.2 0.2 {}
+settled agree} -395 3930 0 1 0.2 0.2 {}
 T {Rb 100k: nmos
 path corner
-1.6 MHz} -230 3270 0 0 0.2 0.2 {}
+1.6 MHz} -230 3830 0 0 0.2 0.2 {}
 T {EN low: nmos
-gate to VSS} -145 3565 0 0 0.2 0.2 {}
+gate to VSS} -145 4125 0 0 0.2 0.2 {}
 T {FAST: shorts
 Rb, 1 pF in
-5 ns} 110 3380 0 0 0.2 0.2 {}
+5 ns} 110 3940 0 0 0.2 0.2 {}
 T {well on the
 switched node:
 no body effect
-at mid-rail} 175 3565 0 0 0.2 0.2 {}
+at mid-rail} 175 4125 0 0 0.2 0.2 {}
 T {Rf: gain 2.8
 over Rin plus
-2k source} 205 3090 0 1 0.2 0.2 {}
+2k source} 205 3650 0 1 0.2 0.2 {}
 T {Cf 0.61p:
 second pole 15
 MHz with Rf
-and the loop} 375 3205 0 0 0.2 0.2 {}
+and the loop} 375 3765 0 0 0.2 0.2 {}
 T {W 192u L 0.3u:
 gm 3 mS in
 moderate
-inversion} 640 3170 0 0 0.2 0.2 {}
+inversion} 640 3730 0 0 0.2 0.2 {}
 T {W 3.6u L 0.13u:
 1.8x the VBN
-diode, 180 uA} 640 3470 0 0 0.2 0.2 {}
+diode, 180 uA} 640 4030 0 0 0.2 0.2 {}
 T {output wire to
 the comparator
-and filter} 775 3415 0 0 0.2 0.2 {}
+and filter} 775 3975 0 0 0.2 0.2 {}
 C {iopin.sym} -980 1120 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -980 1600 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -1000 2740 0 0 {name=p3 lab=INP}
+C {ipin.sym} -1000 3300 0 0 {name=p3 lab=INP}
 C {ipin.sym} -1000 80 0 0 {name=p4 lab=INN}
 C {opin.sym} 860 680 0 0 {name=p5 lab=OUTP}
-C {opin.sym} 860 3340 0 0 {name=p6 lab=OUTN}
+C {opin.sym} 860 3900 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -1000 530 0 1 {name=p7 lab=SUMP}
-C {iopin.sym} -1000 3190 0 1 {name=p8 lab=SUMN}
+C {iopin.sym} -1000 3750 0 1 {name=p8 lab=SUMN}
 C {ipin.sym} 180 1350 0 0 {name=p9 lab=VBN}
-C {ipin.sym} -400 1330 0 0 {name=p10 lab=MUTE}
+C {ipin.sym} -180 1920 0 0 {name=p10 lab=MUTE}
 C {ipin.sym} -680 1330 0 0 {name=p11 lab=FAST}
 C {ipin.sym} -960 1330 0 0 {name=p12 lab=EN}
 C {sg13g2_pr/cap_cpara.sym} -820 110 0 0 {name=CWINN model=cparasitic C=20f spiceprefix=X}
@@ -266,7 +264,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -400 110 0 0 {name=MFIP l=0.13u w=8u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 50 0 0 {name=MXP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} -620 110 0 0 {name=l1 sig_type=std_logic lab=MUTE}
 C {lab_pin.sym} -420 110 0 0 {name=l2 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} -240 50 0 0 {name=l3 sig_type=std_logic lab=MUTEB}
+C {lab_pin.sym} -240 50 0 0 {name=l3 sig_type=std_logic lab=SERIESON}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 50 0 0 {name=MFYP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} -60 50 0 0 {name=l4 sig_type=std_logic lab=FAST}
 C {sg13g2_pr/cap_cmim.sym} 120 -10 0 0 {name=CIP model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
@@ -311,9 +309,6 @@ C {lab_pin.sym} -840 1330 0 1 {name=l24 sig_type=std_logic lab=ENB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 1250 0 0 {name=MIFp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 1410 0 0 {name=MIFn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -560 1330 0 1 {name=l25 sig_type=std_logic lab=FASTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 1250 0 0 {name=MIMp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 1410 0 0 {name=MIMn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} -280 1330 0 1 {name=l26 sig_type=std_logic lab=MUTEB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1250 0 0 {name=MH l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.02p ad=10.02p ps=57.34u pd=57.34u}
 C {lab_pin.sym} -120 1250 0 0 {name=l27 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -80 1320 0 0 {name=l28 sig_type=std_logic lab=VDDA}
@@ -333,77 +328,77 @@ C {lab_pin.sym} 180 1400 0 0 {name=l34 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 360 1540 0 0 {name=l35 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 1490 0 0 {name=l36 sig_type=std_logic lab=FASTB}
 C {lab_wire.sym} 250 1460 0 1 {name=w37 lab=GR}
-C {sg13g2_pr/rppd.sym} -940 1960 0 0 {name=RCP w=0.5u l=390u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -940 1900 0 0 {name=l38 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} -800 1960 0 0 {name=CSP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} -800 1900 0 0 {name=l39 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/rppd.sym} -660 1960 0 0 {name=RCN w=0.5u l=390u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -660 1900 0 0 {name=l40 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} -520 1960 0 0 {name=CSN model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} -520 1900 0 0 {name=l41 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 1890 0 0 {name=MCX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 2170 0 0 {name=MCA l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_wire.sym} -380 2120 0 0 {name=w42 lab=CMS}
-C {lab_pin.sym} -240 2010 0 1 {name=l43 sig_type=std_logic lab=CX}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 1890 0 1 {name=MCY l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 2170 0 1 {name=MCB l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {sg13g2_pr/rppd.sym} -200 2290 0 0 {name=RCT w=1u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_wire.sym} -240 2230 0 0 {name=w44 lab=CT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 1890 0 0 {name=MCZ l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 2170 0 0 {name=MCW l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_wire.sym} -100 2050 0 1 {name=w45 lab=CY}
-C {lab_pin.sym} 200 2020 0 1 {name=l46 sig_type=std_logic lab=CW}
-C {sg13g2_pr/rppd.sym} 400 1960 0 0 {name=RRT w=0.5u l=195u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 400 2180 0 0 {name=RRB w=0.5u l=195u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 340 2160 0 1 {name=w47 lab=REF}
-C {lab_pin.sym} -380 1760 0 0 {name=l48 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -380 1720 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -380 2360 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -820 2770 0 0 {name=CWINP model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 2770 0 0 {name=MMP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 2770 0 0 {name=MFIN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 2710 0 0 {name=MXN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} -620 2770 0 0 {name=l51 sig_type=std_logic lab=MUTE}
-C {lab_pin.sym} -420 2770 0 0 {name=l52 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} -240 2710 0 0 {name=l53 sig_type=std_logic lab=MUTEB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 2710 0 0 {name=MFYN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} -60 2710 0 0 {name=l54 sig_type=std_logic lab=FAST}
-C {sg13g2_pr/cap_cmim.sym} 120 2650 0 0 {name=CIN model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
-C {lab_wire.sym} -100 2680 0 1 {name=w55 lab=YN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2650 0 0 {name=MFXNn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 2590 0 0 {name=MFXNp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
-C {lab_pin.sym} -880 2900 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 2690 0 0 {name=l57 sig_type=std_logic lab=SUMR}
-C {lab_pin.sym} 480 2540 0 0 {name=l58 sig_type=std_logic lab=SUMR}
-C {lab_pin.sym} 280 2650 0 0 {name=l59 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} 440 2590 0 0 {name=l60 sig_type=std_logic lab=FASTB}
-C {sg13g2_pr/rppd.sym} 760 2650 0 0 {name=RIN w=1u l=11.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 240 2620 0 0 {name=w61 lab=XN}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 3220 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/cap_cpara.sym} -740 3220 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -580 3160 0 0 {name=MCN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} -920 3220 0 0 {name=l62 sig_type=std_logic lab=CW}
-C {lab_pin.sym} -600 3160 0 0 {name=l63 sig_type=std_logic lab=CX}
-C {sg13g2_pr/cap_cmim.sym} -380 3340 0 0 {name=CGN model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -240 3410 0 0 {name=RBN w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 3520 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MFBNn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 3520 0 0 {name=MFBNp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 70 3360 0 1 {name=l64 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -200 3520 0 0 {name=l65 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} -20 3400 0 0 {name=l66 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} 160 3570 0 0 {name=l67 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 120 3520 0 0 {name=l68 sig_type=std_logic lab=FASTB}
-C {sg13g2_pr/rppd.sym} 220 3160 0 0 {name=RFN w=1u l=74.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 360 3160 0 0 {name=CFN model=cap_cmim w=20.1u l=20.1u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3190 0 0 {name=MPN l=0.3u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=38.28p ad=38.28p ps=210.4u pd=210.4u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3490 0 0 {name=MNN l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.954p ad=0.954p ps=6.46u pd=6.46u}
-C {lab_wire.sym} -440 3190 0 1 {name=w69 lab=SUMN}
-C {lab_wire.sym} -280 3490 0 0 {name=w70 lab=GNN}
-C {sg13g2_pr/cap_cpara.sym} 760 3370 0 0 {name=CWOUTN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -900 3040 0 0 {name=l71 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -900 3000 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -900 3660 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} -940 2520 0 0 {name=RCP w=0.5u l=390u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -940 2460 0 0 {name=l38 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} -800 2520 0 0 {name=CSP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} -800 2460 0 0 {name=l39 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/rppd.sym} -660 2520 0 0 {name=RCN w=0.5u l=390u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -660 2460 0 0 {name=l40 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} -520 2520 0 0 {name=CSN model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} -520 2460 0 0 {name=l41 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 2450 0 0 {name=MCX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 2730 0 0 {name=MCA l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_wire.sym} -380 2680 0 0 {name=w42 lab=CMS}
+C {lab_pin.sym} -240 2570 0 1 {name=l43 sig_type=std_logic lab=CX}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 2450 0 1 {name=MCY l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 2730 0 1 {name=MCB l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/rppd.sym} -200 2850 0 0 {name=RCT w=1u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} -240 2790 0 0 {name=w44 lab=CT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 2450 0 0 {name=MCZ l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 2730 0 0 {name=MCW l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_wire.sym} -100 2610 0 1 {name=w45 lab=CY}
+C {lab_pin.sym} 200 2580 0 1 {name=l46 sig_type=std_logic lab=CW}
+C {sg13g2_pr/rppd.sym} 400 2520 0 0 {name=RRT w=0.5u l=195u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2740 0 0 {name=RRB w=0.5u l=195u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 340 2720 0 1 {name=w47 lab=REF}
+C {lab_pin.sym} -380 2320 0 0 {name=l48 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -380 2280 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -380 2920 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -820 3330 0 0 {name=CWINP model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 3330 0 0 {name=MMP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3330 0 0 {name=MFIN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 3270 0 0 {name=MXN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} -620 3330 0 0 {name=l51 sig_type=std_logic lab=MUTE}
+C {lab_pin.sym} -420 3330 0 0 {name=l52 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} -240 3270 0 0 {name=l53 sig_type=std_logic lab=SERIESON}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 3270 0 0 {name=MFYN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -60 3270 0 0 {name=l54 sig_type=std_logic lab=FAST}
+C {sg13g2_pr/cap_cmim.sym} 120 3210 0 0 {name=CIN model=cap_cmim w=103u l=103u m=2 spiceprefix=X}
+C {lab_wire.sym} -100 3240 0 1 {name=w55 lab=YN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3210 0 0 {name=MFXNn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 3150 0 0 {name=MFXNp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
+C {lab_pin.sym} -880 3460 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 3250 0 0 {name=l57 sig_type=std_logic lab=SUMR}
+C {lab_pin.sym} 480 3100 0 0 {name=l58 sig_type=std_logic lab=SUMR}
+C {lab_pin.sym} 280 3210 0 0 {name=l59 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 440 3150 0 0 {name=l60 sig_type=std_logic lab=FASTB}
+C {sg13g2_pr/rppd.sym} 760 3210 0 0 {name=RIN w=1u l=11.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 240 3180 0 0 {name=w61 lab=XN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 3780 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/cap_cpara.sym} -740 3780 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 3720 0 0 {name=MCN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -920 3780 0 0 {name=l62 sig_type=std_logic lab=CW}
+C {lab_pin.sym} -600 3720 0 0 {name=l63 sig_type=std_logic lab=CX}
+C {sg13g2_pr/cap_cmim.sym} -380 3900 0 0 {name=CGN model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -240 3970 0 0 {name=RBN w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 4080 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3960 0 0 {name=MFBNn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 4080 0 0 {name=MFBNp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 70 3920 0 1 {name=l64 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -200 4080 0 0 {name=l65 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -20 3960 0 0 {name=l66 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 160 4130 0 0 {name=l67 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 120 4080 0 0 {name=l68 sig_type=std_logic lab=FASTB}
+C {sg13g2_pr/rppd.sym} 220 3720 0 0 {name=RFN w=1u l=74.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 3720 0 0 {name=CFN model=cap_cmim w=20.1u l=20.1u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3750 0 0 {name=MPN l=0.3u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=38.28p ad=38.28p ps=210.4u pd=210.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4050 0 0 {name=MNN l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.954p ad=0.954p ps=6.46u pd=6.46u}
+C {lab_wire.sym} -440 3750 0 1 {name=w69 lab=SUMN}
+C {lab_wire.sym} -280 4050 0 0 {name=w70 lab=GNN}
+C {sg13g2_pr/cap_cpara.sym} 760 3930 0 0 {name=CWOUTN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -900 3600 0 0 {name=l71 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -900 3560 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -900 4220 0 0 {name=l73 sig_type=std_logic lab=VSS}
 N -1000 80 -820 80 {}
 N -820 80 -580 80 {}
 N -580 80 -380 80 {}
@@ -537,22 +532,6 @@ N -660 1330 -660 1410 {}
 N -660 1410 -640 1410 {}
 N -680 1330 -660 1330 {}
 N -600 1330 -560 1330 {}
-N -320 1220 -320 1120 {}
-N -320 1250 -315 1250 {}
-N -315 1250 -315 1210 {}
-N -315 1210 -320 1210 {}
-N -320 1440 -320 1600 {}
-N -320 1410 -315 1410 {}
-N -315 1410 -315 1450 {}
-N -315 1450 -320 1450 {}
-N -320 1280 -320 1330 {}
-N -320 1330 -320 1380 {}
-N -360 1250 -380 1250 {}
-N -380 1250 -380 1330 {}
-N -380 1330 -380 1410 {}
-N -380 1410 -360 1410 {}
-N -400 1330 -380 1330 {}
-N -320 1330 -280 1330 {}
 N -80 1220 -80 1120 {}
 N -80 1250 -75 1250 {}
 N -75 1250 -75 1210 {}
@@ -599,180 +578,346 @@ N 170 1460 360 1460 {}
 N 360 1460 480 1460 {}
 N -980 1120 525 1120 {}
 N -980 1600 800 1600 {}
-N -940 1930 -940 1900 {}
-N -940 1990 -940 2060 {}
-N -800 1930 -800 1900 {}
-N -800 1990 -800 2060 {}
-N -660 1930 -660 1900 {}
-N -660 1990 -660 2060 {}
-N -520 1930 -520 1900 {}
-N -520 1990 -520 2060 {}
-N -940 2060 -800 2060 {}
-N -800 2060 -660 2060 {}
-N -660 2060 -520 2060 {}
-N -520 2060 -380 2060 {}
-N -380 2060 -380 2170 {}
-N -380 2170 -340 2170 {}
-N -300 1860 -300 1840 {}
-N -300 1840 -330 1840 {}
-N -330 1840 -330 1760 {}
-N -300 1890 -295 1890 {}
-N -295 1890 -295 1720 {}
-N -300 1920 -300 2010 {}
-N -300 2010 -300 2140 {}
-N -340 1890 -360 1890 {}
-N -360 1890 -360 2010 {}
-N -360 2010 -300 2010 {}
-N -300 2010 -240 2010 {}
-N -100 1860 -100 1840 {}
-N -100 1840 -70 1840 {}
-N -70 1840 -70 1760 {}
-N -100 1890 -105 1890 {}
-N -105 1890 -105 1720 {}
-N -100 1920 -100 2010 {}
-N -100 2010 -100 2140 {}
-N -300 2200 -300 2210 {}
-N -300 2210 -330 2210 {}
-N -330 2210 -330 2230 {}
-N -330 2230 -70 2230 {}
-N -70 2230 -70 2210 {}
-N -70 2210 -100 2210 {}
-N -100 2210 -100 2200 {}
-N -300 2170 -295 2170 {}
-N -295 2170 -295 2360 {}
-N -100 2170 -105 2170 {}
-N -105 2170 -105 2360 {}
-N -200 2230 -200 2260 {}
-N -200 2320 -200 2360 {}
-N -60 1890 20 1890 {}
-N 20 1890 100 1890 {}
-N 20 1890 20 1980 {}
-N 20 1980 -100 1980 {}
-N 140 1860 140 1840 {}
-N 140 1840 110 1840 {}
-N 110 1840 110 1760 {}
-N 140 1890 145 1890 {}
-N 145 1890 145 1720 {}
-N 140 1920 140 2020 {}
-N 140 2020 140 2140 {}
-N 100 2170 80 2170 {}
-N 80 2170 80 2020 {}
-N 80 2020 140 2020 {}
-N 140 2020 200 2020 {}
-N 140 2200 140 2360 {}
-N 140 2170 145 2170 {}
-N 145 2170 145 2210 {}
-N 145 2210 140 2210 {}
-N 400 1930 400 1760 {}
-N 400 1990 400 2090 {}
-N 400 2090 400 2150 {}
-N 400 2210 400 2360 {}
-N 400 2090 340 2090 {}
-N 340 2090 340 2240 {}
-N 340 2240 -40 2240 {}
-N -40 2240 -40 2170 {}
-N -40 2170 -60 2170 {}
-N -380 1760 400 1760 {}
-N -380 1720 145 1720 {}
-N -380 2360 400 2360 {}
-N -1000 2740 -820 2740 {}
-N -820 2740 -580 2740 {}
-N -580 2740 -380 2740 {}
-N -380 2740 -200 2740 {}
-N -820 2800 -820 2900 {}
-N -580 2800 -580 2900 {}
-N -580 2770 -575 2770 {}
-N -575 2770 -575 2810 {}
-N -575 2810 -580 2810 {}
-N -380 2800 -380 2900 {}
-N -380 2770 -375 2770 {}
-N -375 2770 -375 2810 {}
-N -375 2810 -380 2810 {}
-N -200 2710 -195 2710 {}
-N -195 2710 -195 2900 {}
-N -20 2740 -20 2900 {}
-N -20 2710 -15 2710 {}
-N -15 2710 -15 2750 {}
-N -15 2750 -20 2750 {}
-N -200 2680 -20 2680 {}
-N -20 2680 120 2680 {}
-N 320 2650 325 2650 {}
-N 325 2650 325 2900 {}
-N -880 2900 325 2900 {}
-N 480 2590 485 2590 {}
-N 485 2590 485 2550 {}
-N 485 2550 480 2550 {}
-N 320 2680 320 2690 {}
-N 320 2690 280 2690 {}
-N 480 2560 480 2540 {}
-N 120 2620 320 2620 {}
-N 320 2620 480 2620 {}
-N 480 2620 760 2620 {}
-N 760 2680 760 2940 {}
-N 760 2940 -960 2940 {}
-N -960 2940 -960 3190 {}
-N -880 3250 -880 3660 {}
-N -880 3220 -875 3220 {}
-N -875 3220 -875 3260 {}
-N -875 3260 -880 3260 {}
-N -740 3250 -740 3660 {}
-N -560 3130 -560 3110 {}
-N -560 3110 -590 3110 {}
-N -590 3110 -590 3040 {}
-N -560 3160 -555 3160 {}
-N -555 3160 -555 3000 {}
-N -380 3310 -380 3190 {}
-N -380 3370 -380 3490 {}
-N -240 3380 -240 3360 {}
-N -240 3360 20 3360 {}
-N 20 3360 20 3370 {}
-N 20 3360 70 3360 {}
-N -240 3440 -240 3490 {}
-N -160 3550 -160 3660 {}
-N -160 3520 -155 3520 {}
-N -155 3520 -155 3560 {}
-N -155 3560 -160 3560 {}
-N 20 3430 20 3440 {}
-N 20 3440 -30 3440 {}
-N -30 3440 -30 3490 {}
-N 20 3400 25 3400 {}
-N 25 3400 25 3660 {}
-N 160 3550 160 3570 {}
-N 160 3520 165 3520 {}
-N 165 3520 165 3560 {}
-N 165 3560 160 3560 {}
-N -960 3190 -880 3190 {}
-N -880 3190 -740 3190 {}
-N -740 3190 -560 3190 {}
-N -560 3190 -380 3190 {}
-N -380 3190 220 3190 {}
-N 220 3190 360 3190 {}
-N 360 3190 480 3190 {}
-N -380 3490 -240 3490 {}
-N -240 3490 -160 3490 {}
-N -160 3490 -30 3490 {}
-N -30 3490 160 3490 {}
-N 160 3490 480 3490 {}
-N 520 3160 520 3140 {}
-N 520 3140 490 3140 {}
-N 490 3140 490 3040 {}
-N 520 3190 525 3190 {}
-N 525 3190 525 3000 {}
-N 520 3520 520 3660 {}
-N 520 3490 525 3490 {}
-N 525 3490 525 3530 {}
-N 525 3530 520 3530 {}
-N 520 3220 520 3340 {}
-N 520 3340 520 3460 {}
-N 220 3130 220 3100 {}
-N 220 3100 360 3100 {}
-N 360 3100 620 3100 {}
-N 620 3100 620 3340 {}
-N 360 3130 360 3100 {}
-N 520 3340 620 3340 {}
-N 620 3340 760 3340 {}
-N 760 3340 860 3340 {}
-N 760 3400 760 3660 {}
-N -900 3040 490 3040 {}
-N -900 3000 525 3000 {}
-N -900 3660 760 3660 {}
+N -940 2490 -940 2460 {}
+N -940 2550 -940 2620 {}
+N -800 2490 -800 2460 {}
+N -800 2550 -800 2620 {}
+N -660 2490 -660 2460 {}
+N -660 2550 -660 2620 {}
+N -520 2490 -520 2460 {}
+N -520 2550 -520 2620 {}
+N -940 2620 -800 2620 {}
+N -800 2620 -660 2620 {}
+N -660 2620 -520 2620 {}
+N -520 2620 -380 2620 {}
+N -380 2620 -380 2730 {}
+N -380 2730 -340 2730 {}
+N -300 2420 -300 2400 {}
+N -300 2400 -330 2400 {}
+N -330 2400 -330 2320 {}
+N -300 2450 -295 2450 {}
+N -295 2450 -295 2280 {}
+N -300 2480 -300 2570 {}
+N -300 2570 -300 2700 {}
+N -340 2450 -360 2450 {}
+N -360 2450 -360 2570 {}
+N -360 2570 -300 2570 {}
+N -300 2570 -240 2570 {}
+N -100 2420 -100 2400 {}
+N -100 2400 -70 2400 {}
+N -70 2400 -70 2320 {}
+N -100 2450 -105 2450 {}
+N -105 2450 -105 2280 {}
+N -100 2480 -100 2570 {}
+N -100 2570 -100 2700 {}
+N -300 2760 -300 2770 {}
+N -300 2770 -330 2770 {}
+N -330 2770 -330 2790 {}
+N -330 2790 -70 2790 {}
+N -70 2790 -70 2770 {}
+N -70 2770 -100 2770 {}
+N -100 2770 -100 2760 {}
+N -300 2730 -295 2730 {}
+N -295 2730 -295 2920 {}
+N -100 2730 -105 2730 {}
+N -105 2730 -105 2920 {}
+N -200 2790 -200 2820 {}
+N -200 2880 -200 2920 {}
+N -60 2450 20 2450 {}
+N 20 2450 100 2450 {}
+N 20 2450 20 2540 {}
+N 20 2540 -100 2540 {}
+N 140 2420 140 2400 {}
+N 140 2400 110 2400 {}
+N 110 2400 110 2320 {}
+N 140 2450 145 2450 {}
+N 145 2450 145 2280 {}
+N 140 2480 140 2580 {}
+N 140 2580 140 2700 {}
+N 100 2730 80 2730 {}
+N 80 2730 80 2580 {}
+N 80 2580 140 2580 {}
+N 140 2580 200 2580 {}
+N 140 2760 140 2920 {}
+N 140 2730 145 2730 {}
+N 145 2730 145 2770 {}
+N 145 2770 140 2770 {}
+N 400 2490 400 2320 {}
+N 400 2550 400 2650 {}
+N 400 2650 400 2710 {}
+N 400 2770 400 2920 {}
+N 400 2650 340 2650 {}
+N 340 2650 340 2800 {}
+N 340 2800 -40 2800 {}
+N -40 2800 -40 2730 {}
+N -40 2730 -60 2730 {}
+N -380 2320 400 2320 {}
+N -380 2280 145 2280 {}
+N -380 2920 400 2920 {}
+N -1000 3300 -820 3300 {}
+N -820 3300 -580 3300 {}
+N -580 3300 -380 3300 {}
+N -380 3300 -200 3300 {}
+N -820 3360 -820 3460 {}
+N -580 3360 -580 3460 {}
+N -580 3330 -575 3330 {}
+N -575 3330 -575 3370 {}
+N -575 3370 -580 3370 {}
+N -380 3360 -380 3460 {}
+N -380 3330 -375 3330 {}
+N -375 3330 -375 3370 {}
+N -375 3370 -380 3370 {}
+N -200 3270 -195 3270 {}
+N -195 3270 -195 3460 {}
+N -20 3300 -20 3460 {}
+N -20 3270 -15 3270 {}
+N -15 3270 -15 3310 {}
+N -15 3310 -20 3310 {}
+N -200 3240 -20 3240 {}
+N -20 3240 120 3240 {}
+N 320 3210 325 3210 {}
+N 325 3210 325 3460 {}
+N -880 3460 325 3460 {}
+N 480 3150 485 3150 {}
+N 485 3150 485 3110 {}
+N 485 3110 480 3110 {}
+N 320 3240 320 3250 {}
+N 320 3250 280 3250 {}
+N 480 3120 480 3100 {}
+N 120 3180 320 3180 {}
+N 320 3180 480 3180 {}
+N 480 3180 760 3180 {}
+N 760 3240 760 3500 {}
+N 760 3500 -960 3500 {}
+N -960 3500 -960 3750 {}
+N -880 3810 -880 4220 {}
+N -880 3780 -875 3780 {}
+N -875 3780 -875 3820 {}
+N -875 3820 -880 3820 {}
+N -740 3810 -740 4220 {}
+N -560 3690 -560 3670 {}
+N -560 3670 -590 3670 {}
+N -590 3670 -590 3600 {}
+N -560 3720 -555 3720 {}
+N -555 3720 -555 3560 {}
+N -380 3870 -380 3750 {}
+N -380 3930 -380 4050 {}
+N -240 3940 -240 3920 {}
+N -240 3920 20 3920 {}
+N 20 3920 20 3930 {}
+N 20 3920 70 3920 {}
+N -240 4000 -240 4050 {}
+N -160 4110 -160 4220 {}
+N -160 4080 -155 4080 {}
+N -155 4080 -155 4120 {}
+N -155 4120 -160 4120 {}
+N 20 3990 20 4000 {}
+N 20 4000 -30 4000 {}
+N -30 4000 -30 4050 {}
+N 20 3960 25 3960 {}
+N 25 3960 25 4220 {}
+N 160 4110 160 4130 {}
+N 160 4080 165 4080 {}
+N 165 4080 165 4120 {}
+N 165 4120 160 4120 {}
+N -960 3750 -880 3750 {}
+N -880 3750 -740 3750 {}
+N -740 3750 -560 3750 {}
+N -560 3750 -380 3750 {}
+N -380 3750 220 3750 {}
+N 220 3750 360 3750 {}
+N 360 3750 480 3750 {}
+N -380 4050 -240 4050 {}
+N -240 4050 -160 4050 {}
+N -160 4050 -30 4050 {}
+N -30 4050 160 4050 {}
+N 160 4050 480 4050 {}
+N 520 3720 520 3700 {}
+N 520 3700 490 3700 {}
+N 490 3700 490 3600 {}
+N 520 3750 525 3750 {}
+N 525 3750 525 3560 {}
+N 520 4080 520 4220 {}
+N 520 4050 525 4050 {}
+N 525 4050 525 4090 {}
+N 525 4090 520 4090 {}
+N 520 3780 520 3900 {}
+N 520 3900 520 4020 {}
+N 220 3690 220 3660 {}
+N 220 3660 360 3660 {}
+N 360 3660 620 3660 {}
+N 620 3660 620 3900 {}
+N 360 3690 360 3660 {}
+N 520 3900 620 3900 {}
+N 620 3900 760 3900 {}
+N 760 3900 860 3900 {}
+N 760 3960 760 4220 {}
+N -900 3600 490 3600 {}
+N -900 3560 525 3560 {}
+N -900 4220 760 4220 {}
+N -980 1720 420 1720 {}
+N -980 2200 420 2200 {}
+C {lab_pin.sym} -980 1720 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -980 2200 0 0 {name=l89 sig_type=std_logic lab=VSS}
+T {PRE delay and series-switch gate} -980 1660 0 0 0.2 0.2 {}
+C {ipin.sym} -940 1930 0 0 {name=p13 lab=PRE}
+C {sg13g2_pr/sg13_lv_pmos.sym} -880 1850 0 0 {name=MPEp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -880 2010 0 0 {name=MPEn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N -860 1820 -860 1720 {}
+N -860 1850 -855 1850 {}
+N -855 1850 -855 1810 {}
+N -855 1810 -860 1810 {}
+N -860 2040 -860 2200 {}
+N -860 2010 -855 2010 {}
+N -855 2010 -855 2050 {}
+N -855 2050 -860 2050 {}
+N -860 1880 -860 1930 {}
+N -860 1930 -860 1980 {}
+N -900 1850 -920 1850 {}
+N -920 1850 -920 1930 {}
+N -920 1930 -920 2010 {}
+N -920 2010 -900 2010 {}
+N -940 1930 -920 1930 {}
+N -860 1930 -820 1930 {}
+C {lab_wire.sym} -830 1930 0 0 {name=w89 lab=PREB}
+T {minimum logic
+inverter} -845 2055 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -800 1990 0 0 {name=RPD w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -820 1930 -800 1930 {}
+N -800 1930 -800 1960 {}
+C {sg13g2_pr/cap_cmim.sym} -740 2080 0 0 {name=CPD model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+N -800 2020 -740 2020 {}
+N -740 2020 -740 2050 {}
+N -740 2110 -740 2200 {}
+N -740 2020 -680 2020 {}
+N -680 2020 -680 1930 {}
+N -680 1930 -660 1930 {}
+C {lab_wire.sym} -710 2020 0 0 {name=w90 lab=PRER}
+T {Rd 20k, Cd 0.2p: PRE
+acts 3 ns after the
+strobe edge, once the
+comparator has decided} -785 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1850 0 0 {name=MPDp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 2010 0 0 {name=MPDn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N -580 1820 -580 1720 {}
+N -580 1850 -575 1850 {}
+N -575 1850 -575 1810 {}
+N -575 1810 -580 1810 {}
+N -580 2040 -580 2200 {}
+N -580 2010 -575 2010 {}
+N -575 2010 -575 2050 {}
+N -575 2050 -580 2050 {}
+N -580 1880 -580 1930 {}
+N -580 1930 -580 1980 {}
+N -620 1850 -640 1850 {}
+N -640 1850 -640 1930 {}
+N -640 1930 -640 2010 {}
+N -640 2010 -620 2010 {}
+N -660 1930 -640 1930 {}
+N -580 1930 -540 1930 {}
+C {lab_pin.sym} -540 1930 0 1 {name=l91 sig_type=std_logic lab=PRED}
+N -540 1930 -480 1930 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 1850 0 0 {name=MPBp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 2010 0 0 {name=MPBn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N -400 1820 -400 1720 {}
+N -400 1850 -395 1850 {}
+N -395 1850 -395 1810 {}
+N -395 1810 -400 1810 {}
+N -400 2040 -400 2200 {}
+N -400 2010 -395 2010 {}
+N -395 2010 -395 2050 {}
+N -395 2050 -400 2050 {}
+N -400 1880 -400 1930 {}
+N -400 1930 -400 1980 {}
+N -440 1850 -460 1850 {}
+N -460 1850 -460 1930 {}
+N -460 1930 -460 2010 {}
+N -460 2010 -440 2010 {}
+N -480 1930 -460 1930 {}
+N -400 1930 -360 1930 {}
+C {lab_pin.sym} -360 1930 0 1 {name=l92 sig_type=std_logic lab=PREDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1850 0 0 {name=MSAp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1850 0 0 {name=MSBp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1990 0 0 {name=MSAn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2080 0 0 {name=MSBn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N -80 1820 -80 1720 {}
+N 120 1820 120 1720 {}
+N -80 1850 -75 1850 {}
+N -75 1850 -75 1810 {}
+N -75 1810 -80 1810 {}
+N 120 1850 125 1850 {}
+N 125 1850 125 1810 {}
+N 125 1810 120 1810 {}
+N -80 1880 -80 1920 {}
+N 120 1880 120 1920 {}
+N -80 1920 120 1920 {}
+N 120 1920 180 1920 {}
+N -80 1920 -80 1960 {}
+N -80 2020 -80 2050 {}
+N -80 2110 -80 2200 {}
+N -80 2080 -75 2080 {}
+N -75 2080 -75 2130 {}
+N -75 2130 -80 2130 {}
+N -80 1990 -65 1990 {}
+N -65 1990 -65 2160 {}
+N -65 2160 -80 2160 {}
+N -120 1850 -140 1850 {}
+N -140 1850 -140 1990 {}
+N -140 1990 -120 1990 {}
+N -180 1920 -140 1920 {}
+C {lab_pin.sym} 80 1850 0 0 {name=l93 sig_type=std_logic lab=PREDB}
+C {lab_pin.sym} -120 2080 0 0 {name=l94 sig_type=std_logic lab=PREDB}
+C {lab_pin.sym} 180 1920 0 1 {name=l95 sig_type=std_logic lab=SERIESON}
+T {NAND, 1u nmos stack:
+MX closed after READY
+and during PRE} 10 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -10 0 0 {name=MPXPn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -10 0 0 {name=MPXPp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
+C {lab_pin.sym} 940 -10 0 0 {name=l960 sig_type=std_logic lab=PRED}
+C {lab_pin.sym} 1140 -10 0 0 {name=l961 sig_type=std_logic lab=PREDB}
+N 980 -10 985 -10 {}
+N 985 -10 985 240 {}
+C {lab_pin.sym} 985 240 0 1 {name=l962 sig_type=std_logic lab=VSS}
+N 760 -40 980 -40 {}
+N 980 -40 1180 -40 {}
+N 980 20 920 20 {}
+N 920 20 920 280 {}
+N 920 280 760 280 {}
+N 1180 20 1180 50 {}
+N 1180 50 1180 280 {}
+N 1180 280 920 280 {}
+N 1180 -10 1185 -10 {}
+N 1185 -10 1185 50 {}
+N 1185 50 1180 50 {}
+T {PRE: W 8u, ties X
+to its own SUM so
+Cin stores SUM at
+the code searched} 1000 80 0 0 0.2 0.2 {}
+T {W 32u, well on
+SUM: passes
+mid-rail at slow} 1195 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3210 0 0 {name=MPXNn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 3210 0 0 {name=MPXNp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
+C {lab_pin.sym} 940 3210 0 0 {name=l980 sig_type=std_logic lab=PRED}
+C {lab_pin.sym} 1140 3210 0 0 {name=l981 sig_type=std_logic lab=PREDB}
+N 980 3210 985 3210 {}
+N 985 3210 985 3460 {}
+C {lab_pin.sym} 985 3460 0 1 {name=l982 sig_type=std_logic lab=VSS}
+N 760 3180 980 3180 {}
+N 980 3180 1180 3180 {}
+N 980 3240 920 3240 {}
+N 920 3240 920 3500 {}
+N 920 3500 760 3500 {}
+N 1180 3240 1180 3270 {}
+N 1180 3270 1180 3500 {}
+N 1180 3500 920 3500 {}
+N 1180 3210 1185 3210 {}
+N 1185 3210 1185 3270 {}
+N 1185 3270 1180 3270 {}
+T {PRE: W 8u, ties X
+to its own SUM so
+Cin stores SUM at
+the code searched} 1000 3300 0 0 0.2 0.2 {}
+T {W 32u, well on
+SUM: passes
+mid-rail at slow} 1195 3140 0 0 0.2 0.2 {}

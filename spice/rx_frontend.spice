@@ -1,7 +1,7 @@
 * Vitra receive front-end
 
 .subckt rx_frontend VDD VSS RFIN CK2P CK2N ON PD FAST MUTE LOEN
-+ BBIP BBIN BBQP BBQN SUMIP SUMIN SUMQP SUMQN IREFI IREFQ LOI
++ BBIP BBIN BBQP BBQN SUMIP SUMIN SUMQP SUMQN IREFI IREFQ LOI PRE
 
 * bias and 4-path core
 xbias VDD VSS PD ON VBN IREFI IREFQ bias
@@ -15,6 +15,7 @@ xpulse3 VDD VSS LOIB LOQ LOEN LO3 lo_pulse
 xpulse4 VDD VSS LOQB LOIB LOEN LO4 lo_pulse
 
 * baseband buffers, I from B1 and B3, Q from B2 and B4
-xbufi VDD VSS B1 B3 BBIP BBIN SUMIP SUMIN VBN MUTE FAST ON bb_buffer
-xbufq VDD VSS B2 B4 BBQP BBQN SUMQP SUMQN VBN MUTE FAST ON bb_buffer
+* PRE holds each coupling capacitor at its own summing node in the strobe half periods
+xbufi VDD VSS B1 B3 BBIP BBIN SUMIP SUMIN VBN MUTE FAST ON PRE bb_buffer
+xbufq VDD VSS B2 B4 BBQP BBQN SUMQP SUMQN VBN MUTE FAST ON PRE bb_buffer
 .ends rx_frontend

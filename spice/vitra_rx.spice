@@ -5,7 +5,7 @@
 + MUTE FAST LOEN CMPEN DIVEN CALCLK CMPI CMPQ
 
 xfront VDD VSS RFIN CK2P CK2N ON PD FAST MUTE LOEN BBIP BBIN BBQP BBQN
-+ SUMIP SUMIN SUMQP SUMQN IREFI IREFQ LOI rx_frontend
++ SUMIP SUMIN SUMQP SUMQN IREFI IREFQ LOI CMPEN rx_frontend
 
 * calibration clock from the I phase
 xcaldiv VDD VSS LOI DIVEN DIVSEL CALCLK cal_div

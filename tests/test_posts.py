@@ -32,9 +32,10 @@ def loops_file(path, dampings):
     write_wrdata(path, time, columns)
 
 
-def test_loops_take_the_worse_of_both_states(tmp_path, capsys):
+def test_loops_take_the_worst_of_the_three_states(tmp_path, capsys):
     loops_file(tmp_path / "loops_off.txt", (0.5, 0.4, 0.3))
     loops_file(tmp_path / "loops_on.txt", (0.3, 0.5, 0.45))
+    loops_file(tmp_path / "loops_pre.txt", (0.5, 0.6, 0.6))
     assert post_loops.main(["--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lna_pm_deg"]) == pytest.approx(33.3, abs=0.5)
@@ -42,8 +43,21 @@ def test_loops_take_the_worse_of_both_states(tmp_path, capsys):
     assert float(printed["buffer_cm_pm_deg"]) == pytest.approx(33.3, abs=0.5)
 
 
+def test_loops_take_the_precharge_state_when_it_is_worst(tmp_path, capsys):
+    loops_file(tmp_path / "loops_off.txt", (0.5, 0.6, 0.6))
+    loops_file(tmp_path / "loops_on.txt", (0.5, 0.6, 0.6))
+    loops_file(tmp_path / "loops_pre.txt", (0.5, 0.3, 0.35))
+    assert post_loops.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["buffer_dm_pm_deg"]) == pytest.approx(33.3, abs=0.5)
+    assert float(printed["buffer_cm_pre_pm_deg"]) == pytest.approx(38.3, abs=0.5)
+    assert float(printed["buffer_cm_pm_deg"]) == float(printed["buffer_cm_pre_pm_deg"])
+
+
 def test_loops_fail_on_a_missing_state(tmp_path):
     loops_file(tmp_path / "loops_off.txt", (0.5, 0.4, 0.3))
+    assert post_loops.main(["--folder", str(tmp_path)]) == 1
+    loops_file(tmp_path / "loops_on.txt", (0.3, 0.5, 0.45))
     assert post_loops.main(["--folder", str(tmp_path)]) == 1
 
 
@@ -99,6 +113,7 @@ def test_loops_fail_on_a_nan_in_one_state(tmp_path, capsys):
     print("a nan in one step response must fail, not leave the other state's margin")
     loops_file(tmp_path / "loops_off.txt", (0.5, 0.4, 0.3))
     loops_file(tmp_path / "loops_on.txt", (0.3, 0.5, 0.45))
+    loops_file(tmp_path / "loops_pre.txt", (0.5, 0.6, 0.6))
     lines = (tmp_path / "loops_on.txt").read_text().splitlines()
     fields = lines[40000].split()
     fields[3] = "nan"

@@ -66,6 +66,7 @@ vfast fast_src 0 pwl(0 0 {on} 0 {on_edge} {{vdd}} {fast_off} {{vdd}} {fast_edge}
 ron en_src on 1k
 rfast fast_src fast 1k
 rmute en_src mute 1k
+rpre 0 pre 1k
 rpd 0 pd 1k
 vhigh high 0 {{vdd}}
 rdac5 high dac5 1k
@@ -73,8 +74,8 @@ rdac 0 daclow 1k
 
 xbias vdd 0 pd on vbn irefi irefq bias
 xcore vdd 0 vp 0 0 0 0 b1 b2 b3 b4 vbn on fast rx_core
-xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on bb_buffer
-xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on bb_buffer
+xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on pre bb_buffer
+xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on pre bb_buffer
 xdaci vdd 0 daclow daclow daclow daclow daclow dac5 irefi sumip sumin on mute offset_dac
 xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on mute offset_dac
 xcmpi vdd 0 bbip bbin 0 cmpi strongarm

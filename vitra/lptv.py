@@ -48,14 +48,15 @@ ron high on 1k
 rpd 0 pd 1k
 rfast 0 fast 1k
 rmute 0 mute 1k
+rpre 0 pre 1k
 vdac5 dac5_src 0 {{dac5*vdd}}
 rdac5 dac5_src dac5 1k
 rdac 0 daclow 1k
 
 xbias vdd 0 pd on vbn irefi irefq bias
 xcore vdd 0 vp lo1 lo2 lo3 lo4 b1 b2 b3 b4 vbn on fast out rx_core_out
-xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on bb_buffer
-xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on bb_buffer
+xbufi vdd 0 b1 b3 bbip bbin sumip sumin vbn mute fast on pre bb_buffer
+xbufq vdd 0 b2 b4 bbqp bbqn sumqp sumqn vbn mute fast on pre bb_buffer
 xdaci vdd 0 daclow daclow daclow daclow daclow dac5 irefi sumip sumin on mute offset_dac
 xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on mute offset_dac
 xcmpi vdd 0 bbip bbin 0 cmpi strongarm

@@ -23,7 +23,7 @@ FROZEN_NOISE = """\
 Vitra output noise with the switches frozen per phase
 .include {header}
 .include {netlist}
-.param lo1=0 lo2=0 lo3=0 lo4=0 mute=0 dstep=0 tstep=1
+.param lo1=0 lo2=0 lo3=0 lo4=0 pre=0 mute=0 dstep=0 tstep=1
 .include {root}/benches/frozen_body.sp
 
 .control

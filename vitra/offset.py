@@ -53,7 +53,7 @@ rmute mute_src mute 1k
 {code_sources}
 
 xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
-+ sumip sumin sumqp sumqn irefi irefq loi rx_frontend
++ sumip sumin sumqp sumqn irefi irefq loi cmpen rx_frontend
 xdaci vdd 0 i0 i1 i2 i3 i4 i5 irefi sumip sumin on mute offset_dac
 xdacq vdd 0 q0 q1 q2 q3 q4 q5 irefq sumqp sumqn on mute offset_dac
 xcmpi vdd 0 bbip bbin cmpen cmpi strongarm

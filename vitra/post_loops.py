@@ -30,12 +30,15 @@ def main(argv=None):
     try:
         off = margins(os.path.join(options.folder, "loops_off.txt"))
         on = margins(os.path.join(options.folder, "loops_on.txt"))
+        precharge = margins(os.path.join(options.folder, "loops_pre.txt"))
         result = {
             "lna_off_pm_deg": off["rfin"],
             "lna_on_pm_deg": on["rfin"],
             "lna_pm_deg": measure.smallest((off["rfin"], on["rfin"]), "lna_pm_deg"),
-            "buffer_dm_pm_deg": measure.smallest((off["dm_i"], on["dm_i"]), "buffer_dm_pm_deg"),
-            "buffer_cm_pm_deg": measure.smallest((off["cm_q"], on["cm_q"]), "buffer_cm_pm_deg"),
+            "buffer_dm_pre_pm_deg": precharge["dm_i"],
+            "buffer_cm_pre_pm_deg": precharge["cm_q"],
+            "buffer_dm_pm_deg": measure.smallest((off["dm_i"], on["dm_i"], precharge["dm_i"]), "buffer_dm_pm_deg"),
+            "buffer_cm_pm_deg": measure.smallest((off["cm_q"], on["cm_q"], precharge["cm_q"]), "buffer_cm_pm_deg"),
         }
     except measure.MeasureError as error:
         print(f"post_loops: {error}", file=sys.stderr)
