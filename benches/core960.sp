@@ -1,10 +1,10 @@
-Vitra 4-path core alone, S11 at fLO 960 MHz with pad and ESD
+Vitra 4-path core alone, S11 at fLO 960 MHz with pad, ESD and the baseband buffers
 .param flo=960e6 offset=4e6 emf=2m
 .param width={0.22/flo-40p}
 
-* supply and the buffer's summing-node level
+* supply and the filter stage's reference
 vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+vref vref 0 {vdd/2}
 
 * one tone from 50 ohm, pad capacitance and the ESD pair
 vtone vs 0 sin(0 {emf} {flo+offset})
@@ -27,29 +27,36 @@ rlo4 lo4_src lo4 100
 ibias vdd vbn 100u
 xdiode vbn vbn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* enabled, clamp released
-ven en 0 {vdd}
-vfast fast 0 0
+* control pins as the calibration logic leaves them after READY, each through its 1k output
+vhigh high 0 {vdd}
+ron high on 1k
+rfast 0 fast 1k
+rmute 0 mute 1k
+
+* start the B nodes at 0 V, where the running LO holds them
+* All four LO gates are low at the operating point, so only leakage sets the B nodes there.
+.ic v(b1)=0 v(b2)=0 v(b3)=0 v(b4)=0
 
 * the core
-xcore vdd 0 vp lo1 lo2 lo3 lo4 b1 b2 b3 b4 vbn en fast rx_core
+xcore vdd 0 vp lo1 lo2 lo3 lo4 b1 b2 b3 b4 vbn on fast rx_core
 
-* buffer inputs: coupling capacitor into the input resistor to the summing node
-ccoup1 b1 x1 32p
-ccoup2 b2 x2 32p
-ccoup3 b3 x3 32p
-ccoup4 b4 x4 32p
-rin1 x1 mid 3k
-rin2 x2 mid 3k
-rin3 x3 mid 3k
-rin4 x4 mid 3k
+* the buffer's schematic netlist
+* Include it here rather than list the buffer as a cell of the core's configuration, which fails
+* this row while a listed cell has no layout.
+.include $ROOT/build/xschem/bb_buffer.spice
 
-* mute switches open, as after READY
-vmuteb muteb 0 {vdd}
-xmutein x1 0 x3 0 sg13_lv_nmos w=40u l=0.13u ng=1 m=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmuteip x1 muteb x3 vdd sg13_lv_pmos w=40u l=0.13u ng=1 m=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmuteqn x2 0 x4 0 sg13_lv_nmos w=40u l=0.13u ng=1 m=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmuteqp x2 muteb x4 vdd sg13_lv_pmos w=40u l=0.13u ng=1 m=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* one baseband buffer, each output loaded by the next filter stage's 20k to VDD/2 and 0.5 pF
+.subckt buffer_load vdd vss inp inn vbn mute fast en vref
+xbuffer vdd vss inp inn outp outn sump sumn vbn mute fast en bb_buffer
+rloadp outp vref 20k
+rloadn outn vref 20k
+cloadp outp vss 0.5p
+cloadn outn vss 0.5p
+.ends buffer_load
+
+* buffers I from B1 and B3, Q from B2 and B4
+xloadi vdd 0 b1 b3 vbn mute fast on vref buffer_load
+xloadq vdd 0 b2 b4 vbn mute fast on vref buffer_load
 
 .control
 set num_threads=1
