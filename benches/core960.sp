@@ -45,9 +45,9 @@ xcore vdd 0 vp lo1 lo2 lo3 lo4 b1 b2 b3 b4 vbn on fast rx_core
 * this row while a listed cell has no layout.
 .include $ROOT/build/xschem/bb_buffer.spice
 
-* one baseband buffer, each output loaded by the next filter stage's 20k to VDD/2 and 0.5 pF
+* one baseband buffer with PRE low as after READY, each output loaded by the next filter stage's 20k to VDD/2 and 0.5 pF
 .subckt buffer_load vdd vss inp inn vbn mute fast en vref
-xbuffer vdd vss inp inn outp outn sump sumn vbn mute fast en bb_buffer
+xbuffer vdd vss inp inn outp outn sump sumn vbn mute fast en vss bb_buffer
 rloadp outp vref 20k
 rloadn outn vref 20k
 cloadp outp vss 0.5p
