@@ -7,7 +7,9 @@
 .csparam tready={tready}
 
 * state of the control pins at time zero: FAST high for the precharge at mid-scale, or the search
-.param fast0=1 mute0=1 start_i=32 start_q=32 code_i=32 code_q=32
+* The operating points of the search hold PRE high, which ties each coupling capacitor to its B node
+* and its summing node. Their DC solution is the same as with PRE low, and no node floats.
+.param fast0=1 mute0=1 pre0=0 start_i=32 start_q=32 code_i=32 code_q=32
 
 * supply and the filter stage's reference
 vdd vdd 0 {vdd}
@@ -37,7 +39,7 @@ rpd 0 pd 1k
 vfast fast_src 0 pwl(0 {fast0*vdd} {tedge} {fast0*vdd} {tedge+100p} 0)
 vmute mute_src 0 pwl(0 {mute0*vdd} {tready} {mute0*vdd} {tready+100p} 0)
 vloen loen_src 0 pwl(0 0 {tready} 0 {tready+100p} {vdd})
-vcmpen cmpen_src 0 pwl(0 0 {tedge+0.5*tcal} 0 {tedge+0.5*tcal+100p} {vdd} {tedge+tcal} {vdd} {tedge+tcal+100p} 0
+vcmpen cmpen_src 0 pwl(0 {pre0*vdd} {tedge} {pre0*vdd} {tedge+100p} 0 {tedge+0.5*tcal} 0 {tedge+0.5*tcal+100p} {vdd} {tedge+tcal} {vdd} {tedge+tcal+100p} 0
 + {tedge+1.5*tcal} 0 {tedge+1.5*tcal+100p} {vdd} {tready} {vdd} {tready+100p} 0)
 rfast fast_src fast 1k
 rmute mute_src mute 1k
@@ -71,8 +73,10 @@ rq3 q3_src q3 1k
 rq4 q4_src q4 1k
 rq5 q5_src q5 1k
 
-* the divide-by-2 holds the state that EN's reset leaves it
+* the divide-by-2 holds the state that EN's reset leaves it, and the B nodes sit at 0 V
+* The LO is held at every operating point, so after READY nothing else sets the B nodes' level.
 .ic v(xfront.xdiv.s1)=0 v(xfront.xdiv.s1b)={vdd}
+.ic v(xfront.b1)=0 v(xfront.b2)=0 v(xfront.b3)=0 v(xfront.b4)=0
 
 * vitra_rx without cal_div, whose count the control steps stand for
 xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
@@ -98,6 +102,7 @@ set num_threads=1
 * search both codes on the transistors, mute switch closed and LO held as in the search
 * The output rises with the code, so a trial bit is kept while the output stays below zero.
 alterparam fast0=0
+alterparam pre0=1
 let code_i = 0
 let code_q = 0
 let weight = 32
@@ -149,13 +154,14 @@ destroy $curplot
 * precharge at mid-scale during FAST, then the searched codes, two strobes and READY
 alterparam fast0=1
 alterparam mute0=1
+alterparam pre0=0
 alterparam start_i=32
 alterparam start_q=32
 alterparam code_i = $&code_i
 alterparam code_q = $&code_q
 reset
 save bbip bbin bbqp bbqn
-let tstop = tready + 260e-9
+let tstop = tready + 215e-9
 tran 200p $&tstop
 let final_i_level = v(bbip)*0 + $final_i
 let final_q_level = v(bbip)*0 + $final_q

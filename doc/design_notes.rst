@@ -404,6 +404,28 @@ The common mode stepped at READY
    startup_dc at tt, slow and fast on commit 577bbb4: release_pct 0.34 to 0.47%, settle_ns 226.8
    to 227.1 ns, and each run's final value is shown final.
 
+READY released the coupling capacitors' stored mismatch
+   During FAST both coupling capacitors of a buffer charge to the one replica level SUMR, and after
+   FAST their B side floats. Each capacitor therefore kept its own half's SUM minus SUMR, and the
+   search then moved SUM by the output offset over the half's open-loop gain (about 0.13 mV a code at
+   typical). READY tied the B side back to the B node and passed the difference through Rin. In the
+   release bench with PRE held low, which is the old circuit, the two samples with codes near the
+   ends of the range stepped by 13 to 26 mV and stayed outside 8 mV for 93 to 267 ns (scratch runs of
+   commit 8cf789a at tt). The buffer now takes PRE, which vitra_rx drives from CMPEN. In the low half
+   of each search period, after the strobe, the NAND of MUTE and the delayed PRE closes the series
+   switch onto the B node that MUTE holds at 0 V, and a transmission gate (MPXPn, MPXPp) bypasses
+   Rin, so each capacitor charges to its own summing node at the code being searched. Each half
+   period removes about two thirds of what is left at typical, because SUM, loaded by 32 pF, settles
+   with about 70 ns. The code changes on the next rising edge, where PRE ends, so the strobe still
+   sees the buffer without the capacitor's load (dacstep is unchanged, 0.9985 settled over strobe at
+   tt). RPD and CPD delay PRE by about 3 ns, so the comparator has decided before the precharge moves
+   SUM. The last precharge holds the bit-0 trial code, one LSB at most from the final code, which is
+   0.13 mV at SUM. The release bench's first two samples at tt now settle within 8 mV in 10.9 to
+   14.1 ns, with peaks of 11.2 to 13.1 mV that come from the bypass opening at READY (block run of
+   commit 8cf789a). With PRE high the common-mode loop reads 59.1 degrees at tt, against 68 to 69
+   degrees with it low (loops, block run). The MUTE inverter became the NAND, because MUTEB drove
+   nothing else.
+
 The replica misses at ss, 1.08 V and 85 C (open)
    The crossed-corner run of 9d96447 (runs/crossed.md) gives a step at READY of 1.62% at ss,
    1.08 V, 85 C, and 0.82 to 0.88% at ss, 1.08 V, -40 C with fast passives; with the source

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work. The review worked concrete cases at the worst corner
-and reports only faults it could show. A second reading of the plan
-added the cases marked R2, and a review of the first circuit added those marked R3. The table gives each failing case, its severity, the fix as built, the
-test or run that covers it and where that stands. Figures name their run in the datasheet.
+and reports only faults it could show. A second reading of the plan added the cases marked R2, a
+review of the first circuit added those marked R3, a review of the signed-off receiver those marked
+R4, and a review of the revised plan those marked R5. The table gives each failing case, its
+severity, the fix as built, the test or run that covers it and where that stands. Figures name
+their run in the datasheet. Cases of R4 and R5 not listed here are not built yet and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +198,37 @@ test or run that covers it and where that stands. Figures name their run in the 
        and div_select. The six cells redrawn last have netlists identical to the grids'.
      - the schematics' PNGs (doc/schematic_CELL.png, make schematics) in the datasheet
      - built
+   * - R4.2, R5.2
+     - FAST charged both coupling capacitors of a buffer to one replica level, and the search then
+       moved each summing node, so READY released the difference through Rin as a step of 5 to 50 mV.
+     - serious
+     - PRE, driven by CMPEN, holds each capacitor's B side at the held B node and bypasses Rin in
+       the low half of every search period, so each capacitor follows its own summing node at the
+       code searched.
+     - release, 5 fixed-seed samples at tt, the first two with codes near both ends of the range,
+       capacitors precharged at mid-scale (row release_step); loops with PRE high
+     - RELEASE_RESULT
+   * - R4.3
+     - core960 loaded the B nodes with a mute switch that no longer exists.
+     - moderate
+     - core960 loads each B node pair with the landed bb_buffer, PRE low as after READY, its
+       outputs loaded by the next stage.
+     - core960 at tt, slow and fast (signoff/rx_core.toml)
+     - CORE960_RESULT
+   * - R4.5
+     - The offset bench took nan as a number, so a sample with a Q bit weight of nan passed.
+     - serious
+     - Every figure parser refuses a value that is not finite, and every worst-of pick refuses one
+       too.
+     - unit tests with nan, inf and -inf for each parser
+     - met: the unit tests pass
+   * - R5.6
+     - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
+       started last.
+     - serious
+     - BENCHCUT_FIX
+     - minutes of each bench in the CI run (Run time, below)
+     - RUNTIME_RESULT
 
 Crossed corners
 ---------------

@@ -10,7 +10,7 @@ from vitra import measure
 from vitra.offset import need, run_ngspice
 
 BAND = 8e-3
-RECORD_AFTER = 250e-9
+RECORD_AFTER = 210e-9
 SIGNALS = ["out_i", "out_q", "final_i", "final_q"]
 
 # Codes near the ends of the DAC's range for the first two samples, where the search moves SUM most

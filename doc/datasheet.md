@@ -71,7 +71,10 @@ rises. The sequence then runs by itself:
    B-node side of the coupling capacitors, so the search sees the offset of the circuit that will
    run after READY.
 3. The search sets bit 5 down to bit 0 of both codes, one bit per period. The code changes on the
-   rising edge of CALCLK and the comparators are strobed in its low phase.
+   rising edge of CALCLK and the comparators are strobed in its low phase. About 3 ns after each
+   strobe, CMPEN also ties each coupling capacitor of the buffers between the held B node and its
+   own summing node for the rest of the low phase. The capacitors therefore follow the summing
+   nodes through the search, and READY releases no charge stored at another code.
 4. After bit 0 the LO starts, MUTE opens, the DAC's half unit turns on, which rounds the search's
    result to half an LSB, and READY rises.
 
