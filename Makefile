@@ -114,7 +114,7 @@ test: all unit signoff times
 
 # Run each block's shortest benches at the crossed corners and record the table, misses too
 CROSSED := ss_hot,ff_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
-CROSSED_BENCHES := rx960 loops dacstep comparator startup startup_dc
+CROSSED_BENCHES := rx960 loops dacstep comparator startup startup_dc startup_499 startup_960
 CROSSED_JOBS ?= 8
 
 crossed: all

@@ -1,9 +1,10 @@
-* Vitra start-up from enable through calibration to normal operation, fLO 433 MHz
+* Vitra start-up from enable through calibration to normal operation
 
-* calibration clock period at fLO/64 (DIVSEL low), the EN edge and READY
-.param tcal={64/flo}
+* calibration clock period, the EN edge and READY
+* DIVSEL low divides by 64 with one settle step, DIVSEL high by 128 with none.
+.param tcal={divide/flo}
 .param ton=10n
-.param tready={ton+9.5*tcal}
+.param tready={ton+(8.5+settle)*tcal}
 
 * supply and the filter stage's reference
 vdd vdd 0 {vdd}
@@ -24,21 +25,29 @@ vck2n ck2n_src 0 pulse({vdd} 0 0 40p 40p {1/(4*flo)-40p} {1/(2*flo)})
 rck2p ck2p_src ck2p 100
 rck2n ck2n_src ck2n 100
 
-* EN, FAST, LOEN and MUTE as vitra_cal drives them
-* FAST falls with the synchroniser at 1.5 periods, HOLD starts at 2.5 periods, and READY at
-* 9.5 periods starts the LO and releases MUTE.
+* EN, FAST, LOEN, MUTE and CMPEN as vitra_cal drives them
+* FAST falls with the synchroniser at 1.5 periods and HOLD starts after the settle step. CMPEN is
+* high in the low half of each of the six search periods, and READY starts the LO and releases MUTE.
+.param tsearch={ton+(3+settle)*tcal}
 ven en_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd})
 vfast fast_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {ton+1.5*tcal} {vdd} {ton+1.5*tcal+100p} 0)
-vloen loen_src 0 pwl(0 {vdd} {ton+2.5*tcal} {vdd} {ton+2.5*tcal+100p} 0 {tready} 0 {tready+100p} {vdd})
+vloen loen_src 0 pwl(0 {vdd} {ton+(1.5+settle)*tcal} {vdd} {ton+(1.5+settle)*tcal+100p} 0 {tready} 0 {tready+100p} {vdd})
 vmute mute_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {tready} {vdd} {tready+100p} 0)
+vcmpen cmpen_src 0 pwl(0 0
++ {tsearch} 0 {tsearch+100p} {vdd} {tsearch+0.5*tcal} {vdd} {tsearch+0.5*tcal+100p} 0
++ {tsearch+tcal} 0 {tsearch+tcal+100p} {vdd} {tsearch+1.5*tcal} {vdd} {tsearch+1.5*tcal+100p} 0
++ {tsearch+2*tcal} 0 {tsearch+2*tcal+100p} {vdd} {tsearch+2.5*tcal} {vdd} {tsearch+2.5*tcal+100p} 0
++ {tsearch+3*tcal} 0 {tsearch+3*tcal+100p} {vdd} {tsearch+3.5*tcal} {vdd} {tsearch+3.5*tcal+100p} 0
++ {tsearch+4*tcal} 0 {tsearch+4*tcal+100p} {vdd} {tsearch+4.5*tcal} {vdd} {tsearch+4.5*tcal+100p} 0
++ {tsearch+5*tcal} 0 {tsearch+5*tcal+100p} {vdd} {tready} {vdd} {tready+100p} 0)
 ron en_src on 1k
 rfast fast_src fast 1k
 rloen loen_src loen 1k
 rmute mute_src mute 1k
+rcmpen cmpen_src cmpen 1k
 rpd 0 pd 1k
 
-* strobes and codes held: the chip bench runs the search itself
-rcmpen 0 cmpen 1k
+* codes held at mid-scale: the chip bench runs the search itself
 vhigh high 0 {vdd}
 rdac5 high dac5 1k
 rdac 0 daclow 1k

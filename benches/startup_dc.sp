@@ -1,6 +1,6 @@
 Vitra start-up from enable, source DC-coupled, fLO 433 MHz
 .include $ROOT/spice/rx_frontend.spice
-.param flo=433e6
+.param flo=433e6 divide=64 settle=1
 .param rbypass=1m
 .include $ROOT/benches/startup_body.sp
 

@@ -1,0 +1,13 @@
+Vitra start-up from enable, source behind 100 pF, fLO 960 MHz, DIVSEL high
+.include $ROOT/spice/rx_frontend.spice
+.param flo=960e6 divide=128 settle=0
+.param rbypass=1e15
+.include $ROOT/benches/startup_body.sp
+
+.control
+set num_threads=1
+save on mute xfront.vbn xfront.xbias.vr bbip bbin bbqp bbqn
+tran 100p 1400n
+wrdata startup.txt v(on) v(mute) v(xfront.vbn) v(xfront.xbias.vr) (v(bbip)+v(bbin))/2 (v(bbqp)+v(bbqn))/2
+.endc
+.end
