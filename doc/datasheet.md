@@ -92,12 +92,12 @@ that with only EN low at power-up the codes are unknown until the first search s
 while the receiver is off.
 
 The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
-in co-simulation, on a fixed-seed mismatch sample (make fullcal on commit bab4d7a, runs/fullcal.md).
+in co-simulation, on a fixed-seed mismatch sample (make fullcal on commit 8cf789a, runs/fullcal.md).
 READY rises 1406 ns after EN and the first strobe comes at 593 ns. The outputs move when FAST
-opens, and again when READY starts the LO and opens the mute switch: they step apart by up to
-20 mV and settle over about 400 ns. The record's residual, averaged 150 to 450 ns after READY, is
-2.6 and 5.3 mV on its two samples and still holds part of that step. In the last 100 ns of the run
-it is 2.7 mV at most.
+opens, in each strobe's low half period while the coupling capacitors are held at their summing
+nodes, and when READY starts the LO and opens the mute switch. At READY they stay within 7.7 mV of
+the mean of the run's last 50 ns on both samples, read from the same record. The record's residual,
+averaged 150 to 450 ns after READY, is 2.0 and 2.3 mV on its two samples.
 
 ![Full calibration on transistors](plot_calibration.png)
 
@@ -237,8 +237,6 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 ## Known limits
 
 - The noise figure estimate misses the specification's stretch goal of 8 dB.
-- The baseband outputs step apart by up to 20 mV when READY starts the LO, and settle over about
-  400 ns (design notes).
 - The calibration time exceeds 2 us from 501 to about 560 MHz (above).
 - At the crossing ss, 1.08 V, 85 C the common-mode step at READY is 1.62% against 1%, and the
   supply current at ff, 1.32 V, -40 C is 6.04 mA, where the specification states it at typical
