@@ -270,8 +270,12 @@ The outputs step apart at READY
    record averages 150 to 450 ns after READY and reads 5.33 mV at most, which still holds part of
    that tail: read from the same waveforms, the last 100 ns of the run average 0.44 and 2.69 mV
    (sample 1) and -0.03 and 0.56 mV (sample 2), still falling. The cause of the step was not
-   traced (the B nodes held through HOLD against their level with the LO running is a candidate),
-   and no row covers a differential step at READY. A longer run would give the settled residual.
+   traced at the time, and no row covered a differential step at READY. The cause was the charge
+   that the coupling capacitors stored at another code (READY released the coupling capacitors'
+   stored mismatch, above). With the precharge in the strobe half periods, make fullcal on commit
+   8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
+   outputs stayed within 7.7 mV of their final values through READY; the residual reads 2.0 and
+   2.3 mV. The release bench now holds the step by a row.
 
 Calibration logic
 -----------------
@@ -515,8 +519,12 @@ The outputs step apart at READY
    record averages 150 to 450 ns after READY and reads 5.33 mV at most, which still holds part of
    that tail: read from the same waveforms, the last 100 ns of the run average 0.44 and 2.69 mV
    (sample 1) and -0.03 and 0.56 mV (sample 2), still falling. The cause of the step was not
-   traced (the B nodes held through HOLD against their level with the LO running is a candidate),
-   and no row covers a differential step at READY. A longer run would give the settled residual.
+   traced at the time, and no row covered a differential step at READY. The cause was the charge
+   that the coupling capacitors stored at another code (READY released the coupling capacitors'
+   stored mismatch, above). With the precharge in the strobe half periods, make fullcal on commit
+   8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
+   outputs stayed within 7.7 mV of their final values through READY; the residual reads 2.0 and
+   2.3 mV. The release bench now holds the step by a row.
 
 Calibration logic
 -----------------
