@@ -43,7 +43,7 @@ slow, where the NMOS
 is off at mid-rail} 570 -165 0 0 0.2 0.2 {}
 T {Rin 3k: with
 the 2k source
-sets gain} 745 30 0 1 0.2 0.2 {}
+sets gain} 780 30 0 0 0.2 0.2 {}
 T {2x the diode, L
 2u: largest
 offset term
@@ -201,7 +201,7 @@ slow, where the NMOS
 is off at mid-rail} 570 3055 0 0 0.2 0.2 {}
 T {Rin 3k: with
 the 2k source
-sets gain} 745 3250 0 1 0.2 0.2 {}
+sets gain} 780 3250 0 0 0.2 0.2 {}
 T {2x the diode, L
 2u: largest
 offset term
@@ -871,53 +871,3 @@ C {lab_pin.sym} 180 1920 0 1 {name=l95 sig_type=std_logic lab=SERIESON}
 T {NAND, 1u nmos stack:
 MX closed after READY
 and during PRE} 10 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -10 0 0 {name=MPXPn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -10 0 0 {name=MPXPp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
-C {lab_pin.sym} 940 -10 0 0 {name=l960 sig_type=std_logic lab=PRED}
-C {lab_pin.sym} 1140 -10 0 0 {name=l961 sig_type=std_logic lab=PREDB}
-N 980 -10 985 -10 {}
-N 985 -10 985 240 {}
-C {lab_pin.sym} 985 240 0 1 {name=l962 sig_type=std_logic lab=VSS}
-N 760 -40 980 -40 {}
-N 980 -40 1180 -40 {}
-N 980 20 920 20 {}
-N 920 20 920 280 {}
-N 920 280 760 280 {}
-N 1180 20 1180 50 {}
-N 1180 50 1180 280 {}
-N 1180 280 920 280 {}
-N 1180 -10 1185 -10 {}
-N 1185 -10 1185 50 {}
-N 1185 50 1180 50 {}
-T {PRE: W 8u, ties X
-to its own SUM so
-Cin stores SUM at
-the code searched} 1000 80 0 0 0.2 0.2 {}
-T {W 32u, well on
-SUM: passes
-mid-rail at slow} 1195 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3210 0 0 {name=MPXNn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 3210 0 0 {name=MPXNp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.28p ad=7.28p ps=41.82u pd=41.82u}
-C {lab_pin.sym} 940 3210 0 0 {name=l980 sig_type=std_logic lab=PRED}
-C {lab_pin.sym} 1140 3210 0 0 {name=l981 sig_type=std_logic lab=PREDB}
-N 980 3210 985 3210 {}
-N 985 3210 985 3460 {}
-C {lab_pin.sym} 985 3460 0 1 {name=l982 sig_type=std_logic lab=VSS}
-N 760 3180 980 3180 {}
-N 980 3180 1180 3180 {}
-N 980 3240 920 3240 {}
-N 920 3240 920 3500 {}
-N 920 3500 760 3500 {}
-N 1180 3240 1180 3270 {}
-N 1180 3270 1180 3500 {}
-N 1180 3500 920 3500 {}
-N 1180 3210 1185 3210 {}
-N 1185 3210 1185 3270 {}
-N 1185 3270 1180 3270 {}
-T {PRE: W 8u, ties X
-to its own SUM so
-Cin stores SUM at
-the code searched} 1000 3300 0 0 0.2 0.2 {}
-T {W 32u, well on
-SUM: passes
-mid-rail at slow} 1195 3140 0 0 0.2 0.2 {}

@@ -417,18 +417,23 @@ READY released the coupling capacitors' stored mismatch
    ends of the range stepped by 13 to 26 mV and stayed outside 8 mV for 93 to 267 ns (scratch runs of
    commit 8cf789a at tt). The buffer now takes PRE, which vitra_rx drives from CMPEN. In the low half
    of each search period, after the strobe, the NAND of MUTE and the delayed PRE closes the series
-   switch onto the B node that MUTE holds at 0 V, and a transmission gate (MPXPn, MPXPp) bypasses
-   Rin, so each capacitor charges to its own summing node at the code being searched. Each half
-   period removes about two thirds of what is left at typical, because SUM, loaded by 32 pF, settles
-   with about 70 ns. The code changes on the next rising edge, where PRE ends, so the strobe still
-   sees the buffer without the capacitor's load (dacstep is unchanged, 0.9985 settled over strobe at
-   tt). RPD and CPD delay PRE by about 3 ns, so the comparator has decided before the precharge moves
+   switch onto the B node that MUTE holds at 0 V, so each capacitor charges through Rin to its own
+   summing node at the code being searched. The code changes on the next rising edge, where PRE
+   ends, so the strobe still sees the buffer without the capacitor's load (dacstep is unchanged).
+   RPD and CPD delay PRE by about 3 ns, so the comparator has decided before the precharge moves
    SUM. The last precharge holds the bit-0 trial code, one LSB at most from the final code, which is
-   0.13 mV at SUM. The release bench's first two samples at tt now settle within 8 mV in 10.9 to
-   14.1 ns, with peaks of 11.2 to 13.1 mV that come from the bypass opening at READY (block run of
-   commit 8cf789a). With PRE high the common-mode loop reads 59.1 degrees at tt, against 68 to 69
-   degrees with it low (loops, block run). The MUTE inverter became the NAND, because MUTEB drove
-   nothing else.
+   0.13 mV at SUM. The MUTE inverter became the NAND, because MUTEB drove nothing else.
+
+The Rin bypass kicked the common mode
+   The first cut also closed a transmission gate from X to SUM during PRE (NMOS 8 um, PMOS 32 um), so
+   the capacitor charged with about 70 ns instead of about 160 ns through Rin. Its gate charge landed
+   on SUM at each PRE edge, and with PRE driven in the start-up bench the output common mode spiked by
+   2.7% at slow for a few ns at every edge, 2.8% at READY, where the row allows 1% (block run of
+   commit 0344437). The bypass is gone. The release bench's first cut with it gave 6.3 to 14.1 ns
+   and peaks of 10.6 to 13.1 mV on five samples at tt (block run of commit 8cf789a). The same run
+   showed the comparators' kickback at each strobe, about 1% of the common mode for 3 ns at slow.
+   It belongs to the search, so the start-up benches drive PRE and leave the comparators unclocked,
+   as they did before.
 
 The replica misses at ss, 1.08 V and 85 C (open)
    The crossed-corner run of 9d96447 (runs/crossed.md) gives a step at READY of 1.62% at ss,

@@ -13,10 +13,13 @@ import collections
 import os
 import sys
 
-# CPU minutes per bench over all its corners and samples, from the architecture's bench table
+# CPU minutes per bench over all its corners and samples in CI, about 400 in all
+# The architecture's bench table gives most of them. chip and the start-up benches take at most
+# 20 minutes a run alone, and release five samples of about 8 minutes each.
 PLANNED = {
-    "rx433": 30, "rx960": 30, "startup": 12, "comparator": 25, "loops": 2, "chip": 45,
-    "noise": 2, "iip3": 12, "model915": 30, "offset": 40, "calibration": 6, "logic": 2, "flow": 10,
+    "rx433": 48, "rx960": 23, "startup": 45, "startup_dc": 45, "comparator": 9, "loops": 4,
+    "dacstep": 5, "chip": 60, "noise": 1, "iip3": 12, "model915": 30, "offset": 60,
+    "calibration": 6, "logic": 2, "flow": 10, "release": 40,
 }
 
 
