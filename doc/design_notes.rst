@@ -272,10 +272,11 @@ The outputs step apart at READY
    (sample 1) and -0.03 and 0.56 mV (sample 2), still falling. The cause of the step was not
    traced at the time, and no row covered a differential step at READY. The cause was the charge
    that the coupling capacitors stored at another code (READY released the coupling capacitors'
-   stored mismatch, above). With the precharge in the strobe half periods, make fullcal on commit
-   8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
+   stored mismatch, above). With the first cut of the precharge, which also bypassed Rin, make
+   fullcal on commit 8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
    outputs stayed within 7.7 mV of their final values through READY; the residual reads 2.0 and
-   2.3 mV. The release bench now holds the step by a row.
+   2.3 mV. It has not been run again since the bypass was removed. The release bench now holds the
+   step by a row.
 
 Calibration logic
 -----------------
@@ -422,7 +423,11 @@ READY released the coupling capacitors' stored mismatch
    ends, so the strobe still sees the buffer without the capacitor's load (dacstep is unchanged).
    RPD and CPD delay PRE by about 3 ns, so the comparator has decided before the precharge moves
    SUM. The last precharge holds the bit-0 trial code, one LSB at most from the final code, which is
-   0.13 mV at SUM. The MUTE inverter became the NAND, because MUTEB drove nothing else.
+   0.13 mV at SUM. The MUTE inverter became the NAND, because MUTEB drove nothing else. In the
+   release bench the two samples with codes near the ends now settle within 8 mV in 0 and 68.8 ns,
+   with peaks of 6.5 to 18.0 mV, and the common-mode loop reads 68.7 degrees with PRE high (block
+   runs of commit ead3396 at tt). The bench applies the codes two periods before READY, so it sees
+   two precharges where the search has six.
 
 The Rin bypass kicked the common mode
    The first cut also closed a transmission gate from X to SUM during PRE (NMOS 8 um, PMOS 32 um), so
@@ -526,10 +531,11 @@ The outputs step apart at READY
    (sample 1) and -0.03 and 0.56 mV (sample 2), still falling. The cause of the step was not
    traced at the time, and no row covered a differential step at READY. The cause was the charge
    that the coupling capacitors stored at another code (READY released the coupling capacitors'
-   stored mismatch, above). With the precharge in the strobe half periods, make fullcal on commit
-   8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
+   stored mismatch, above). With the first cut of the precharge, which also bypassed Rin, make
+   fullcal on commit 8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
    outputs stayed within 7.7 mV of their final values through READY; the residual reads 2.0 and
-   2.3 mV. The release bench now holds the step by a row.
+   2.3 mV. It has not been run again since the bypass was removed. The release bench now holds the
+   step by a row.
 
 Calibration logic
 -----------------

@@ -207,14 +207,18 @@ signoff/pending.
        code searched.
      - release, 5 fixed-seed samples at tt, the first two with codes near both ends of the range,
        capacitors precharged at mid-scale (row release_step); loops with PRE high
-     - RELEASE_RESULT
+     - met in block runs of commit ead3396 at tt: the two samples with codes near the ends settle
+       within 8 mV in 0 and 68.8 ns after READY, with peaks of 6.5 to 18.0 mV; loops with PRE high
+       reads 68.7 degrees on the common-mode loop; startup at slow 228 ns and a step at READY of
+       0.38%. make fullcal on commit 8cf789a, with the first cut of the precharge, stayed within
+       7.7 mV through READY. The design notes give the run with PRE held low.
    * - R4.3
      - core960 loaded the B nodes with a mute switch that no longer exists.
      - moderate
      - core960 loads each B node pair with the landed bb_buffer, PRE low as after READY, its
        outputs loaded by the next stage.
      - core960 at tt, slow and fast (signoff/rx_core.toml)
-     - CORE960_RESULT
+     - met: -11.17 dB at slow, -12.46 dB at fast (CI run of commit ead3396, SIGNOFF PASS)
    * - R4.5
      - The offset bench took nan as a number, so a sample with a Q bit weight of nan passed.
      - serious
@@ -226,7 +230,9 @@ signoff/pending.
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
      - serious
-     - BENCHCUT_FIX
+     - chip keeps ngspice's truncation tolerance at 7 with XSPICE present, presets cal_div's count
+       and stops 5 ns after its window. The start-up benches pause the 2fLO clock through HOLD.
+       The run-time table plans every bench, about 400 CPU-minutes in all.
      - minutes of each bench in the CI run (Run time, below)
      - RUNTIME_RESULT
 
@@ -235,8 +241,12 @@ Crossed corners
 
 `make crossed` runs rx960, loops, dacstep, comparator, startup and startup_dc at five crossings
 of the specification's ranges: ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and
-85 C, and ss and ff with the resistor and capacitor corners swapped. It is never part of CI. Its
-last run, on commit 9d96447, is runs/crossed.md, misses included. What failed there:
+85 C, and ss and ff with the resistor and capacitor corners swapped. It now also runs the start-up
+at 499 MHz (fLO/64) and at 960 MHz (fLO/128, no settle step), behind 100 pF. It is never part of
+CI. Its last run, on commit 9d96447, is runs/crossed.md, misses included. It has not been run
+again since the precharge in the strobe half periods was added, nor with the two new start-ups,
+so the precharge's effect on the miss at ss, 1.08 V, 85 C below is not known yet. What failed
+there:
 
 - The common-mode step at READY is 1.62% at ss, 1.08 V, 85 C (row startup_release, 1%), and with
   the source DC-coupled that run is not final by its end, so startup_433_dc and

@@ -93,6 +93,8 @@ while the receiver is off.
 
 The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
 in co-simulation, on a fixed-seed mismatch sample (make fullcal on commit 8cf789a, runs/fullcal.md).
+That commit held the precharge's first cut, which also bypassed Rin in each half. The bypass was
+removed afterwards (design notes), and make fullcal has not been run again since.
 READY rises 1406 ns after EN and the first strobe comes at 593 ns. The outputs move when FAST
 opens, in each strobe's low half period while the coupling capacitors are held at their summing
 nodes, and when READY starts the LO and opens the mute switch. At READY they stay within 7.7 mV of
@@ -240,4 +242,7 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 - The calibration time exceeds 2 us from 501 to about 560 MHz (above).
 - At the crossing ss, 1.08 V, 85 C the common-mode step at READY is 1.62% against 1%, and the
   supply current at ff, 1.32 V, -40 C is 6.04 mA, where the specification states it at typical
-  (runs/crossed.md).
+  (runs/crossed.md, commit 9d96447). The crossed corners have not been run again with the
+  precharge in the strobe half periods.
+- The comparators' kickback moves the output common mode by about 1% for a few ns at each strobe
+  at the slow corner. It falls within the search, before READY.
