@@ -234,7 +234,9 @@ signoff/pending.
        and stops 5 ns after its window. The start-up benches pause the 2fLO clock through HOLD.
        The run-time table plans every bench, about 400 CPU-minutes in all.
      - minutes of each bench in the CI run (Run time, below)
-     - RUNTIME_RESULT
+     - open: chip ran at slow in 18 minutes against 39 before, with two to three other runs beside
+       it (block runs); the CI run of commit ead3396 was still running when this table was written,
+       so its bench minutes are not in the table below
 
 Crossed corners
 ---------------
@@ -262,6 +264,9 @@ passives before the precharge of the coupling capacitors was mended.
 
 Run time
 --------
+
+The table below is still that of the CI run of commit 5cd29a0, before the bench cuts and the
+release bench. It has not been renewed.
 
 The CI run of commit 5cd29a0 on 2026-12-20 took 80 minutes on 8 cores (make test, 4820 s; the
 first bench started 2.3 minutes after .ci/run began, after the installs, the netlists, the layout,

@@ -31,6 +31,11 @@ at most 3.1 mV of residual offset on 20 fixed-seed samples at each corner, and t
 calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.32 dB of the
 transistors at 915 MHz. Both configurations ended SIGNOFF PASS.
 
+Since that run the baseband buffers hold each coupling capacitor at its own summing node in the
+strobe half periods of the search, so READY releases no charge stored at another code. The
+release bench holds this by a row on five fixed-seed samples at typical (design notes, Baseband
+buffer). The figures above are from before that change.
+
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.5 dB) misses
 the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed), where the
 common-mode step at READY is 1.62% at ss, 1.08 V, 85 C, a listed miss.
