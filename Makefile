@@ -14,7 +14,7 @@ CORE_CONFIG := signoff/rx_core.toml
 COMMIT := $(shell git rev-parse --short HEAD)
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all netlists layout plots schematics datasheet cosim model logic flow typical test unit signoff times crossed fullcal iip3sweep clean
+.PHONY: all netlists layout plots schematics datasheet cosim model logic flow typical test unit signoff signoff-core signoff-models times crossed fullcal iip3sweep clean
 
 all: netlists layout cosim model
 
@@ -100,15 +100,22 @@ typical: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: signoff-core signoff-models
+
+signoff-core: all
 	signoff run $(CORE_CONFIG)
+
+signoff-models: all
 	signoff run $(CONFIG)
 
 # Minutes of each bench run in the last sign-off run, against the plan
 times:
 	$(PYTHON) -m vitra.run_times build/signoff/vitra
 
-test: all unit signoff times
+# The unit tests and both sign-off runs go side by side, each line printed as it comes
+test: all
+	@$(MAKE) --no-print-directory -j 3 --output-sync=line unit signoff-core signoff-models
+	@$(MAKE) --no-print-directory times
 	@echo "open items in signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 

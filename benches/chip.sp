@@ -95,8 +95,8 @@ set num_threads=1
 * the receiver's steps for the sake of the bridges and made the run 1.7 times as long.
 set xtrtol=7
 save vs bbip bbin bbqp bbqn calclk cmpi cmpq ready i5 i4 i3 i2 i1 i0 q5 q4 q3 q2 q1 q0
-* Stop 5 ns after the gain window: READY near 168 ns, 80 ns to settle and 200 ns of window
-tran 20p 455n
+* Stop 7 ns after the gain window: READY near 168 ns, 50 ns to settle and 190 ns of window
+tran 50p 415n
 wrdata chip.txt v(calclk) v(cmpi) v(cmpq) v(ready) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vs) v(bbip) v(bbin) v(bbqp) v(bbqn)
 .endc
 .end

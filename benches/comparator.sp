@@ -1,6 +1,7 @@
 comparator offset by trim search
 * inputs at VDD/2 through the buffer's output resistance and load
 .param vos=0
+.csparam middle={vdd/2}
 vdd vdd 0 {vdd}
 vp ps 0 {vdd/2 + vos*0.5e-3}
 vn ns 0 {vdd/2 - vos*0.5e-3}
@@ -20,8 +21,10 @@ let high = 16
 let step = 0
 while step < 11
   let trial = (low + high)/2
-  alterparam vos = $&trial
-  reset
+  let vp_level = middle + trial*0.5e-3
+  let vn_level = middle - trial*0.5e-3
+  alter vp dc = $&vp_level
+  alter vn dc = $&vn_level
   tran 20p 14n
   let decision = v(out)[length(v(out)) - 1]
   let vsupply = v(vdd)[0]

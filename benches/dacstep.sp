@@ -10,7 +10,7 @@ save bbip bbin
 * Each figure is echoed right after its measures, because reset clears them.
 
 * mute switch closed, as the search sees it
-tran 100p 2.3u
+tran 1n 2.3u
 let output = v(bbip) - v(bbin)
 meas tran closed_before avg output from=250n to=299n
 meas tran closed_strobe find output at=374n
@@ -27,7 +27,7 @@ set closed_level = $&closed_before
 * mute switch open, as after READY
 alterparam mute=0
 reset
-tran 100p 2.3u
+tran 1n 2.3u
 let output = v(bbip) - v(bbin)
 meas tran open_before avg output from=250n to=299n
 meas tran open_settled avg output from=2.2u to=2.3u

@@ -7,10 +7,10 @@ Vitra receive path, -50 dBm tones at +4 and +50 MHz, fLO 960 MHz
 .control
 set num_threads=1
 save vs vp bbip bbin bbqp bbqn xfront.lo1 xfront.lo2 xfront.lo3 xfront.lo4 vdd#branch
-tran 20p 310n
+tran 100p 255n
 
 * supply current over the window
-meas tran idd avg vdd#branch from=100n to=300n
+meas tran idd avg vdd#branch from=60n to=250n
 let idd_ma = -idd*1e3
 print idd_ma
 

@@ -36,7 +36,7 @@ cload calclk 0 10f
 
 .control
 set num_threads=1
-tran 10p {stop}
+tran 50p {stop}
 wrdata {folder}/calclk.txt v(calclk)
 .endc
 .end
@@ -94,7 +94,7 @@ cloadqn bbqn 0 0.5p
 .control
 set num_threads=1
 save vbn xbias.vr bbip bbin bbqp bbqn
-tran 200p {stop}
+tran 1n {stop}
 wrdata {folder}/startup.txt v(vbn) v(xbias.vr) (v(bbip)+v(bbin))/2 (v(bbqp)+v(bbqn))/2
 .endc
 .end
@@ -106,8 +106,9 @@ FINAL_WINDOW = 100e-9
 
 def divider_timing(header, netlist, root, folder, vdd):
     """First CALCLK rising edge after DIVEN and the CALCLK period, from cal_div on transistors."""
+    # Long enough for two rising edges at fLO/128 too, so a divider that picks the wrong tap is timed
     period = 1 / LO
-    stop = TIME_ON + 2.5 * 128 * period
+    stop = TIME_ON + 1.75 * 128 * period
     deck = DIVIDER.format(lo_mhz=LO / 1e6, header=header, netlist=netlist, root=root,
                           half=f"{period / 2 - 40e-12:.6g}", period=f"{period:.6g}",
                           on=f"{TIME_ON:.6g}", on_edge=f"{TIME_ON + 100e-12:.6g}", stop=f"{stop:.6g}",

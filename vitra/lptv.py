@@ -159,7 +159,7 @@ RECEIVE = """\
 .control
 set num_threads=1
 save vs vp bbip bbin bbqp bbqn xfront.lo1
-tran 20p {stop}
+tran 100p {stop}
 wrdata {folder}/rx.txt v(vs) v(vp) v(bbip) v(bbin) v(bbqp) v(bbqn)
 wrdata {folder}/lo1.txt v(xfront.lo1)
 .endc

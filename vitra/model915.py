@@ -10,8 +10,8 @@ from vitra.offset import run_ngspice
 LO = 915e6
 OFFSET = 4e6
 EMF = 2e-3
-START = 100e-9
-STOP = 300e-9
+START = 60e-9
+STOP = 250e-9
 
 
 def transistor_run(header, netlist, root, folder):

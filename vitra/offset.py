@@ -109,9 +109,14 @@ let step = 0
 while step < {steps}
   let triali = (lowi + highi)/2
   let trialq = (lowq + highq)/2
-  alterparam vosi = $&triali
-  alterparam vosq = $&trialq
-  reset
+  let vpi_level = {vcmi} + triali*0.5e-3
+  let vni_level = {vcmi} - triali*0.5e-3
+  let vpq_level = {vcmq} + trialq*0.5e-3
+  let vnq_level = {vcmq} - trialq*0.5e-3
+  alter vpi dc = $&vpi_level
+  alter vni dc = $&vni_level
+  alter vpq dc = $&vpq_level
+  alter vnq dc = $&vnq_level
   tran 20p 14n
   let last = length(v(outi)) - 1
   let supply = v(vdd)[0]
@@ -162,8 +167,12 @@ def code_sources():
     return "\n".join(lines)
 
 
-def path_deck(title, header, netlist, root, states):
-    """The path deck with one operating point a state; a state is (name, mute, codes)."""
+def path_deck(title, header, netlist, root, states, supply):
+    """The path deck with one operating point a state; a state is (name, mute, codes).
+
+    Each state sets the mute and code sources with alter, so the netlist is parsed once and keeps
+    its mismatch draw.
+    """
     body = PATH.format(header=header, netlist=netlist, root=root,
                        code_params=code_params({"i": MID_SCALE, "q": MID_SCALE}),
                        code_sources=code_sources())
@@ -171,11 +180,10 @@ def path_deck(title, header, netlist, root, states):
     for name, mute, codes in states:
         control.append("")
         control.append(f"* {name.replace('_', ' ')}")
-        control.append(f"alterparam mute = {mute}")
+        control.append(f"alter vmute dc = {mute * supply:.6g}")
         for channel in CHANNELS:
             for bit, value in zip(BITS, code_bits(codes[channel])):
-                control.append(f"alterparam {channel}{bit} = {value}")
-        control.append("reset")
+                control.append(f"alter v{channel}{bit} dc = {value * supply:.6g}")
         control.append("op")
         for channel, positive, negative in (("i", "bbip", "bbin"), ("q", "bbqp", "bbqn")):
             control.append(f"let {name}_{channel} = 1e3*(v({positive}) - v({negative}))")
@@ -323,6 +331,11 @@ def main():
         return 2
     root = os.path.abspath(arguments.root)
     mid = {"i": MID_SCALE, "q": MID_SCALE}
+    try:
+        supply = finite_number(os.environ.get("SIGNOFF_VDD", ""), "offset: SIGNOFF_VDD")
+    except MeasureError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 2
 
     try:
         # Characterise the path: mid-scale muted and open, then each bit toggled with the mute open
@@ -331,7 +344,7 @@ def main():
             toggled = {channel: MID_SCALE ^ (1 << bit) for channel in CHANNELS}
             states.append((f"bit{bit}", 0, toggled))
         title = "Vitra offset path of one mismatch sample, LO held"
-        figures = run_ngspice(path_deck(title, header, netlist, root, states), folder, "path")
+        figures = run_ngspice(path_deck(title, header, netlist, root, states, supply), folder, "path")
         channels = characterise(figures)
 
         # Comparator offsets at the path's output common mode during the search
@@ -348,7 +361,7 @@ def main():
         # The search on the model, then its codes on the transistors with the mute switch open
         codes, model = model_search(root, folder, channels, comparators)
         states = [("mid_open", 0, mid), ("trimmed", 0, codes)]
-        after = run_ngspice(path_deck(title, header, netlist, root, states), folder, "trimmed")
+        after = run_ngspice(path_deck(title, header, netlist, root, states, supply), folder, "trimmed")
         transistor = {}
         for channel in CHANNELS:
             again, trimmed = need(after, [f"mid_open_{channel}", f"trimmed_{channel}"], "trimmed")

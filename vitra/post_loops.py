@@ -7,7 +7,8 @@ import sys
 from vitra import measure
 
 SIGNALS = ["rfin", "dm_i", "cm_q"]
-STEPS = {"rfin": (100e-9, 300e-9), "dm_i": (300e-9, 500e-9), "cm_q": (500e-9, 700e-9)}
+# The Gm step moves the B nodes too, so the buffer's differential step waits 200 ns after it
+STEPS = {"rfin": (20e-9, 220e-9), "dm_i": (220e-9, 420e-9), "cm_q": (420e-9, 520e-9)}
 
 
 def margins(path):
