@@ -102,11 +102,12 @@ unit:
 
 signoff: signoff-core signoff-models
 
+# signoff gets no make flags, because the commands that it runs may call make themselves
 signoff-core: all
-	signoff run $(CORE_CONFIG)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CORE_CONFIG)
 
 signoff-models: all
-	signoff run $(CONFIG)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CONFIG)
 
 # Minutes of each bench run in the last sign-off run, against the plan
 times:

@@ -467,6 +467,53 @@ The noise figure estimate read high
    the model gives at 915 MHz, with both sidebands folding onto the baseband. A block run at tt on
    commit b703a5a gives 13.5 dB. It is still an estimate, and it misses the stretch goal of 8 dB.
 
+The benches spent their time on steps that no figure needs
+   In the CI run of ead3396 the receiver's sign-off took 100 minutes with other runs on the
+   machine, and its benches added up to about 690 CPU-minutes. Nearly all of it is the load of about 330 to 460 transistor
+   models at every time point (86% of one rx433 run, at about 4 Newton iterations a point), so the
+   cuts remove time points and decks, not accuracy where a figure is read:
+
+   - rx433, rx960 and the transistor run of model915 had a 20 ps maximum step, which set two thirds
+     of their points. They now take the steps that the clock edges and the error control give, and
+     read their window from 60 to 250 ns instead of 100 to 300 ns (0.76 periods of 4 MHz, above the
+     0.75 that the fit needs). On the CI run's own records the shorter window moves the gains by
+     0.07 dB at most and S11 by 0.2 dB at most. rx433 at tt took 6.1 CPU-minutes against 10.5, with
+     its gain 0.02 dB and S11 0.1 dB away (block runs on b898029's sources).
+   - The start-up benches stop 105 ns after READY and read the final value in three 20 ns windows
+     from 40 ns after it. The step at READY is over within 20 ns, and on the CI run's records the
+     settling times move by 0.07 ns and the step by 0.03 points of a percent.
+   - chip waits 50 ns after READY and fits over 190 ns, so it stops at 415 ns. On the CI run's
+     records the gain moves by 0.02 dB at most. Its 20 ps maximum step is now 50 ps (31.11 dB at tt
+     against 31.09 dB).
+   - dacstep holds the LO, so its 100 ps maximum step is now 1 ns. The figures at tt are the same
+     to the fourth digit, in 2.6 minutes against 10.7.
+   - loops applies its steps at 20, 220 and 420 ns and stops at 520 ns. The Gm step still gets 200 ns
+     before the buffer's differential step, because it moves the B nodes too.
+   - The offset and comparator decks set their sources with alter, so a netlist is parsed once and
+     not once a state. An offset sample took 38 to 49 s against 92 s, with the same residuals.
+   - The calibration bench runs cal_div to 1.75 periods of fLO/128 with a 50 ps step, long enough
+     for the second CALCLK edge of a divider that picks the wrong tap (452.7 ns of 527 ns), and
+     the bias start-up with the LO held at a 1 ns step.
+
+   Two runs were tried and not kept. A clock with tanh edges in place of the trapezoidal one had
+   29% fewer points but only 10% less time, and it moved the I/Q balance by 0.6 dB. KLU saved 5%.
+   The whole circuit still needs about 390 CPU-minutes, so eight cores cannot bring CI near 45
+   minutes with every bench and corner kept (Run time in the design review).
+
+The start-up benches keep a 100 ps step through HOLD
+   The common mode kicks up at each falling PRE edge, about 4 ns after it, when the delayed PRE
+   opens the series switches. Its size depends on the step: at the first falling edge at tt it
+   reads +0.61% with a 20 ps maximum step, +0.69% with 100 ps, +0.28% with 200 ps, +1.12% with
+   300 ps and +1.56% with 1 ns (block runs). Above 200 ps it crosses the 1% band and the start-up
+   time reads about 1264 ns, so the benches keep the 100 ps step, which reads the kick within 0.1
+   points of the 20 ps run.
+
+The IIP3 estimate depends on the step
+   iip3 at tt reads -3.8 dBm with its 20 ps maximum step and -9.2 dBm with 50 ps (block run): the
+   third-order product reads -82.4 dBm against -71.6 dBm, so most of it at 50 ps is numerical. The
+   bench keeps 20 ps. No run with a finer step was made, so whether 20 ps has converged is not
+   known. The row is a stretch row and is met either way.
+
 Real-number model
 -----------------
 

@@ -22,6 +22,11 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
+# Drop the flags of a calling make
+# The stock flow is not safe with parallel jobs: under make test's -j 3 it inherited the
+# jobserver and failed on a missing floorplan SDC.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Run every step on two threads
 # A run takes 1.5 minutes alone and should stay under 6 on a loaded machine, so 9 minutes means
 # it hangs. The bound stays below the bench's 10 minutes so this script reports it.
