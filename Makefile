@@ -113,9 +113,9 @@ signoff-models: all
 times:
 	$(PYTHON) -m vitra.run_times build/signoff/vitra
 
-# The unit tests and both sign-off runs go side by side, each line printed as it comes
+# The unit tests and both sign-off runs go side by side, and their lines interleave as they come
 test: all
-	@$(MAKE) --no-print-directory -j 3 --output-sync=line unit signoff-core signoff-models
+	@$(MAKE) --no-print-directory -j 3 unit signoff-core signoff-models
 	@$(MAKE) --no-print-directory times
 	@echo "open items in signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true

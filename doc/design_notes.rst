@@ -497,8 +497,9 @@ The benches spent their time on steps that no figure needs
 
    Two runs were tried and not kept. A clock with tanh edges in place of the trapezoidal one had
    29% fewer points but only 10% less time, and it moved the I/Q balance by 0.6 dB. KLU saved 5%.
-   The whole circuit still needs about 390 CPU-minutes, so eight cores cannot bring CI near 45
-   minutes with every bench and corner kept (Run time in the design review).
+   The benches of the CI run of 906f215 still add up to 428 CPU-minutes, and make test took 64
+   minutes, so eight cores cannot bring CI to 45 minutes with every bench and corner kept (Run
+   time in the design review).
 
 The start-up benches keep a 100 ps step through HOLD
    The common mode kicks up at each falling PRE edge, about 4 ns after it, when the delayed PRE

@@ -89,8 +89,8 @@ signoff/pending.
      - serious
      - Benches start near steady state and record at most one 500 ns window.
      - minutes of each bench in the CI run (Run time, below)
-     - missed: 522 bench minutes against 246 planned and 80 minutes of CI against 30, with two
-       make fullcal runs sharing the machine (CI run of 5cd29a0, table below)
+     - missed: 428 bench minutes against 400 planned and 64 minutes of CI against the 30 minute
+       aim (CI run of 906f215, table below, and R5.6)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
@@ -202,23 +202,24 @@ signoff/pending.
      - FAST charged both coupling capacitors of a buffer to one replica level, and the search then
        moved each summing node, so READY released the difference through Rin as a step of 5 to 50 mV.
      - serious
-     - PRE, driven by CMPEN, holds each capacitor's B side at the held B node and bypasses Rin in
-       the low half of every search period, so each capacitor follows its own summing node at the
-       code searched.
+     - PRE, driven by CMPEN and delayed by about 3 ns, ties each capacitor's B side to the held B
+       node in the low half of every search period, so each capacitor charges through Rin to its
+       own summing node at the code searched.
      - release, 5 fixed-seed samples at tt, the first two with codes near both ends of the range,
        capacitors precharged at mid-scale (row release_step); loops with PRE high
-     - met in block runs of commit ead3396 at tt: the two samples with codes near the ends settle
-       within 8 mV in 0 and 68.8 ns after READY, with peaks of 6.5 to 18.0 mV; loops with PRE high
-       reads 68.7 degrees on the common-mode loop; startup at slow 228 ns and a step at READY of
-       0.38%. make fullcal on commit 8cf789a, with the first cut of the precharge, stayed within
-       7.7 mV through READY. The design notes give the run with PRE held low.
+     - met in the CI run of commit 906f215: the five samples settle within 8 mV in 0 to 68.8 ns
+       after READY, with peaks of 6.5 to 18.0 mV (68.8 ns and 18.0 mV on the sample with codes 59
+       and 4); loops with PRE high reads 68.0 to 69.1 degrees on the common-mode loop; startup
+       228.1 ns at slow with steps at READY of 0.40 to 0.42%. The design notes give the run with
+       PRE held low, and runs/fullcal.md the full calibration.
    * - R4.3
      - core960 loaded the B nodes with a mute switch that no longer exists.
      - moderate
      - core960 loads each B node pair with the landed bb_buffer, PRE low as after READY, its
        outputs loaded by the next stage.
      - core960 at tt, slow and fast (signoff/rx_core.toml)
-     - met: -11.17 dB at slow, -12.46 dB at fast (CI run of commit ead3396, SIGNOFF PASS)
+     - met: -11.17 dB at slow, -12.46 dB at fast (CI runs of commits ead3396 and 906f215, SIGNOFF
+       PASS)
    * - R4.5
      - The offset bench took nan as a number, so a sample with a Q bit weight of nan passed.
      - serious
@@ -230,13 +231,18 @@ signoff/pending.
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
      - serious
-     - chip keeps ngspice's truncation tolerance at 7 with XSPICE present, presets cal_div's count
-       and stops 5 ns after its window. The start-up benches pause the 2fLO clock through HOLD.
-       The run-time table plans every bench, about 400 CPU-minutes in all.
+     - The benches keep every corner, sample and figure and drop time points that no figure
+       reads (design notes, Benches): the receive path reads 60 to 250 ns without a 20 ps step
+       cap, the start-up benches stop 105 ns after READY, chip fits 50 ns after READY over 190 ns,
+       the benches with the LO held take coarser steps, and the offset and comparator decks alter
+       their sources instead of parsing the netlist again. The release and mismatch runs start
+       before the short project benches, and make test runs the unit tests and both
+       configurations side by side.
      - minutes of each bench in the CI run (Run time, below)
-     - open: chip ran at slow in 18 minutes against 39 before, with two to three other runs beside
-       it (block runs); the CI run of commit ead3396 was still running when this table was written,
-       so its bench minutes are not in the table below
+     - open: CI of commit 906f215 took 64 minutes on 8 cores against the 45 minute aim, with
+       chip's longest run 16.6 minutes, startup 17.7 and startup_dc 17.1. This is the second
+       attempt at the aim. The first, on commit ead3396, cut chip and paused the start-up clock,
+       and the landing's CI of 072a260 still took 89 minutes.
 
 Crossed corners
 ---------------
@@ -265,19 +271,15 @@ passives before the precharge of the coupling capacitors was mended.
 Run time
 --------
 
-The table below is still that of the CI run of commit 5cd29a0, before the bench cuts and the
-release bench. It has not been renewed.
-
-The CI run of commit 5cd29a0 on 2026-12-20 took 80 minutes on 8 cores (make test, 4820 s; the
-first bench started 2.3 minutes after .ci/run began, after the installs, the netlists, the layout,
-the unit tests and signoff/rx_core.toml). Two runs of make fullcal, single-threaded each, shared
-the machine with it from start to end, so every run below took longer than it would have with
-eight at once alone: chip's longest run took 46.2 minutes against 28.6 in the CI run of bd8c378.
-The minutes of each bench come from that run's folder (`python3 -m vitra.run_times
-build/signoff/vitra`, which reads the time stamps of each run's command and log). The plan gives
-60 minutes for rx433 and rx960 together; the table splits them evenly. The rx433 runs include its
-five mismatch samples, offset counts each of its 20 samples at each of three corners as a run, and
-runs of a planted fault are counted apart.
+The CI run of commit 906f215 on 2026-12-21 took 64 minutes on 8 cores (make test, 3862 s, on a
+clean clone with an empty home folder). make test runs the unit tests (354 s), the drawn core's
+configuration (spec 364 s) and the receiver's configuration side by side. The receiver's rows took
+3229 s and its three planted faults 607 s after them. For the last 37 minutes two make fullcal
+runs shared the machine at the lowest scheduling priority, so they took only cycles that CI left
+idle. The minutes of each bench come from that run's folder (`python3 -m vitra.run_times
+build/signoff/vitra`, which reads the time stamps of each run's command and log). The rx433 runs
+include its five mismatch samples, offset counts each of its 20 samples at each of three corners
+as a run, and runs of a planted fault are counted apart. The plan is the one made before the cuts.
 
 .. list-table::
    :header-rows: 1
@@ -289,38 +291,38 @@ runs of a planted fault are counted apart.
      - Planned, min
    * - calibration
      - 3
-     - 5.9
-     - 17.2
+     - 4.8
+     - 14.0
      - 6
    * - calibration, fault cal_div_taps_swapped
      - 3
-     - 4.9
-     - 14.5
+     - 5.2
+     - 15.1
      - not planned
    * - chip
      - 3
-     - 46.2
-     - 121.7
-     - 45
+     - 16.6
+     - 43.4
+     - 60
    * - comparator
      - 90
-     - 0.2
-     - 8.0
-     - 25
+     - 0.1
+     - 8.5
+     - 9
    * - dacstep
      - 3
-     - 5.9
-     - 16.1
-     - not planned
+     - 0.9
+     - 2.4
+     - 5
    * - flow
      - 1
-     - 2.1
-     - 2.1
+     - 2.7
+     - 2.7
      - 10
    * - iip3
      - 1
-     - 13.5
-     - 13.5
+     - 18.4
+     - 18.4
      - 12
    * - logic
      - 1
@@ -334,57 +336,63 @@ runs of a planted fault are counted apart.
      - not planned
    * - loops
      - 3
-     - 2.1
-     - 5.2
-     - 2
+     - 2.4
+     - 6.7
+     - 4
    * - loops, fault buffer_cmfb_uncompensated
      - 3
-     - 1.0
-     - 2.6
+     - 2.9
+     - 8.4
      - not planned
    * - model915
      - 3
-     - 9.1
-     - 25.0
+     - 12.1
+     - 30.7
      - 30
    * - noise
      - 3
-     - 1.5
-     - 4.2
-     - 2
+     - 2.5
+     - 6.6
+     - 1
    * - offset
      - 60
-     - 1.0
-     - 48.2
+     - 0.8
+     - 33.7
+     - 60
+   * - release
+     - 5
+     - 7.6
+     - 36.2
      - 40
    * - rx433
      - 8
-     - 9.2
-     - 56.3
-     - 30
+     - 10.6
+     - 63.6
+     - 48
    * - rx960
      - 3
-     - 11.8
-     - 33.1
-     - 30
+     - 14.2
+     - 39.9
+     - 23
    * - startup
      - 3
-     - 31.0
-     - 87.8
-     - 12
+     - 17.7
+     - 49.7
+     - 45
    * - startup_dc
      - 3
-     - 23.1
-     - 66.7
-     - not planned
+     - 17.1
+     - 48.0
+     - 45
    * - all
-     - 195
+     - 200
      -
-     - 522.3
-     - 246
+     - 428.1
+     - 400
 
-signoff starts the runs in the order of the rows that use them, locked rows first. The rows of
-startup_dc, the project's own, now come first among the project's rows, but every locked row's
-bench still comes before it, so it began at minute 45 and ended last, at minute 71; the three
-faults took the last 10 minutes. The 30 minute aim is missed: the bench minutes alone, spread
-evenly on 8 cores, come to about 65 minutes in this run.
+chip (16.6 minutes), startup (17.7) and startup_dc (17.1) each stay within 20 minutes with eight
+runs at once. The benches add up to 428 CPU-minutes, about 54 minutes on 8 cores with no idle
+core, so the 45 minute aim cannot be met by ordering alone. The runs in CI each took about 1.4
+times as long as the same decks in block runs with fewer runs beside them (rx433 at tt: 8.4
+minutes against 6.1). Most of a run's time is the evaluation of 330 to 460 transistor models at about four Newton
+iterations a time point, and the 2fLO clock's edges set most of the points while the LO runs.

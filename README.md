@@ -24,17 +24,16 @@ SystemVerilog remove the baseband offset within 2 us of enable.
 
 The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, the calibration
 sequence with its timing, and the results of every row with its source and the run that made it.
-In short, in the CI run of commit 5cd29a0, on the extracted core at the slow, typical and fast
-corners, the receiver gives at least 30.1 dB of gain at 433 and 960 MHz, S11 of -7.7 dB or
+In short, in the CI run of commit 906f215, on the extracted core at the slow, typical and fast
+corners, the receiver gives at least 30.0 dB of gain at 433 and 960 MHz, S11 of -7.7 dB or
 below, at least 18.9 dB of rejection at fLO+50 MHz, and 4.9 mA at typical. Its calibration leaves
-at most 3.1 mV of residual offset on 20 fixed-seed samples at each corner, and the model puts the
-calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.32 dB of the
-transistors at 915 MHz. Both configurations ended SIGNOFF PASS.
-
-Since that run the baseband buffers hold each coupling capacitor at its own summing node in the
-strobe half periods of the search, so READY releases no charge stored at another code. The
-release bench holds this by a row on five fixed-seed samples at typical (design notes, Baseband
-buffer). The figures above are from before that change.
+at most 3.7 mV of residual offset on 20 fixed-seed samples at each corner, and the model puts the
+calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.37 dB of the
+transistors at 915 MHz. In the search the buffers hold each coupling capacitor at its own summing
+node, so READY releases no charge stored at another code: on five fixed-seed samples at typical,
+with codes near both ends of the DAC's range on two of them, the outputs stay within 8 mV of
+their final values from at most 68.8 ns after READY. Both configurations ended SIGNOFF PASS, and
+make test took 64 minutes on 8 cores.
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.5 dB) misses
 the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed), where the

@@ -106,7 +106,7 @@ averaged 150 to 450 ns after READY, is 2.0 and 2.3 mV on its two samples.
 The calibration time, from EN until both codes are final and the gain is within 1 dB of its settled
 value, comes from the real-number model with its parameters from block runs on the extracted
 core. At 433 MHz it is 1.47 us at typical and 1.48 us at the slowest corner (CI run of commit
-5cd29a0). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
+906f215). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
 501 MHz to about 560 MHz (2.23 us at 501 MHz, 2.06 us at 544 MHz, model at typical, make
 datasheet on commit 28d189e), because the period there is up to 255.5 ns. The
 specification's 2 us holds at 433 MHz, and from about 560 MHz up.
@@ -121,8 +121,8 @@ sequence from `make fullcal`.
 
 From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
 the slowest corner, with the source behind 100 pF or DC-coupled. The LO runs until the search holds
-it, and READY restarts it with a step of at most 0.47% of the final common mode. Both figures are
-on the extracted core in the CI run of commit 5cd29a0. The plot shows VBN,
+it, and READY restarts it with a step of at most 0.42% of the final common mode. Both figures are
+on the extracted core in the CI run of commit 906f215. The plot shows VBN,
 the DAC reference and both common modes at typical with the source behind 100 pF (bench startup).
 The I and Q common modes lie on top of each other.
 
@@ -131,49 +131,50 @@ The I and Q common modes lie on top of each other.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
-5cd29a0 on 2026-12-20 (`signoff run signoff/rx_core.toml`, which ended SIGNOFF PASS, then
-`signoff run signoff/vitra.toml`; make test took 80 minutes on 8 cores). The table is that
-run's spec/table.md with a column for the source of each figure. "Extracted core" means the
+906f215 on 2026-12-21 (`signoff run signoff/rx_core.toml` and `signoff run signoff/vitra.toml`
+side by side with the unit tests; make test took 64 minutes on 8 cores). The table is that run's
+spec/table.md with a column for the source of each figure. "Extracted core" means the
 transistors of every leaf cell, with the 4-path core as its extracted netlist and the other cells as
 schematics with estimated wire loads. The model rows take their parameters from block runs on the
-same transistors at the same corner. Worst is the worst corner, the worst of 20 fixed-seed samples,
-or the sigma of 30. The logic rows run once, and signoff lists them under tt. The drawn core also
+same transistors at the same corner. Worst is the worst corner, the worst of 20 (offset) or 5 (gain with
+mismatch, step at READY) fixed-seed samples, or the sigma of 30. The logic rows run once, and signoff lists them under tt. The drawn core also
 passes DRC and LVS and meets its own S11 row at 960 MHz (signoff/rx_core.toml). Both
 configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.144 | dB | slow | 32.144 | 33.027 | extracted core | met |
-| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 30.13 | dB | slow | 30.13 | 31.243 | extracted core | met |
-| S11 at 433 MHz | at most -6 | -11.613 | dB | slow | -16.373 | -11.613 | extracted core | met |
-| S11 at 960 MHz | at most -6 | -7.743 | dB | slow | -14.106 | -7.743 | extracted core | met |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.208 | dB | fast | 20.208 | 25.189 | extracted core | met |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 18.968 | dB | fast | 18.968 | 24.202 | extracted core | met |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 227.99 | ns | slow | 226.78 | 227.99 | extracted core | met |
-| Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 4.8956 | mA | tt | 4.8956 | 4.8956 | extracted core | met |
-| StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.5651 | mV | fast, sigma of 30 samples | 0.97602 | 1.5651 | schematic (comparator alone) | met |
-| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.138 | dB | tt | 31.138 | 31.138 | extracted core | met |
-| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 30.391 | dB | slow | 30.391 | 31.438 | extracted core | met |
-| Phase margin of the Gm inverter's feedback loop | at least 45 | 60.45 | deg | fast | 60.45 | 61 | extracted core | met |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.13 | dB | slow | 32.13 | 32.919 | extracted core | met |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 30.073 | dB | slow | 30.073 | 31.204 | extracted core | met |
+| S11 at 433 MHz | at most -6 | -11.456 | dB | slow | -16.386 | -11.456 | extracted core | met |
+| S11 at 960 MHz | at most -6 | -7.7536 | dB | slow | -13.878 | -7.7536 | extracted core | met |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.142 | dB | fast | 20.142 | 25.167 | extracted core | met |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 18.944 | dB | fast | 18.944 | 24.166 | extracted core | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 228.05 | ns | slow | 226.78 | 228.05 | extracted core | met |
+| Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 4.8981 | mA | tt | 4.8981 | 4.8981 | extracted core | met |
+| StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.5644 | mV | fast, sigma of 30 samples | 0.96013 | 1.5644 | schematic (comparator alone) | met |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.11 | dB | tt | 31.11 | 31.11 | extracted core | met |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 30.358 | dB | slow | 30.358 | 31.483 | extracted core | met |
+| Phase margin of the Gm inverter's feedback loop | at least 45 | 60.37 | deg | fast | 60.37 | 60.92 | extracted core | met |
 | Phase margin of the baseband buffer's differential loop | at least 45 | 70.9 | deg | tt | 70.9 | 70.9 | extracted core | met |
-| Phase margin of the baseband buffer's common-mode loop | at least 45 | 68.17 | deg | slow | 68.17 | 69.02 | extracted core | met |
-| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 | 3.0351 | mV | fast sample 6 | 0.3671 | 3.0351 | model, with DAC steps and comparator offsets from the extracted core | met |
-| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 | 1476.3 | ns | slow | 1456.5 | 1476.3 | model, with block runs on the extracted core | met |
-| Model gain against transistors at fLO 915 MHz | at most 1 | 0.3119 | dB | fast | 0.0196 | 0.3119 | model against the extracted core | met |
+| Phase margin of the baseband buffer's common-mode loop | at least 45 | 67.96 | deg | slow | 67.96 | 69.02 | extracted core | met |
+| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 | 3.6988 | mV | fast sample 8 | 0.2624 | 3.6988 | model, with DAC steps and comparator offsets from the extracted core | met |
+| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 | 1476.3 | ns | slow | 1456.3 | 1476.3 | model, with block runs on the extracted core | met |
+| Model gain against transistors at fLO 915 MHz | at most 1 | 0.3685 | dB | fast | 0.0075 | 0.3685 | model against the extracted core | met |
 | Self-checking bench around the model and reset test with no unknown output | at most 0 | 0 |  | tt | 0 | 0 | RTL in Icarus | met |
 | Worst setup slack of the routed calibration logic, slow and fast corners | at least 0 | 1.301 | ns | tt | 1.301 | 1.301 | routed logic (OpenROAD) | met |
 | Worst hold slack of the routed calibration logic, slow and fast corners | at least 0 | 0.0909 | ns | tt | 0.0909 | 0.0909 | routed logic (OpenROAD) | met |
 | Routing violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | routed logic (OpenROAD) | met |
-| DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 13.48 | dB | tt | 13.08 | 13.48 | estimate: frozen .noise on the extracted core, model gain | missed (stretch) |
-| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -3.81 | dBm | tt | -3.81 | -3.81 | extracted core | met (stretch) |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 227.95 | ns | slow | 226.78 | 227.95 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.4567 | % | tt | 0.341 | 0.4567 | extracted core | met |
-| DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99232 |  | fast | 0.99232 | 1.0065 | extracted core | met |
+| DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 13.48 | dB | tt | 13.06 | 13.48 | estimate: frozen .noise on the extracted core, model gain | missed (stretch) |
+| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -3.8 | dBm | tt | -3.8 | -3.8 | extracted core | met (stretch) |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 228.12 | ns | slow | 226.84 | 228.12 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.392 | % | tt | 0.3772 | 0.392 | extracted core | met |
+| Time from READY until each channel's differential output stays within 8 mV of its final value, coupling capacitors precharged at mid-scale, fLO 433 MHz | at most 200 | 68.76 | ns | tt sample 2 | 0 | 68.76 | extracted core | met |
+| Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.694 | dB | tt sample 2 | 32.694 | 33.045 | extracted core | met |
+| DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99231 |  | fast | 0.99231 | 1.0063 | extracted core | met |
 | Settled DAC step with the mute switch open over the step with it closed, LO held | at least 0.95, at most 1.05 | 0.99974 |  | fast | 0.99974 | 0.99999 | extracted core | met |
 | Settled DAC step at the buffer output, mute switch open, LO held, within 0.8 to 1.2 of 3.35 mV | at least 2.68, at most 4.02 | 3.1059 | mV | slow | 3.1059 | 3.4127 | extracted core | met |
-| Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.758 | dB | tt sample 2 | 32.758 | 33.112 | extracted core | met |
-| Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 3.0497 | mV | slow sample 14 | 0.3671 | 3.0497 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.472 | % | tt | 0.3432 | 0.472 | extracted core | met |
+| Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 3.6988 | mV | fast sample 8 | 0.2624 | 3.6988 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.4181 | % | fast | 0.4017 | 0.4181 | extracted core | met |
 
 The model's gain against the RF offset is plotted with the transistor points of the rx433 and
 model915 benches. The S11 plot shows the model's input match around 433 and 915 MHz and the
@@ -246,3 +247,5 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
   precharge in the strobe half periods.
 - The comparators' kickback moves the output common mode by about 1% for a few ns at each strobe
   at the slow corner. It falls within the search, before READY.
+- The out-of-band IIP3 estimate depends on the simulator's time step: -3.8 dBm with the bench's
+  20 ps maximum step and -9.2 dBm with 50 ps, at typical (design notes). A finer step was not run.
