@@ -469,16 +469,17 @@ The noise figure estimate read high
 
 The benches spent their time on steps that no figure needs
    In the CI run of ead3396 the receiver's sign-off took 100 minutes with other runs on the
-   machine, and its benches added up to about 690 CPU-minutes. Nearly all of it is the load of about 330 to 460 transistor
-   models at every time point (86% of one rx433 run, at about 4 Newton iterations a point), so the
-   cuts remove time points and decks, not accuracy where a figure is read:
+   machine, and its benches added up to about 690 CPU-minutes. Nearly all of it is the load of
+   330 to 460 transistor models at every time point (86% of one rx433 run, at about four Newton
+   iterations a point), so the cuts remove time points and decks, not accuracy where a figure is
+   read:
 
    - rx433, rx960 and the transistor run of model915 had a 20 ps maximum step, which set two thirds
      of their points. They now take the steps that the clock edges and the error control give, and
      read their window from 60 to 250 ns instead of 100 to 300 ns (0.76 periods of 4 MHz, above the
      0.75 that the fit needs). On the CI run's own records the shorter window moves the gains by
-     0.07 dB at most and S11 by 0.2 dB at most. rx433 at tt took 6.1 CPU-minutes against 10.5, with
-     its gain 0.02 dB and S11 0.1 dB away (block runs on b898029's sources).
+     0.07 dB at most and S11 by 0.2 dB at most. rx433 at tt took 6.1 CPU-minutes against 10.5 for
+     the old deck, with its gain 0.02 dB and S11 0.1 dB away (block runs of b898029's decks).
    - The start-up benches stop 105 ns after READY and read the final value in three 20 ns windows
      from 40 ns after it. The step at READY is over within 20 ns, and on the CI run's records the
      settling times move by 0.07 ns and the step by 0.03 points of a percent.
@@ -496,7 +497,8 @@ The benches spent their time on steps that no figure needs
      the bias start-up with the LO held at a 1 ns step.
 
    Two runs were tried and not kept. A clock with tanh edges in place of the trapezoidal one had
-   29% fewer points but only 10% less time, and it moved the I/Q balance by 0.6 dB. KLU saved 5%.
+   29% fewer points but only 10% less time, and it moved the I/Q balance by 0.6 dB. A run with KLU
+   took 5% less time.
    The benches of the CI run of 906f215 still add up to 428 CPU-minutes, and make test took 64
    minutes, so eight cores cannot bring CI to 45 minutes with every bench and corner kept (Run
    time in the design review).
@@ -505,9 +507,9 @@ The start-up benches keep a 100 ps step through HOLD
    The common mode kicks up at each falling PRE edge, about 4 ns after it, when the delayed PRE
    opens the series switches. Its size depends on the step: at the first falling edge at tt it
    reads +0.61% with a 20 ps maximum step, +0.69% with 100 ps, +0.28% with 200 ps, +1.12% with
-   300 ps and +1.56% with 1 ns (block runs). Above 200 ps it crosses the 1% band and the start-up
-   time reads about 1264 ns, so the benches keep the 100 ps step, which reads the kick within 0.1
-   points of the 20 ps run.
+   300 ps and +1.56% with 1 ns (block runs, and the CI run of ead3396 for 100 ps). From 300 ps on
+   it crosses the 1% band and the start-up time reads about 1264 ns, so the benches keep the 100 ps
+   step, which reads the kick within 0.1 points of the 20 ps run.
 
 The IIP3 estimate depends on the step
    iip3 at tt reads -3.8 dBm with its 20 ps maximum step and -9.2 dBm with 50 ps (block run): the

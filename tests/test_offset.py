@@ -196,3 +196,30 @@ def test_summary_fails_on_a_channel_that_is_not_finite(value):
         offset.summary(channels, comparators, codes, {"i": 1.65, "q": 0.2}, {"i": 1.0, "q": 0.5})
     with pytest.raises(MeasureError, match="residual_mv"):
         offset.summary(finite, comparators, codes, {"i": 1.65, "q": value}, {"i": 1.0, "q": 0.5})
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "", "1.2V"])
+def test_offset_refuses_a_supply_that_is_not_a_finite_number(monkeypatch, capsys, text):
+    print(f"SIGNOFF_VDD of '{text}' must stop the bench before any deck is written")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    monkeypatch.setattr("sys.argv", ["offset"])
+    assert offset.main() == 2
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_path_deck_sets_every_state_by_alter_at_the_supply():
+    print("each state alters the mute and code sources to its levels at 1.08 V, with no reset")
+    states = [("mid_muted", 1, {"i": 32, "q": 32}), ("bit0", 0, {"i": 33, "q": 32})]
+    deck = offset.path_deck("title", "header.spice", "cells.spice", ROOT, states, 1.08)
+    control = deck[deck.index(".control"):]
+    assert "reset" not in control and "alterparam" not in control
+    assert control.count("\nop\n") == 2
+    bit0 = control[control.index("* bit0"):]
+    assert "alter vmute dc = 0\n" in bit0
+    assert "alter vi0 dc = 1.08\n" in bit0 and "alter vq0 dc = 0\n" in bit0
+    assert "alter vi5 dc = 1.08\n" in bit0 and "alter vq5 dc = 1.08\n" in bit0
+    muted = control[control.index("* mid muted"):control.index("* bit0")]
+    assert "alter vmute dc = 1.08\n" in muted
