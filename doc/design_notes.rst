@@ -273,10 +273,11 @@ The outputs step apart at READY
    traced at the time, and no row covered a differential step at READY. The cause was the charge
    that the coupling capacitors stored at another code (READY released the coupling capacitors'
    stored mismatch, above). With the first cut of the precharge, which also bypassed Rin, make
-   fullcal on commit 8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
-   outputs stayed within 7.7 mV of their final values through READY; the residual reads 2.0 and
-   2.3 mV. It has not been run again since the bypass was removed. The release bench now holds the
-   step by a row.
+   fullcal on commit 8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came
+   at 1406 ns, and the outputs stayed within 7.7 mV of their final values through READY. Without
+   the bypass, make fullcal on commit 072a260 calibrated them to 32 and 29 and 31 and 29, READY
+   came at 1406 ns, the outputs stayed within 7.4 mV of the mean of the run's last 50 ns from READY
+   on, and the residual reads 2.7 and 2.2 mV. The release bench holds the step by a row.
 
 Calibration logic
 -----------------
@@ -441,7 +442,14 @@ The Rin bypass kicked the common mode
    as they did before.
 
 The replica misses at ss, 1.08 V and 85 C (open)
-   The crossed-corner run of 9d96447 (runs/crossed.md) gives a step at READY of 1.62% at ss,
+   With the precharge in the strobe half periods, the crossed-corner run of 906f215
+   (runs/crossed.md) reads a step at READY of 0.39% at ss, 1.08 V, 85 C, against 1.62% in the run
+   of 9d96447. The replica's error now shows at the first precharge of the search, where each
+   coupling capacitor moves from the replica level to its own summing node: the common mode dips by
+   1.79% for about 80 ns there, and by 1.10% at ss, 1.08 V, -40 C with fast passives, so the
+   start-up time reads 757 and 604 ns at those two crossings. At the three locked corners the dip
+   stays within the 1% band (0.55% at tt in the CI run of ead3396). Before the precharge, the same
+   error showed at READY: the crossed-corner run of 9d96447 gave a step at READY of 1.62% at ss,
    1.08 V, 85 C, and 0.82 to 0.88% at ss, 1.08 V, -40 C with fast passives; with the source
    DC-coupled the ss, 85 C run is not final by its end. The five other crossings and the three
    locked corners stay within 0.5%. In a scratch run at ss and 85 C, Y sat at -7.0 mV before
@@ -582,10 +590,11 @@ The outputs step apart at READY
    traced at the time, and no row covered a differential step at READY. The cause was the charge
    that the coupling capacitors stored at another code (READY released the coupling capacitors'
    stored mismatch, above). With the first cut of the precharge, which also bypassed Rin, make
-   fullcal on commit 8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came at 1406 ns, and the
-   outputs stayed within 7.7 mV of their final values through READY; the residual reads 2.0 and
-   2.3 mV. It has not been run again since the bypass was removed. The release bench now holds the
-   step by a row.
+   fullcal on commit 8cf789a calibrated both samples to codes 31 and 35 and 32 and 28, READY came
+   at 1406 ns, and the outputs stayed within 7.7 mV of their final values through READY. Without
+   the bypass, make fullcal on commit 072a260 calibrated them to 32 and 29 and 31 and 29, READY
+   came at 1406 ns, the outputs stayed within 7.4 mV of the mean of the run's last 50 ns from READY
+   on, and the residual reads 2.7 and 2.2 mV. The release bench holds the step by a row.
 
 Calibration logic
 -----------------

@@ -249,22 +249,29 @@ Crossed corners
 
 `make crossed` runs rx960, loops, dacstep, comparator, startup and startup_dc at five crossings
 of the specification's ranges: ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and
-85 C, and ss and ff with the resistor and capacitor corners swapped. It now also runs the start-up
-at 499 MHz (fLO/64) and at 960 MHz (fLO/128, no settle step), behind 100 pF. It is never part of
-CI. Its last run, on commit 9d96447, is runs/crossed.md, misses included. It has not been run
-again since the precharge in the strobe half periods was added, nor with the two new start-ups,
-so the precharge's effect on the miss at ss, 1.08 V, 85 C below is not known yet. What failed
-there:
+85 C, and ss and ff with the resistor and capacitor corners swapped. It also runs the start-up at
+499 MHz (fLO/64) and at 960 MHz (fLO/128, no settle step), behind 100 pF. It is never part of CI.
+Its last run, on commit 906f215, is runs/crossed.md, misses included.
 
-- The common-mode step at READY is 1.62% at ss, 1.08 V, 85 C (row startup_release, 1%), and with
-  the source DC-coupled that run is not final by its end, so startup_433_dc and
-  startup_release_dc give no value there. The replica that precharges the coupling capacitors
-  lies 5.5 mV above SUM at that corner (design notes). Listed, not mended.
+With the precharge in the strobe half periods the step at READY is 0.39 to 0.45% wherever it was
+read, so the miss of 1.62% at ss, 1.08 V, 85 C in the run of 9d96447 is gone. The replica's error
+now shows at the first precharge of the search instead. What failed:
+
+- At ss, 1.08 V, 85 C the first precharge pulls the output common mode down by 1.79% for about
+  80 ns, so startup reads 757 ns (row startup_433, 400 ns). At ss, 1.08 V, -40 C with fast
+  passives it pulls it down by 1.10%, and startup and startup_dc read 604 ns. The replica that
+  precharges the coupling capacitors during FAST lies several mV from SUM at those corners
+  (design notes). Listed, not mended.
+- At ss, 1.08 V, 85 C the common mode of startup_dc, startup_499 and startup_960 still moves by
+  0.21 to 0.37% over the windows after READY, more than the 0.2% that the final value allows, so
+  those runs give no value there.
 - The supply current is 6.04 mA at ff, 1.32 V, -40 C. The specification states the row at
   typical alone, where it is met; the crossed configuration applies every row at every corner.
 
-Every other row is met at every crossing, the DAC step included (2.82 to 3.98 mV against 2.68 to
-4.02 mV). Two earlier runs failed elsewhere and were mended: rx960 at ff and -40 C did not settle
+Every other row is met at every crossing: the DAC step (2.82 to 3.98 mV against 2.68 to 4.02 mV),
+the loops (59.3 degrees at least), the comparator's offset sigma (2.13 mV at most), and the
+start-up at 499 and 960 MHz wherever it was final (197 to 205 ns, steps at READY of 0.41 to
+0.45%). Two earlier runs failed elsewhere and were mended: rx960 at ff and -40 C did not settle
 (floating B nodes at the start of the deck), and the step at READY was 1.15% at ff with slow
 passives before the precharge of the coupling capacitors was mended.
 

@@ -36,8 +36,9 @@ their final values from at most 68.8 ns after READY. Both configurations ended S
 make test took 64 minutes on 8 cores.
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.5 dB) misses
-the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed), where the
-common-mode step at READY is 1.62% at ss, 1.08 V, 85 C, a listed miss.
+the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed). There the first
+precharge of the search moves the common mode by more than 1% at ss and 1.08 V, so the start-up
+time misses 400 ns at two of the five crossings, a listed miss.
 
 ## Running it
 
@@ -57,9 +58,10 @@ Run the measurement tests and the full sign-off at every corner (this is what CI
 
     make test
 
-`make test` signs off the drawn core first (signoff/rx_core.toml: DRC, LVS, extraction and the
-core's S11 at 960 MHz), then the receiver (signoff/vitra.toml), whose benches all simulate the
-extracted core, which `make layout` draws into build/layout/rx_core.gds. The receiver's
+`make test` runs the unit tests, the sign-off of the drawn core (signoff/rx_core.toml: DRC, LVS,
+extraction and the core's S11 at 960 MHz) and that of the receiver (signoff/vitra.toml) side by
+side, so their lines interleave. It takes about an hour on 8 cores. The receiver's benches all
+simulate the extracted core, which `make layout` draws into build/layout/rx_core.gds. The receiver's
 configuration also runs the real-number model (model915 and calibration), the logic's testbench
 and reset test (logic) and the OpenROAD flow of vitra_cal (flow).
 
