@@ -32,8 +32,9 @@ calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.3
 transistors at 915 MHz. In the search the buffers hold each coupling capacitor at its own summing
 node, so READY releases no charge stored at another code: on five fixed-seed samples at typical,
 with codes near both ends of the DAC's range on two of them, the outputs stay within 8 mV of
-their final values from at most 68.8 ns after READY. Both configurations ended SIGNOFF PASS, and
-make test took 64 minutes on 8 cores.
+their final values from at most 68.8 ns after READY. Both configurations ended SIGNOFF PASS.
+make test took 64 minutes on 8 cores, more than the 45 minutes aimed at, and that stands open in
+signoff/pending (ci_time).
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.5 dB) misses
 the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed). There the first
