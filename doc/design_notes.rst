@@ -511,6 +511,14 @@ The benches spent their time on steps that no figure needs
    minutes, so eight cores cannot bring CI to 45 minutes with every bench and corner kept (Run
    time in the design review).
 
+The flow failed under make test's parallel jobs
+   When make test started running the unit tests and both configurations side by side (make -j 3),
+   signoff passed make's flags on to the flow bench, and the stock flow, which is not safe with
+   parallel jobs, stopped on a missing floorplan SDC (first CI attempt on commit 246d123, stopped
+   after 35 minutes). The flow script now drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the
+   flow, and make test gives signoff none of them. The CI run of 906f215 routed the logic with its
+   rows met.
+
 The start-up benches keep a 100 ps step through HOLD
    The common mode kicks up at each falling PRE edge, about 4 ns after it, when the delayed PRE
    opens the series switches. Its size depends on the step: at the first falling edge at tt it

@@ -92,9 +92,9 @@ that with only EN low at power-up the codes are unknown until the first search s
 while the receiver is off.
 
 The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
-in co-simulation, on a fixed-seed mismatch sample (make fullcal on commit 072a260, whose circuit
-and full-calibration bench are those of commit 906f215 in the results below, runs/fullcal.md). READY rises 1406 ns
-after EN and the first strobe comes at 593 ns. The outputs move when FAST opens, in each strobe's
+in co-simulation, on the extracted core and a fixed-seed mismatch sample (make fullcal on commit
+072a260, whose circuit and full-calibration bench are those of commit 906f215 in the results
+below, runs/fullcal.md). READY rises 1406 ns after EN and the first strobe comes at 593 ns. The outputs move when FAST opens, in each strobe's
 low half period while the coupling capacitors are tied to their summing nodes, and when READY
 starts the LO and opens the mute switch. From READY on they stay within 7.4 mV of the mean of the
 run's last 50 ns on both samples, read from the same record. The record's residual, averaged 150
@@ -242,15 +242,18 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 - The calibration time exceeds 2 us from 501 to about 560 MHz (above).
 - At READY the differential outputs step by up to 18 mV and stay within 8 mV of their final
   values from at most 68.8 ns after it (five fixed-seed samples at typical, codes near both ends
-  of the DAC's range on two, CI run of 906f215). In the full calibration on transistors they stay
-  within 7.4 mV from READY on.
+  of the DAC's range on two, extracted core, CI run of 906f215). In the full calibration on
+  transistors (extracted core, make fullcal on commit 072a260) they stay within 7.4 mV from READY
+  on.
 - At the crossings with ss and 1.08 V, the first precharge of the search pulls the output common
   mode down by 1.79% (85 C) and 1.10% (-40 C with fast passives) for about 80 ns, so the start-up
   time reads 757 and 604 ns against 400 ns. At ss, 1.08 V, 85 C the common mode also still moves
   after READY in three of the four start-up benches, which then give no figure. The supply
   current at ff, 1.32 V, -40 C is 6.04 mA, where the specification states it at typical. The step
-  at READY is at most 0.45% at every crossing read (runs/crossed.md, commit 906f215).
+  at READY is at most 0.45% at every crossing read (extracted core, runs/crossed.md, commit
+  906f215).
 - The comparators' kickback moves the output common mode by about 1% for a few ns at each strobe
   at the slow corner. It falls within the search, before READY.
 - The out-of-band IIP3 estimate depends on the simulator's time step: -3.8 dBm with the bench's
-  20 ps maximum step and -9.2 dBm with 50 ps, at typical (design notes). A finer step was not run.
+  20 ps maximum step and -9.2 dBm with 50 ps, at typical on the extracted core (block runs, design
+  notes). A finer step was not run.
