@@ -56,10 +56,7 @@ rmute mute_src mute 1k
 rpre pre_src pre 1k
 rpd 0 pd 1k
 
-* comparators idle and codes held at mid-scale: the chip bench runs the search itself
-* The strobes' kickback moves the output common mode by about 1% for a few ns at slow. It belongs
-* to the search, not to the settling from EN, so these benches leave the comparators unclocked.
-rcmpen 0 cmpen 1k
+* comparators clocked by PRE as vitra_rx wires them, codes held at mid-scale
 vhigh high 0 {vdd}
 rdac5 high dac5 1k
 rdac 0 daclow 1k
@@ -69,8 +66,8 @@ xfront vdd 0 vp ck2p ck2n on pd fast mute loen bbip bbin bbqp bbqn
 + sumip sumin sumqp sumqn irefi irefq loi pre rx_frontend
 xdaci vdd 0 daclow daclow daclow daclow daclow dac5 irefi sumip sumin on mute offset_dac
 xdacq vdd 0 daclow daclow daclow daclow daclow dac5 irefq sumqp sumqn on mute offset_dac
-xcmpi vdd 0 bbip bbin cmpen cmpi strongarm
-xcmpq vdd 0 bbqp bbqn cmpen cmpq strongarm
+xcmpi vdd 0 bbip bbin pre cmpi strongarm
+xcmpq vdd 0 bbqp bbqn pre cmpq strongarm
 
 * next filter stage on every output
 rloadip bbip vref 20k
