@@ -254,6 +254,37 @@ The comparator pair is 24 um2
    seeds, too close to the 2.5 mV limit. The pair is 24/1 um, a PMOS pair because the common mode
    is 0.53 V at slow.
 
+The comparators' reset kicked the common mode out of its band
+   In vitra_rx one net, CMPEN, clocks both comparators and drives PRE. When it falls, the reset
+   devices pull DP, DN, OP and ON to VSS and the tail turns off, so the channel charge of the 24/1 um
+   PMOS pair leaves through its gates onto the baseband outputs. The start-up benches had held the
+   comparators' clock low. Clocked from the PRE source, startup_dc at tt read the common mode last
+   outside its 1% band at 1331 ns and a step of 4.41% at READY: every falling edge dipped the common
+   mode by about 4.5% for 1 to 2 ns, and the sixth falls on the edge that raises READY. Alone, with
+   each input driven through 200 ohm and 0.5 pF, the comparator moved its input common mode by
+   -3.97%, -2.19% and -5.80% at the reset and by +1.14%, +0.67% and +1.81% at the strobe, at tt,
+   slow and fast.
+
+   Two cures were tried in the comparator-alone deck. A dummy PMOS of the pair's size on each input,
+   with source and drain on CLKB, holds the opposite channel charge, but it switches with the clock
+   edge while the pair's charge follows the tail and the drains over about a nanosecond, and the
+   pair's charge builds up during the evaluation rather than at the strobe. At tt it left -0.97% to
+   +2.18% at the reset and added -5.00% at the strobe, and smaller dummies only traded one edge
+   for the other. The kept cure is a filter at each gate: 10 kOhm of rppd in series and 1 pF of
+   cmim to VSS take the reset's charge onto the local capacitor, which hands it to the input over
+   about 12 ns instead of 1 ns. In the same deck the kick falls to 0.14% at tt and 0.20% at fast.
+   The pair is unchanged, and its offset sigma over 30 samples is 0.99, 1.00 and 1.55 mV at tt,
+   slow and fast. A 50 mV differential step at the input reaches the gates with a time constant
+   of 11 ns at tt, 13 ns at slow and 9 ns at fast, within 0.7% 64 ns after the step at slow, and
+   64 ns is the shortest CALCLK half period (499 MHz).
+
+   In the clocked startup_dc at tt the comparators now add -0.40% at each reset and +0.25% at each
+   strobe, read against the same deck with the clock held low, and the precharge's own kick of
+   -0.3% to +0.7% follows the reset by a few ns. The two together keep the common mode within 0.72%
+   of its final value from the first strobe to READY. In block runs of startup and startup_dc at
+   tt, slow and fast the start-up reads 226.8 to 228.0 ns and the step at READY 0.21 to 0.34%, and
+   startup at ss, 1.08 V, 85 C reads 670.6 ns against 757 ns before (the replica's dip, below).
+
 The full calibration on transistors ran out of time
    The first make fullcal ran the whole receiver from EN through READY and 500 ns beyond with gear
    integration and reltol 1e-4, which the offset bench needs at its operating points. Both samples
@@ -437,9 +468,9 @@ The Rin bypass kicked the common mode
    2.7% at slow for a few ns at every edge, 2.8% at READY, where the row allows 1% (block run of
    commit 0344437). The bypass is gone. The release bench's first cut with it gave 6.3 to 14.1 ns
    and peaks of 10.6 to 13.1 mV on five samples at tt (block run of commit 8cf789a). The same run
-   showed the comparators' kickback at each strobe, about 1% of the common mode for 3 ns at slow.
-   It belongs to the search, so the start-up benches drive PRE and leave the comparators unclocked,
-   as they did before.
+   showed a kick at each strobe that was read as about 1% at slow and left out of the start-up
+   benches. It was the comparators' reset, 3 to 5.5% of the common mode, and the start-up benches
+   now clock the comparators (the comparators' reset kicked the common mode out of its band, above).
 
 The replica misses at ss, 1.08 V and 85 C (open)
    With the precharge in the strobe half periods, the crossed-corner run of 906f215

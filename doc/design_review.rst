@@ -227,6 +227,13 @@ signoff/pending.
        too.
      - unit tests with nan, inf and -inf for each parser
      - met: the unit tests pass
+   * - Kickback
+     - Each comparator reset dipped the output common mode 3 to 5.5%, the last at READY: start-up
+       1331 ns.
+     - serious
+     - 10 kOhm rppd and 1 pF cmim at each comparator gate.
+     - startup, startup_dc, comparators clocked
+     - met: 226.8 to 228.0 ns (block runs)
    * - R5.6
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
