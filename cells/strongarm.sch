@@ -4,112 +4,120 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with NOR latch} -1060 -560 0 0 0.4 0.4 {}
+T {StrongARM comparator with NOR latch} -1160 -560 0 0 0.4 0.4 {}
 T {W 2x nmos:
-equal edges} -905 -370 0 0 0.2 0.2 {}
-T {clock inverter} -905 -50 0 0 0.2 0.2 {}
+equal edges} -1005 -370 0 0 0.2 0.2 {}
+T {clock inverter} -1005 -50 0 0 0.2 0.2 {}
 T {tail W 1u: pair near
 weak inversion at fast,
-high integration gain} 340 -345 0 0 0.2 0.2 {}
+high integration gain} 440 -345 0 0 0.2 0.2 {}
 T {pmos pair:
 works at 0.5 V
-CM at slow} -410 -195 0 1 0.2 0.2 {}
+CM at slow} -510 -195 0 1 0.2 0.2 {}
 T {24 um2 at W/L
 24: offset sigma
 1.5 mV, 18 um2
-gave 1.7 mV} 410 -195 0 0 0.2 0.2 {}
+gave 1.7 mV} 510 -195 0 0 0.2 0.2 {}
 T {latch pmos:
 short for a
 fast
-regeneration} -410 -55 0 1 0.2 0.2 {}
+regeneration} -510 225 0 1 0.2 0.2 {}
 T {latch pmos:
 short for a
 fast
-regeneration} 410 -55 0 0 0.2 0.2 {}
+regeneration} 510 225 0 0 0.2 0.2 {}
 T {latch nmos:
 short for a
 fast
-regeneration} -410 85 0 1 0.2 0.2 {}
+regeneration} -510 365 0 1 0.2 0.2 {}
 T {latch nmos:
 short for a
 fast
-regeneration} 410 85 0 0 0.2 0.2 {}
+regeneration} 510 365 0 0 0.2 0.2 {}
 T {reset to VSS
-while CLK low} -575 165 0 0 0.2 0.2 {}
+while CLK low} -675 445 0 0 0.2 0.2 {}
 T {reset to VSS
-while CLK low} -695 5 0 0 0.2 0.2 {}
+while CLK low} -795 285 0 0 0.2 0.2 {}
 T {reset to VSS
-while CLK low} 490 165 0 0 0.2 0.2 {}
+while CLK low} 590 445 0 0 0.2 0.2 {}
 T {reset to VSS
-while CLK low} 610 5 0 0 0.2 0.2 {}
+while CLK low} 710 285 0 0 0.2 0.2 {}
 T {NOR latch
-series pmos} -710 540 0 0 0.2 0.2 {}
+series pmos} -810 820 0 0 0.2 0.2 {}
 T {NOR latch
-series pmos} -710 650 0 0 0.2 0.2 {}
-T {NOR latch} -785 905 0 0 0.2 0.2 {}
-T {NOR latch} -645 905 0 0 0.2 0.2 {}
+series pmos} -810 930 0 0 0.2 0.2 {}
+T {NOR latch} -885 1185 0 0 0.2 0.2 {}
+T {NOR latch} -745 1185 0 0 0.2 0.2 {}
 T {NOR latch
-series pmos} -350 540 0 0 0.2 0.2 {}
+series pmos} -450 820 0 0 0.2 0.2 {}
 T {NOR latch
-series pmos} -350 650 0 0 0.2 0.2 {}
-T {NOR latch} -425 905 0 0 0.2 0.2 {}
-T {NOR latch} -285 905 0 0 0.2 0.2 {}
+series pmos} -450 930 0 0 0.2 0.2 {}
+T {NOR latch} -525 1185 0 0 0.2 0.2 {}
+T {NOR latch} -385 1185 0 0 0.2 0.2 {}
 T {W 2x nmos:
-equal edges} 430 580 0 0 0.2 0.2 {}
-T {output buffer} 430 740 0 0 0.2 0.2 {}
+equal edges} 530 860 0 0 0.2 0.2 {}
+T {output buffer} 530 1020 0 0 0.2 0.2 {}
 T {wire to the
 calibration
-logic} 555 785 0 0 0.2 0.2 {}
+logic} 655 1065 0 0 0.2 0.2 {}
 T {kickback filter:
 10k and 1 pF take
 the reset's charge} -250 -245 0 0 0.2 0.2 {}
 T {tau 11 to 13 ns, a
 fifth of the shortest
 CALCLK half period} 250 -245 0 1 0.2 0.2 {}
-C {iopin.sym} -1060 -440 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -1060 320 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -60 -90 0 1 {name=p3 lab=INP}
-C {ipin.sym} 60 -90 0 0 {name=p4 lab=INN}
-C {ipin.sym} -1060 -180 0 0 {name=p5 lab=CLK}
-C {opin.sym} 680 680 0 0 {name=p6 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} -940 -260 0 0 {name=MICp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -940 -100 0 0 {name=MICn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_wire.sym} -830 -180 0 0 {name=w1 lab=CLKB}
+T {dummy 20/1 um on
+CLKB behind a like
+filter returns the
+reset's charge} -390 -75 0 0 0.2 0.2 {}
+T {20 um nulls the
+net charge of a
+reset at every
+corner} 390 -75 0 1 0.2 0.2 {}
+C {iopin.sym} -1160 -440 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1160 600 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -60 -40 0 1 {name=p3 lab=INP}
+C {ipin.sym} 60 -40 0 0 {name=p4 lab=INN}
+C {ipin.sym} -1160 -180 0 0 {name=p5 lab=CLK}
+C {opin.sym} 780 960 0 0 {name=p6 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1040 -260 0 0 {name=MICp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1040 -100 0 0 {name=MICn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_wire.sym} -930 -180 0 0 {name=w1 lab=CLKB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=MT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_wire.sym} 60 -250 0 0 {name=w2 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -180 0 1 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -180 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -40 0 1 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -40 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 1 {name=M5 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M6 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_wire.sym} -320 -125 0 1 {name=w3 lab=DP}
-C {lab_wire.sym} 320 -125 0 0 {name=w4 lab=DN}
-C {lab_wire.sym} -320 0 0 1 {name=w5 lab=OP}
-C {lab_wire.sym} 320 0 0 0 {name=w6 lab=ON}
-C {lab_pin.sym} -325 -88 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 325 -88 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -610 120 0 0 {name=MROP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -730 -40 0 0 {name=MRDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 610 120 0 1 {name=MRON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 730 -40 0 1 {name=MRDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 560 0 0 {name=MLQpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 670 0 0 {name=MLQpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 860 0 0 {name=MLQna l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -680 860 0 0 {name=MLQnb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} -860 520 0 0 {name=l9 sig_type=std_logic lab=OP}
-C {lab_wire.sym} -800 615 0 0 {name=w10 lab=MLQM}
-C {sg13g2_pr/sg13_lv_pmos.sym} -460 560 0 0 {name=MLBpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -460 670 0 0 {name=MLBpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 860 0 0 {name=MLBna l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 860 0 0 {name=MLBnb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} -500 520 0 0 {name=l11 sig_type=std_logic lab=ON}
-C {lab_wire.sym} -440 615 0 0 {name=w12 lab=MLBM}
-C {lab_wire.sym} -580 780 0 0 {name=w13 lab=Q}
-C {lab_wire.sym} 0 780 0 0 {name=w14 lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 760 0 0 {name=MOn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/cap_cpara.sym} 540 740 0 0 {name=CWO model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -180 0 1 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=5.46p ps=31.82u pd=31.82u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 240 0 1 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 1 {name=M5 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M6 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_wire.sym} -420 -125 0 1 {name=w3 lab=DP}
+C {lab_wire.sym} 420 -125 0 0 {name=w4 lab=DN}
+C {lab_wire.sym} -420 280 0 1 {name=w5 lab=OP}
+C {lab_wire.sym} 420 280 0 0 {name=w6 lab=ON}
+C {lab_pin.sym} -425 -88 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 425 -88 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -710 400 0 0 {name=MROP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -830 240 0 0 {name=MRDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 710 400 0 1 {name=MRON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 240 0 1 {name=MRDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -920 840 0 0 {name=MLQpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -920 950 0 0 {name=MLQpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -920 1140 0 0 {name=MLQna l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -780 1140 0 0 {name=MLQnb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} -960 800 0 0 {name=l9 sig_type=std_logic lab=OP}
+C {lab_wire.sym} -900 895 0 0 {name=w10 lab=MLQM}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 840 0 0 {name=MLBpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 950 0 0 {name=MLBpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 1140 0 0 {name=MLBna l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 1140 0 0 {name=MLBnb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} -600 800 0 0 {name=l11 sig_type=std_logic lab=ON}
+C {lab_wire.sym} -540 895 0 0 {name=w12 lab=MLBM}
+C {lab_wire.sym} -680 1060 0 0 {name=w13 lab=Q}
+C {lab_wire.sym} 0 1060 0 0 {name=w14 lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 880 0 0 {name=MOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=MOn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/cap_cpara.sym} 640 1020 0 0 {name=CWO model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -140 -150 0 0 {name=RKP w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 140 -150 0 1 {name=RKN w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -240 -150 0 0 {name=CKP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
@@ -118,199 +126,223 @@ C {lab_pin.sym} -240 -100 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 -100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -265 -180 0 0 {name=w17 lab=GP}
 C {lab_wire.sym} 265 -180 0 1 {name=w18 lab=GN}
-N -920 -290 -920 -440 {}
-N -920 -260 -915 -260 {}
-N -915 -260 -915 -300 {}
-N -915 -300 -920 -300 {}
-N -920 -70 -920 320 {}
-N -920 -100 -915 -100 {}
-N -915 -100 -915 -60 {}
-N -915 -60 -920 -60 {}
-N -920 -230 -920 -180 {}
-N -920 -180 -920 -130 {}
-N -960 -260 -980 -260 {}
-N -980 -260 -980 -180 {}
-N -980 -180 -980 -100 {}
-N -980 -100 -960 -100 {}
-N -1060 -180 -980 -180 {}
-N -920 -180 -770 -180 {}
+C {sg13g2_pr/rppd.sym} -140 -10 0 0 {name=RDP w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -10 0 1 {name=RDN w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -340 70 0 0 {name=CDP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 70 0 1 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 60 1 0 {name=MDP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.55p ad=4.55p ps=26.82u pd=26.82u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 60 3 1 {name=MDN l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.55p ad=4.55p ps=26.82u pd=26.82u}
+C {lab_pin.sym} -340 120 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -140 110 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 110 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -110 80 0 1 {name=l23 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} -170 80 0 0 {name=l24 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 110 80 0 0 {name=l25 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 170 80 0 1 {name=l26 sig_type=std_logic lab=CLKB}
+C {lab_wire.sym} -250 40 0 0 {name=w27 lab=GDP}
+C {lab_wire.sym} 250 40 0 1 {name=w28 lab=GDN}
+N -1020 -290 -1020 -440 {}
+N -1020 -260 -1015 -260 {}
+N -1015 -260 -1015 -300 {}
+N -1015 -300 -1020 -300 {}
+N -1020 -70 -1020 600 {}
+N -1020 -100 -1015 -100 {}
+N -1015 -100 -1015 -60 {}
+N -1015 -60 -1020 -60 {}
+N -1020 -230 -1020 -180 {}
+N -1020 -180 -1020 -130 {}
+N -1060 -260 -1080 -260 {}
+N -1080 -260 -1080 -180 {}
+N -1080 -180 -1080 -100 {}
+N -1080 -100 -1060 -100 {}
+N -1160 -180 -1080 -180 {}
+N -1020 -180 -870 -180 {}
 N 0 -350 0 -440 {}
 N 0 -320 5 -320 {}
 N 5 -320 5 -360 {}
 N 5 -360 0 -360 {}
 N 0 -290 0 -250 {}
-N -320 -250 0 -250 {}
-N 0 -250 320 -250 {}
-N -320 -210 -320 -250 {}
-N 320 -210 320 -250 {}
-N -320 -150 -320 -110 {}
-N -320 -110 -320 -70 {}
-N 320 -150 320 -110 {}
-N 320 -110 320 -70 {}
-N -320 -10 -320 10 {}
-N -320 10 -320 50 {}
-N -320 50 -320 70 {}
-N 320 -10 320 30 {}
-N 320 30 320 50 {}
-N 320 50 320 70 {}
-N -280 -40 -70 -40 {}
-N -70 -40 -70 30 {}
-N -70 30 -70 100 {}
-N -70 100 -280 100 {}
-N 280 -40 70 -40 {}
-N 70 -40 70 10 {}
-N 70 10 70 100 {}
-N 70 100 280 100 {}
-N -320 10 70 10 {}
-N 320 30 -70 30 {}
-N -320 130 -320 320 {}
-N -320 100 -325 100 {}
-N -325 100 -325 140 {}
-N -325 140 -320 140 {}
-N 320 130 320 320 {}
-N 320 100 325 100 {}
-N 325 100 325 140 {}
-N 325 140 320 140 {}
-N -320 -180 -325 -180 {}
-N 320 -180 325 -180 {}
-N -325 -180 -325 -440 {}
-N 325 -180 325 -440 {}
-N -320 -40 -325 -40 {}
-N -325 -40 -325 -88 {}
-N 320 -40 325 -40 {}
-N 325 -40 325 -88 {}
-N -320 -110 -710 -110 {}
-N -710 -110 -710 -70 {}
-N 320 -110 710 -110 {}
-N 710 -110 710 -70 {}
-N -320 50 -590 50 {}
-N -590 50 -590 90 {}
-N 320 50 590 50 {}
-N 590 50 590 90 {}
-N -590 150 -590 320 {}
-N -590 120 -585 120 {}
-N -585 120 -585 160 {}
-N -585 160 -590 160 {}
-N -710 -10 -710 320 {}
-N -710 -40 -705 -40 {}
-N -705 -40 -705 0 {}
-N -705 0 -710 0 {}
-N 590 150 590 320 {}
-N 590 120 585 120 {}
-N 585 120 585 160 {}
-N 585 160 590 160 {}
-N 710 -10 710 320 {}
-N 710 -40 705 -40 {}
-N 705 -40 705 0 {}
-N 705 0 710 0 {}
-N -770 -390 -770 -180 {}
-N -770 -180 -770 -40 {}
-N -770 -40 -770 120 {}
-N -770 -40 -750 -40 {}
-N -770 120 -630 120 {}
-N -770 -390 -60 -390 {}
-N -60 -390 770 -390 {}
+N -420 -250 0 -250 {}
+N 0 -250 420 -250 {}
+N -420 -210 -420 -250 {}
+N 420 -210 420 -250 {}
+N -420 -150 -420 -110 {}
+N -420 -110 -420 210 {}
+N 420 -150 420 -110 {}
+N 420 -110 420 210 {}
+N -420 270 -420 290 {}
+N -420 290 -420 330 {}
+N -420 330 -420 350 {}
+N 420 270 420 310 {}
+N 420 310 420 330 {}
+N 420 330 420 350 {}
+N -380 240 -70 240 {}
+N -70 240 -70 310 {}
+N -70 310 -70 380 {}
+N -70 380 -380 380 {}
+N 380 240 70 240 {}
+N 70 240 70 290 {}
+N 70 290 70 380 {}
+N 70 380 380 380 {}
+N -420 290 70 290 {}
+N 420 310 -70 310 {}
+N -420 410 -420 600 {}
+N -420 380 -425 380 {}
+N -425 380 -425 420 {}
+N -425 420 -420 420 {}
+N 420 410 420 600 {}
+N 420 380 425 380 {}
+N 425 380 425 420 {}
+N 425 420 420 420 {}
+N -420 -180 -425 -180 {}
+N 420 -180 425 -180 {}
+N -425 -180 -425 -440 {}
+N 425 -180 425 -440 {}
+N -420 240 -425 240 {}
+N -425 240 -425 -88 {}
+N 420 240 425 240 {}
+N 425 240 425 -88 {}
+N -420 -110 -810 -110 {}
+N -810 -110 -810 210 {}
+N 420 -110 810 -110 {}
+N 810 -110 810 210 {}
+N -420 330 -690 330 {}
+N -690 330 -690 370 {}
+N 420 330 690 330 {}
+N 690 330 690 370 {}
+N -690 430 -690 600 {}
+N -690 400 -685 400 {}
+N -685 400 -685 440 {}
+N -685 440 -690 440 {}
+N -810 270 -810 600 {}
+N -810 240 -805 240 {}
+N -805 240 -805 280 {}
+N -805 280 -810 280 {}
+N 690 430 690 600 {}
+N 690 400 685 400 {}
+N 685 400 685 440 {}
+N 685 440 690 440 {}
+N 810 270 810 600 {}
+N 810 240 805 240 {}
+N 805 240 805 280 {}
+N 805 280 810 280 {}
+N -870 -390 -870 -180 {}
+N -870 -180 -870 240 {}
+N -870 240 -870 400 {}
+N -870 240 -850 240 {}
+N -870 400 -730 400 {}
+N -870 -390 -60 -390 {}
+N -60 -390 870 -390 {}
 N -60 -390 -60 -320 {}
 N -60 -320 -40 -320 {}
-N 770 -390 770 -40 {}
-N 770 -40 770 120 {}
-N 770 -40 750 -40 {}
-N 770 120 630 120 {}
-N -800 530 -800 420 {}
-N -800 560 -795 560 {}
-N -795 560 -795 520 {}
-N -795 520 -800 520 {}
-N -800 590 -800 640 {}
-N -800 670 -795 670 {}
-N -795 670 -795 560 {}
-N -800 700 -800 780 {}
-N -800 780 -800 830 {}
-N -800 780 -660 780 {}
-N -660 780 -660 830 {}
-N -800 890 -800 1000 {}
-N -800 860 -795 860 {}
-N -795 860 -795 900 {}
-N -795 900 -800 900 {}
-N -660 890 -660 1000 {}
-N -660 860 -655 860 {}
-N -655 860 -655 900 {}
-N -655 900 -660 900 {}
-N -840 560 -860 560 {}
-N -860 560 -860 860 {}
-N -860 860 -840 860 {}
-N -860 560 -860 520 {}
-N -840 670 -890 670 {}
-N -890 670 -890 920 {}
-N -890 920 -710 920 {}
-N -710 920 -710 860 {}
-N -710 860 -700 860 {}
-N -440 530 -440 420 {}
-N -440 560 -435 560 {}
-N -435 560 -435 520 {}
-N -435 520 -440 520 {}
-N -440 590 -440 640 {}
-N -440 670 -435 670 {}
-N -435 670 -435 560 {}
-N -440 700 -440 780 {}
-N -440 780 -440 830 {}
-N -440 780 -300 780 {}
-N -300 780 -300 830 {}
-N -440 890 -440 1000 {}
-N -440 860 -435 860 {}
-N -435 860 -435 900 {}
-N -435 900 -440 900 {}
-N -300 890 -300 1000 {}
-N -300 860 -295 860 {}
-N -295 860 -295 900 {}
-N -295 900 -300 900 {}
-N -480 560 -500 560 {}
-N -500 560 -500 860 {}
-N -500 860 -480 860 {}
-N -500 560 -500 520 {}
-N -480 670 -530 670 {}
-N -530 670 -530 920 {}
-N -530 920 -350 920 {}
-N -350 920 -350 860 {}
-N -350 860 -340 860 {}
-N -660 780 -530 780 {}
-N -300 780 -60 780 {}
-N -60 780 -60 470 {}
-N -60 470 -890 470 {}
-N -890 470 -890 670 {}
-N 340 570 340 420 {}
-N 340 600 345 600 {}
-N 345 600 345 560 {}
-N 345 560 340 560 {}
-N 340 790 340 1000 {}
-N 340 760 345 760 {}
-N 345 760 345 800 {}
-N 345 800 340 800 {}
-N 340 630 340 680 {}
-N 340 680 340 730 {}
-N 300 600 280 600 {}
-N 280 600 280 680 {}
-N 280 680 280 760 {}
-N 280 760 300 760 {}
-N -60 780 40 780 {}
-N 40 780 40 680 {}
-N 40 680 280 680 {}
-N 340 680 540 680 {}
-N 540 680 540 710 {}
-N 540 770 540 1000 {}
-N 540 680 680 680 {}
-N -1060 -440 840 -440 {}
-N 840 -440 840 420 {}
-N 840 420 -800 420 {}
-N -1060 320 710 320 {}
-N -1060 320 -1060 1000 {}
-N -1060 1000 540 1000 {}
-N -280 -180 -240 -180 {}
+N 870 -390 870 240 {}
+N 870 240 870 400 {}
+N 870 240 850 240 {}
+N 870 400 730 400 {}
+N -900 810 -900 700 {}
+N -900 840 -895 840 {}
+N -895 840 -895 800 {}
+N -895 800 -900 800 {}
+N -900 870 -900 920 {}
+N -900 950 -895 950 {}
+N -895 950 -895 840 {}
+N -900 980 -900 1060 {}
+N -900 1060 -900 1110 {}
+N -900 1060 -760 1060 {}
+N -760 1060 -760 1110 {}
+N -900 1170 -900 1280 {}
+N -900 1140 -895 1140 {}
+N -895 1140 -895 1180 {}
+N -895 1180 -900 1180 {}
+N -760 1170 -760 1280 {}
+N -760 1140 -755 1140 {}
+N -755 1140 -755 1180 {}
+N -755 1180 -760 1180 {}
+N -940 840 -960 840 {}
+N -960 840 -960 1140 {}
+N -960 1140 -940 1140 {}
+N -960 840 -960 800 {}
+N -940 950 -990 950 {}
+N -990 950 -990 1200 {}
+N -990 1200 -810 1200 {}
+N -810 1200 -810 1140 {}
+N -810 1140 -800 1140 {}
+N -540 810 -540 700 {}
+N -540 840 -535 840 {}
+N -535 840 -535 800 {}
+N -535 800 -540 800 {}
+N -540 870 -540 920 {}
+N -540 950 -535 950 {}
+N -535 950 -535 840 {}
+N -540 980 -540 1060 {}
+N -540 1060 -540 1110 {}
+N -540 1060 -400 1060 {}
+N -400 1060 -400 1110 {}
+N -540 1170 -540 1280 {}
+N -540 1140 -535 1140 {}
+N -535 1140 -535 1180 {}
+N -535 1180 -540 1180 {}
+N -400 1170 -400 1280 {}
+N -400 1140 -395 1140 {}
+N -395 1140 -395 1180 {}
+N -395 1180 -400 1180 {}
+N -580 840 -600 840 {}
+N -600 840 -600 1140 {}
+N -600 1140 -580 1140 {}
+N -600 840 -600 800 {}
+N -580 950 -630 950 {}
+N -630 950 -630 1200 {}
+N -630 1200 -450 1200 {}
+N -450 1200 -450 1140 {}
+N -450 1140 -440 1140 {}
+N -760 1060 -630 1060 {}
+N -400 1060 -60 1060 {}
+N -60 1060 -60 750 {}
+N -60 750 -990 750 {}
+N -990 750 -990 950 {}
+N 440 850 440 700 {}
+N 440 880 445 880 {}
+N 445 880 445 840 {}
+N 445 840 440 840 {}
+N 440 1070 440 1280 {}
+N 440 1040 445 1040 {}
+N 445 1040 445 1080 {}
+N 445 1080 440 1080 {}
+N 440 910 440 960 {}
+N 440 960 440 1010 {}
+N 400 880 380 880 {}
+N 380 880 380 960 {}
+N 380 960 380 1040 {}
+N 380 1040 400 1040 {}
+N -60 1060 40 1060 {}
+N 40 1060 40 960 {}
+N 40 960 380 960 {}
+N 440 960 640 960 {}
+N 640 960 640 990 {}
+N 640 1050 640 1280 {}
+N 640 960 780 960 {}
+N -1160 -440 940 -440 {}
+N 940 -440 940 700 {}
+N 940 700 -900 700 {}
+N -1160 600 810 600 {}
+N -1160 600 -1160 1280 {}
+N -1160 1280 640 1280 {}
+N -380 -180 -240 -180 {}
 N -240 -180 -140 -180 {}
 N -240 -120 -240 -100 {}
-N -140 -120 -140 -90 {}
-N -140 -90 -60 -90 {}
-N 280 -180 240 -180 {}
+N -140 -120 -140 -40 {}
+N -140 -40 -60 -40 {}
+N 380 -180 240 -180 {}
 N 240 -180 140 -180 {}
 N 240 -120 240 -100 {}
-N 140 -120 140 -90 {}
-N 140 -90 60 -90 {}
+N 140 -120 140 -40 {}
+N 140 -40 60 -40 {}
+N -140 20 -140 40 {}
+N -140 40 -340 40 {}
+N -340 100 -340 120 {}
+N -140 80 -140 110 {}
+N 140 20 140 40 {}
+N 140 40 340 40 {}
+N 340 100 340 120 {}
+N 140 80 140 110 {}

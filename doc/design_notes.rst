@@ -265,25 +265,45 @@ The comparators' reset kicked the common mode out of its band
    -3.97%, -2.19% and -5.80% at the reset and by +1.14%, +0.67% and +1.81% at the strobe, at tt,
    slow and fast.
 
-   Two cures were tried in the comparator-alone deck. A dummy PMOS of the pair's size on each input,
-   with source and drain on CLKB, holds the opposite channel charge, but it switches with the clock
-   edge while the pair's charge follows the tail and the drains over about a nanosecond, and the
-   pair's charge builds up during the evaluation rather than at the strobe. At tt it left -0.97% to
-   +2.18% at the reset and added -5.00% at the strobe, and smaller dummies only traded one edge
-   for the other. The kept cure is a filter at each gate: 10 kOhm of rppd in series and 1 pF of
-   cmim to VSS take the reset's charge onto the local capacitor, which hands it to the input over
-   about 12 ns instead of 1 ns. In the same deck the kick falls to 0.14% at tt and 0.20% at fast.
-   The pair is unchanged, and its offset sigma over 30 samples is 0.99, 1.00 and 1.55 mV at tt,
-   slow and fast. A 50 mV differential step at the input reaches the gates with a time constant
-   of 11 ns at tt, 13 ns at slow and 9 ns at fast, within 0.7% 64 ns after the step at slow, and
-   64 ns is the shortest CALCLK half period (499 MHz).
+   Three cures were tried, first in the comparator-alone deck. A dummy PMOS of the pair's size on
+   each gate, with source and drain on CLKB, holds the opposite channel charge, but it switches with
+   the clock edge while the pair's charge follows the tail and the drains over about a nanosecond,
+   and the pair's charge builds up through the evaluation rather than at the strobe. At tt it left
+   -0.97% to +2.18% at the reset and added -5.00% at the strobe, and smaller dummies only traded
+   one edge for the other.
 
-   In the clocked startup_dc at tt the comparators now add -0.40% at each reset and +0.25% at each
-   strobe, read against the same deck with the clock held low, and the precharge's own kick of
-   -0.3% to +0.7% follows the reset by a few ns. The two together keep the common mode within 0.72%
-   of its final value from the first strobe to READY. In block runs of startup and startup_dc at
-   tt, slow and fast the start-up reads 226.8 to 228.0 ns and the step at READY 0.21 to 0.34%, and
-   startup at ss, 1.08 V, 85 C reads 670.6 ns against 757 ns before (the replica's dip, below).
+   The second cure was a filter at each gate: 10 kOhm of rppd in series and 1 pF of cmim to VSS take
+   the reset's charge onto the local capacitor, which hands it to the input over about 12 ns instead
+   of 1 ns. Alone the kick fell to 0.14% at tt and 0.20% at fast, and in the clocked startup_dc at
+   tt the comparators added -0.40% at each reset and +0.25% at each strobe, read against the same
+   deck with the clock held low. The start-up benches met their rows at tt, slow and fast (226.8 to
+   228.0 ns, steps at READY of 0.21 to 0.34%), but the filter only spreads the charge. The last
+   reset, on the READY edge, still draws 58 to 189 fC from the outputs (slow to fast, both inputs),
+   and the output common mode then drifted by about 0.004% every 10 ns after READY at ff, 1.32 V,
+   85 C with slow passives. There startup and startup_dc could not show their final value, and
+   gave no start-up figure (make crossed on commit 9008875, whose record was replaced).
+
+   The kept cure adds the charge back. Each input also drives a dummy PMOS, 20/1 um with source and
+   drain on CLKB, through its own 10 kOhm and 1 pF, so the dummy's charge reaches the input with the
+   same time constant as the pair's and of the opposite sign. A channel like the pair's tracks its
+   charge over the corners. A fixed capacitor from CLKB to each gate was tried too and cancels at
+   one corner only, because the pair's charge runs from 58 fC at slow to 189 fC at fast. At 20 um
+   the net charge of a reset is 4 to 17 fC at the three corners. The dummy
+   sits on the input side of the gate filter, so its own mismatch does not reach the pair's gates:
+   the offset sigma over 30 samples is 0.99, 0.92 and 1.54 mV at tt, slow and fast, against 0.99,
+   1.00 and 1.55 mV with the filter alone. A 50 mV differential step at the input reaches the gates
+   with a time constant of 11 ns at tt, 13 ns at slow and 9 ns at fast, within 0.7% 64 ns after the
+   step at slow, and 64 ns is the shortest CALCLK half period (499 MHz).
+
+   With the comparators clocked, block runs of startup and startup_dc at tt, slow and fast read the
+   start-up at 226.8 to 227.9 ns and the step at READY at 0.34 to 0.37%, and the common mode stays
+   within -0.51% to +0.68% of its final value from the first strobe to READY. The largest swing is
+   the precharge's own kick a few ns after each falling CMPEN edge.
+
+   The comparator decks also showed that the offset depends on the state that the NOR latch holds
+   from the operating point: at slow, 8 of 30 samples read about 1.3 mV apart between two netlists
+   whose operating points settled the latch the other way. In the search the latch holds the
+   previous decision, so the offset at slow moves by about 0.65 mV with it. This was not pursued.
 
 The full calibration on transistors ran out of time
    The first make fullcal ran the whole receiver from EN through READY and 500 ns beyond with gear

@@ -231,9 +231,9 @@ signoff/pending.
      - Each comparator reset dipped the output common mode 3 to 5.5%, the last at READY: start-up
        1331 ns.
      - serious
-     - 10 kOhm rppd and 1 pF cmim at each comparator gate.
+     - 10 kOhm and 1 pF at each gate, and a 20/1 um dummy on CLKB behind a like filter.
      - startup, startup_dc, comparators clocked
-     - met: 226.8 to 228.0 ns (block runs)
+     - met: 226.8 to 227.9 ns (block runs)
    * - R5.6
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
