@@ -61,19 +61,19 @@ T {wire to the
 calibration
 logic} 655 1065 0 0 0.2 0.2 {}
 T {kickback filter:
-10k and 1 pF take
+20k and 0.3 pF take
 the reset's charge} -250 -245 0 0 0.2 0.2 {}
-T {tau 11 to 13 ns, a
-fifth of the shortest
-CALCLK half period} 250 -245 0 1 0.2 0.2 {}
-T {dummy 20/1 um on
+T {tau 6 to 9 ns, 20k
+keeps the load light
+on the buffer} 250 -245 0 1 0.2 0.2 {}
+T {dummy 16/1 um on
 CLKB behind a like
 filter returns the
 reset's charge} -390 -75 0 0 0.2 0.2 {}
-T {20 um nulls the
-net charge of a
-reset at every
-corner} 390 -75 0 1 0.2 0.2 {}
+T {16 um leaves 8 to
+51 fC a reset, at
+most a quarter of
+the pair's} 390 -75 0 1 0.2 0.2 {}
 C {iopin.sym} -1160 -440 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1160 600 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -60 -40 0 1 {name=p3 lab=INP}
@@ -118,20 +118,20 @@ C {lab_wire.sym} 0 1060 0 0 {name=w14 lab=QB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 880 0 0 {name=MOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=MOn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sg13g2_pr/cap_cpara.sym} 640 1020 0 0 {name=CWO model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -140 -150 0 0 {name=RKP w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 140 -150 0 1 {name=RKN w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -240 -150 0 0 {name=CKP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 240 -150 0 1 {name=CKN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -140 -150 0 0 {name=RKP w=0.5u l=38.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -150 0 1 {name=RKN w=0.5u l=38.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -240 -150 0 0 {name=CKP model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -150 0 1 {name=CKN model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} -240 -100 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 -100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -265 -180 0 0 {name=w17 lab=GP}
 C {lab_wire.sym} 265 -180 0 1 {name=w18 lab=GN}
-C {sg13g2_pr/rppd.sym} -140 -10 0 0 {name=RDP w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 140 -10 0 1 {name=RDN w=0.5u l=19.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -340 70 0 0 {name=CDP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 340 70 0 1 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 60 1 0 {name=MDP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.55p ad=4.55p ps=26.82u pd=26.82u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 60 3 1 {name=MDN l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.55p ad=4.55p ps=26.82u pd=26.82u}
+C {sg13g2_pr/rppd.sym} -140 -10 0 0 {name=RDP w=0.5u l=38.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -10 0 1 {name=RDN w=0.5u l=38.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -340 70 0 0 {name=CDP model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 70 0 1 {name=CDN model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 60 1 0 {name=MDP l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64p ad=3.64p ps=21.82u pd=21.82u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 60 3 1 {name=MDN l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64p ad=3.64p ps=21.82u pd=21.82u}
 C {lab_pin.sym} -340 120 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -140 110 0 0 {name=l21 sig_type=std_logic lab=VDD}

@@ -265,7 +265,7 @@ The comparators' reset kicked the common mode out of its band
    -3.97%, -2.19% and -5.80% at the reset and by +1.14%, +0.67% and +1.81% at the strobe, at tt,
    slow and fast.
 
-   Three cures were tried, first in the comparator-alone deck. A dummy PMOS of the pair's size on
+   Four cures were tried, first in the comparator-alone deck. A dummy PMOS of the pair's size on
    each gate, with source and drain on CLKB, holds the opposite channel charge, but it switches with
    the clock edge while the pair's charge follows the tail and the drains over about a nanosecond,
    and the pair's charge builds up through the evaluation rather than at the strobe. At tt it left
@@ -274,31 +274,42 @@ The comparators' reset kicked the common mode out of its band
 
    The second cure was a filter at each gate: 10 kOhm of rppd in series and 1 pF of cmim to VSS take
    the reset's charge onto the local capacitor, which hands it to the input over about 12 ns instead
-   of 1 ns. Alone the kick fell to 0.14% at tt and 0.20% at fast, and in the clocked startup_dc at
-   tt the comparators added -0.40% at each reset and +0.25% at each strobe, read against the same
-   deck with the clock held low. The start-up benches met their rows at tt, slow and fast (226.8 to
-   228.0 ns, steps at READY of 0.21 to 0.34%), but the filter only spreads the charge. The last
-   reset, on the READY edge, still draws 58 to 189 fC from the outputs (slow to fast, both inputs),
-   and the output common mode then drifted by about 0.004% every 10 ns after READY at ff, 1.32 V,
-   85 C with slow passives. There startup and startup_dc could not show their final value, and
-   gave no start-up figure (make crossed on commit 9008875, whose record was replaced).
+   of 1 ns. Alone the kick fell to 0.14% at tt and 0.20% at fast. The start-up benches met their
+   rows at tt, slow and fast (226.8 to 228.0 ns, steps at READY of 0.21 to 0.34%), but the filter
+   only spreads the charge. The last reset, on the READY edge, still draws 58 to 189 fC from the
+   outputs (slow to fast, both inputs), and the output common mode then drifted by about 0.004%
+   every 10 ns after READY at ff, 1.32 V, 85 C with slow passives. There startup and startup_dc
+   could not show their final value (make crossed on commit 9008875, whose record was replaced).
 
-   The kept cure adds the charge back. Each input also drives a dummy PMOS, 20/1 um with source and
-   drain on CLKB, through its own 10 kOhm and 1 pF, so the dummy's charge reaches the input with the
-   same time constant as the pair's and of the opposite sign. A channel like the pair's tracks its
-   charge over the corners. A fixed capacitor from CLKB to each gate was tried too and cancels at
-   one corner only, because the pair's charge runs from 58 fC at slow to 189 fC at fast. At 20 um
-   the net charge of a reset is 4 to 17 fC at the three corners. The dummy
-   sits on the input side of the gate filter, so its own mismatch does not reach the pair's gates:
-   the offset sigma over 30 samples is 0.99, 0.92 and 1.54 mV at tt, slow and fast, against 0.99,
-   1.00 and 1.55 mV with the filter alone. A 50 mV differential step at the input reaches the gates
-   with a time constant of 11 ns at tt, 13 ns at slow and 9 ns at fast, within 0.7% 64 ns after the
-   step at slow, and 64 ns is the shortest CALCLK half period (499 MHz).
+   The third cure added the charge back: each input also drove a 20/1 um dummy PMOS with source and
+   drain on CLKB through its own 10 kOhm and 1 pF, so the dummy's charge reaches the input with the
+   pair's time constant and the opposite sign. The start-up rows were met at every corner, but the
+   two 1 pF branches on each output loaded the buffers. The two-pole fit of the buffer's response,
+   which model915, calibration and noise use, then missed its gain at 4 MHz by -0.20 dB at fast,
+   against the 0.2 dB that it allows (-0.02 dB with the unfiltered comparator), and those three
+   benches stopped at fast in the CI run of commit 1aa5f69.
+
+   The kept cure has 20 kOhm (rppd 0.5/38.8 um) and 0.3 pF (cmim 14.1 um square) on both paths, so
+   the fit misses by -0.09 dB at fast (block run of model915). With the 20 um dummy, startup_dc at
+   slow gave no value: the common mode still moved by -0.204% over the windows after READY, against
+   0.2%. After READY the common mode rings, with the comparators held as well: it rises by about
+   0.3% within 2 ns, passes its final value near 15 ns and rises by 0.03% again near 30 ns, and the
+   three windows from 40 ns read the decay of that last hump as nearly linear. With a 16/1 um dummy
+   the same run reads -0.017%, and the dummy is kept at 16 um. That check's margin rests on the
+   phase of the ringing more than on the comparator: startup at fast reads -0.172%. The dummy's
+   channel tracks the pair's charge over the corners, where a fixed capacitor from CLKB to each
+   gate, also tried, cancels at one corner only: the pair's charge runs from 58 fC at slow to 189 fC
+   at fast. At 16 um the net charge of a reset is 8, 28 and 51 fC at slow, tt and fast, and the kick
+   alone is -0.03 to -0.15% at the reset and -0.11 to -0.30% at the strobe. The dummy sits on the
+   input side of the gate filter, so its own mismatch does not reach the pair's gates: the offset
+   sigma over 30 samples is 1.12, 1.01 and 1.75 mV at tt, slow and fast. A 50 mV differential step
+   at the input reaches the gates with a time constant of 7.5 ns at tt, 8.8 ns at slow and 6.3 ns at
+   fast, a seventh of the shortest CALCLK half period (64 ns at 499 MHz).
 
    With the comparators clocked, block runs of startup and startup_dc at tt, slow and fast read the
-   start-up at 226.8 to 227.9 ns and the step at READY at 0.34 to 0.37%, and the common mode stays
-   within -0.51% to +0.68% of its final value from the first strobe to READY. The largest swing is
-   the precharge's own kick a few ns after each falling CMPEN edge.
+   start-up at 226.8 to 228.0 ns and the step at READY at 0.28 to 0.34%, and from 300 ns to READY
+   the common mode stays within -0.50% to +0.58% of its final value. The largest swing is the
+   precharge's own kick a few ns after each falling CMPEN edge.
 
    The comparator decks also showed that the offset depends on the state that the NOR latch holds
    from the operating point: at slow, 8 of 30 samples read about 1.3 mV apart between two netlists
@@ -512,11 +523,15 @@ The replica misses at ss, 1.08 V and 85 C (open)
    MNP: Y was -0.9 mV at ss and 85 C, +0.8 mV at ss, -40 C with fast passives and +1.9 mV at slow,
    but +6.5 mV at fast, where the step grew to 1.38%. It was not kept, because it misses at a
    locked corner. The next attempt is a replica with its own Rf and a separate drain node, so that
-   its drains sit where the buffer's do; it must still precharge 32 pF within FAST.
+   its drains sit where the buffer's do; it must still precharge 32 pF within FAST. With both
+   comparators clocked and their reset's charge handed back, make crossed on commit 1166ab9 reads
+   the dip at 1.63% at ss, 1.08 V, 85 C and 1.02% at ss, -40 C with fast passives, and the start-up
+   at 645 ns (startup) and 602 ns (startup_dc) there.
 
 VBN sets the start-up time
-   settle_ns is 222 ns at most corners because VBN kicks by more than 1% when FAST opens at 1.5
-   periods. The bias has settled by about 200 ns before that.
+   VBN settles at 222 ns at most corners because it kicks by more than 1% when FAST opens at 1.5
+   periods. The bias has settled by about 200 ns before that. The common mode follows FAST's
+   release at 226 to 228 ns and sets settle_ns.
 
 The noise figure estimate read high
    The frozen-phase .noise run sees a 4 MHz signal gain of about 13 dB with one switch held on,

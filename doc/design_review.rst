@@ -231,9 +231,9 @@ signoff/pending.
      - Each comparator reset dipped the output common mode 3 to 5.5%, the last at READY: start-up
        1331 ns.
      - serious
-     - 10 kOhm and 1 pF at each gate, and a 20/1 um dummy on CLKB behind a like filter.
+     - 20 kOhm and 0.3 pF at each gate, and a 16/1 um dummy on CLKB behind a like filter.
      - startup, startup_dc, comparators clocked
-     - met: 226.8 to 227.9 ns (block runs)
+     - met: 226.8 to 228.0 ns (block runs)
    * - R5.6
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
@@ -258,29 +258,30 @@ Crossed corners
 of the specification's ranges: ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and
 85 C, and ss and ff with the resistor and capacitor corners swapped. It also runs the start-up at
 499 MHz (fLO/64) and at 960 MHz (fLO/128, no settle step), behind 100 pF. It is never part of CI.
-Its last run, on commit 906f215, is runs/crossed.md, misses included.
+Its last run, on commit 1166ab9, is runs/crossed.md, misses included. Its start-up benches clock
+both comparators from PRE, as the receiver does.
 
-With the precharge in the strobe half periods the step at READY is 0.39 to 0.45% wherever it was
-read, so the miss of 1.62% at ss, 1.08 V, 85 C in the run of 9d96447 is gone. The replica's error
-now shows at the first precharge of the search instead. What failed:
+The step at READY is 0.30 to 0.41% wherever it was read. The replica's error shows at the first
+precharge of the search. What failed:
 
-- At ss, 1.08 V, 85 C the first precharge pulls the output common mode down by 1.79% for about
-  80 ns, so startup reads 757 ns (row startup_433, 400 ns). At ss, 1.08 V, -40 C with fast
-  passives it pulls it down by 1.10%, and startup and startup_dc read 604 ns. The replica that
-  precharges the coupling capacitors during FAST lies several mV from SUM at those corners
-  (design notes). Listed, not mended.
-- At ss, 1.08 V, 85 C the common mode of startup_dc, startup_499 and startup_960 still moves by
-  0.21 to 0.37% over the windows after READY, more than the 0.2% that the final value allows, so
-  those runs give no value there.
+- At ss, 1.08 V, 85 C the first precharge pulls the output common mode down by 1.63% for 50 to
+  80 ns, so startup reads 645 ns (row startup_433, 400 ns) and startup_499 675 ns. At ss,
+  1.08 V, -40 C with fast passives it pulls it down by 1.02%, and startup_dc reads 602 ns. The
+  replica that precharges the coupling capacitors during FAST lies several mV from SUM at those
+  corners (design notes). Listed, not mended.
+- At ss, 1.08 V, 85 C the common mode of startup_dc and startup_960 still moves by 0.20 and 0.30%
+  over the windows after READY, more than the 0.2% that the final value allows, so those runs
+  give no value there.
 - The supply current is 6.04 mA at ff, 1.32 V, -40 C. The specification states the row at
   typical alone, where it is met; the crossed configuration applies every row at every corner.
 
 Every other row is met at every crossing: the DAC step (2.82 to 3.98 mV against 2.68 to 4.02 mV),
-the loops (59.3 degrees at least), the comparator's offset sigma (2.13 mV at most), and the
-start-up at 499 and 960 MHz wherever it was final (197 to 205 ns, steps at READY of 0.41 to
-0.45%). Two earlier runs failed elsewhere and were mended: rx960 at ff and -40 C did not settle
-(floating B nodes at the start of the deck), and the step at READY was 1.15% at ff with slow
-passives before the precharge of the coupling capacitors was mended.
+the loops (59.0 degrees at least), the comparator's offset sigma (2.12 mV at most), and the
+start-up wherever it was final (196.6 to 227.3 ns). Earlier runs failed elsewhere and were
+mended: rx960 at ff and -40 C did not settle (floating B nodes at the start of the deck), the step
+at READY was 1.15% at ff with slow passives before the precharge of the coupling capacitors was
+mended, and with the gate filter alone in the comparators startup and startup_dc at ff, 1.32 V,
+85 C with slow passives could not show a final value (design notes).
 
 Run time
 --------
