@@ -524,9 +524,10 @@ The replica misses at ss, 1.08 V and 85 C (open)
    but +6.5 mV at fast, where the step grew to 1.38%. It was not kept, because it misses at a
    locked corner. The next attempt is a replica with its own Rf and a separate drain node, so that
    its drains sit where the buffer's do; it must still precharge 32 pF within FAST. With both
-   comparators clocked and their reset's charge handed back, make crossed on commit 1166ab9 reads
-   the dip at 1.63% at ss, 1.08 V, 85 C and 1.02% at ss, -40 C with fast passives, and the start-up
-   at 645 ns (startup) and 602 ns (startup_dc) there.
+   comparators clocked and the kickback filter of the comparators, make crossed on commit a513924
+   reads the dip at ss, 1.08 V, 85 C at 1.63% (startup), 2.08% (startup_499) and 1.82%
+   (startup_960), and the start-up there at 670, 672 and 557 ns. At ss, -40 C with fast passives
+   the dip is 0.98%, inside the band, and the start-up reads 226.9 ns.
 
 VBN sets the start-up time
    VBN settles at 222 ns at most corners because it kicks by more than 1% when FAST opens at 1.5

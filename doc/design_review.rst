@@ -258,30 +258,27 @@ Crossed corners
 of the specification's ranges: ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and
 85 C, and ss and ff with the resistor and capacitor corners swapped. It also runs the start-up at
 499 MHz (fLO/64) and at 960 MHz (fLO/128, no settle step), behind 100 pF. It is never part of CI.
-Its last run, on commit 1166ab9, is runs/crossed.md, misses included. Its start-up benches clock
+Its last run, on commit a513924, is runs/crossed.md, misses included. Its start-up benches clock
 both comparators from PRE, as the receiver does.
 
-The step at READY is 0.30 to 0.41% wherever it was read. The replica's error shows at the first
+The step at READY is 0.24 to 0.41% at every crossing. The replica's error shows at the first
 precharge of the search. What failed:
 
-- At ss, 1.08 V, 85 C the first precharge pulls the output common mode down by 1.63% for 50 to
-  80 ns, so startup reads 645 ns (row startup_433, 400 ns) and startup_499 675 ns. At ss,
-  1.08 V, -40 C with fast passives it pulls it down by 1.02%, and startup_dc reads 602 ns. The
-  replica that precharges the coupling capacitors during FAST lies several mV from SUM at those
-  corners (design notes). Listed, not mended.
-- At ss, 1.08 V, 85 C the common mode of startup_dc and startup_960 still moves by 0.20 and 0.30%
-  over the windows after READY, more than the 0.2% that the final value allows, so those runs
-  give no value there.
+- At ss, 1.08 V, 85 C the first precharge pulls the output common mode down by 1.63 to 2.08% for
+  about 70 ns, so startup and startup_dc read 670 ns (rows startup_433 and startup_433_dc,
+  400 ns), startup_499 672 ns and startup_960 557 ns. The replica that precharges the coupling
+  capacitors during FAST lies several mV from SUM there (design notes). Listed, not mended.
 - The supply current is 6.04 mA at ff, 1.32 V, -40 C. The specification states the row at
   typical alone, where it is met; the crossed configuration applies every row at every corner.
 
 Every other row is met at every crossing: the DAC step (2.82 to 3.98 mV against 2.68 to 4.02 mV),
-the loops (59.0 degrees at least), the comparator's offset sigma (2.12 mV at most), and the
-start-up wherever it was final (196.6 to 227.3 ns). Earlier runs failed elsewhere and were
-mended: rx960 at ff and -40 C did not settle (floating B nodes at the start of the deck), the step
-at READY was 1.15% at ff with slow passives before the precharge of the coupling capacitors was
-mended, and with the gate filter alone in the comparators startup and startup_dc at ff, 1.32 V,
-85 C with slow passives could not show a final value (design notes).
+the loops (59.1 degrees at least), the comparator's offset sigma (2.22 mV at most), and the
+start-up (196.6 to 227.4 ns, 226.9 ns at ss, -40 C with fast passives, where the dip is 0.98%).
+Earlier runs failed elsewhere and were mended: rx960 at ff and -40 C did not settle (floating B
+nodes at the start of the deck), the step at READY was 1.15% at ff with slow passives before the
+precharge of the coupling capacitors was mended, and with the gate filter alone in the
+comparators startup and startup_dc at ff, 1.32 V, 85 C with slow passives could not show a final
+value (design notes).
 
 Run time
 --------

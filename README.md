@@ -37,9 +37,10 @@ make test took 64 minutes on 8 cores, more than the 45 minutes aimed at, and tha
 signoff/pending (ci_time).
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.5 dB) misses
-the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed on commit 906f215,
-extracted core). There the first precharge of the search moves the common mode by more than 1% at
-ss and 1.08 V, so the start-up time misses 400 ns at two of the five crossings, a listed miss.
+the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed on commit a513924,
+extracted core, comparators clocked). There the first precharge of the search moves the common
+mode by more than 1% at ss, 1.08 V, 85 C, so the start-up time misses 400 ns at one of the five
+crossings (670 ns at 433 MHz), a listed miss.
 
 ## Running it
 

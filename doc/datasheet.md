@@ -93,7 +93,7 @@ while the receiver is off.
 
 The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
 in co-simulation, on the extracted core and a fixed-seed mismatch sample (make fullcal on commit
-1166ab9, whose circuit is that of the results below, runs/fullcal.md). READY rises 1406 ns after
+a513924, whose circuit is that of the results below, runs/fullcal.md). READY rises 1406 ns after
 EN and the first strobe comes at 593 ns. The outputs move when FAST opens, in each strobe's low
 half period while the coupling capacitors are tied to their summing nodes, and when READY starts
 the LO and opens the mute switch. From READY on they stay within 7.2 mV of the mean of the run's
@@ -107,13 +107,13 @@ value, comes from the real-number model with its parameters from block runs on t
 core. At 433 MHz it is 1.47 us at typical and 1.48 us at the slowest corner (CI run of commit
 906f215). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
 501 MHz to about 560 MHz (2.23 us at 501 MHz, 2.06 us at 544 MHz, model at typical, make
-datasheet on commit 1166ab9), because the period there is up to 255.5 ns. The
+datasheet on commit a513924), because the period there is up to 255.5 ns. The
 specification's 2 us holds at 433 MHz, and from about 560 MHz up.
 
 ![Calibration time over the band, model](plot_calibration_time.png)
 
 The plots in this datasheet are drawn by doc/plot_datasheet.py from the runs of `make datasheet`
-on commit 1166ab9 at typical conditions (offset at all three corners), and the calibration
+on commit a513924 at typical conditions (offset at all three corners), and the calibration
 sequence from `make fullcal`.
 
 ## Start-up
@@ -243,16 +243,14 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 - At READY the differential outputs step by up to 18 mV and stay within 8 mV of their final
   values from at most 68.8 ns after it (five fixed-seed samples at typical, codes near both ends
   of the DAC's range on two, extracted core, CI run of 906f215). In the full calibration on
-  transistors (extracted core, make fullcal on commit 1166ab9) they stay within 7.2 mV from READY
+  transistors (extracted core, make fullcal on commit a513924) they stay within 7.2 mV from READY
   on.
-- At the crossings with ss and 1.08 V, the first precharge of the search pulls the output common
-  mode down by 1.63% (85 C) and 1.02% (-40 C with fast passives) for 50 to 80 ns, so the start-up
-  time reads 645 ns (startup) and 675 ns (startup_499) at 85 C and 602 ns (startup_dc) at -40 C
-  against 400 ns. At ss, 1.08 V, 85 C the common mode also still moves after READY in startup_dc
-  and startup_960, which then give no figure. The supply current at ff, 1.32 V, -40 C is 6.04 mA,
-  where the specification states it at typical. The step at READY is at most 0.41% at every
-  crossing read (extracted core, comparators clocked, runs/crossed.md, make crossed on commit
-  1166ab9).
+- At ss, 1.08 V, 85 C, the first precharge of the search pulls the output common mode down by
+  1.6 to 2.1% for about 70 ns, so the start-up time reads 670 ns (startup and startup_dc), 672 ns
+  (startup_499) and 557 ns (startup_960) against 400 ns. The supply current at ff, 1.32 V, -40 C
+  is 6.04 mA, where the specification states it at typical. Every other crossing meets the
+  start-up rows, and the step at READY is at most 0.41% at every crossing (extracted core,
+  comparators clocked, runs/crossed.md, make crossed on commit a513924).
 - The out-of-band IIP3 estimate depends on the simulator's time step: -3.8 dBm with the bench's
   20 ps maximum step and -9.2 dBm with 50 ps, at typical on the extracted core (block runs, design
   notes). A finer step was not run.
