@@ -302,14 +302,21 @@ The comparators' reset kicked the common mode out of its band
    at fast. At 16 um the net charge of a reset is 8, 28 and 51 fC at slow, tt and fast, and the kick
    alone is -0.03 to -0.15% at the reset and -0.11 to -0.30% at the strobe. The dummy sits on the
    input side of the gate filter, so its own mismatch does not reach the pair's gates: the offset
-   sigma over 30 samples is 1.12, 1.01 and 1.75 mV at tt, slow and fast. A 50 mV differential step
-   at the input reaches the gates with a time constant of 7.5 ns at tt, 8.8 ns at slow and 6.3 ns at
-   fast, a seventh of the shortest CALCLK half period (64 ns at 499 MHz).
+   sigma over 30 samples is 1.12, 1.01 and 1.75 mV at tt, slow and fast, against 0.96 to 1.56 mV
+   without the filter (CI run of 906f215). The likely cause, not run apart, is the smaller gate
+   capacitor, which lets the pair's own charge at the strobe move its gates further, so that the
+   mismatch of that kick adds to the offset. It shows in the residual offset: the CI run of ea62499
+   reads at most 5.28 mV on transistors (fast sample 10, whose Q comparator offset is 3.59 mV,
+   against 2.88 mV and a residual of 1.77 mV on the same sample in the CI run of 1aa5f69, one LSB of
+   3.5 mV apart), against the row's 8 mV. A 50 mV differential step at the input reaches the gates
+   with a time constant of 7.5 ns at tt, 8.8 ns at slow and 6.3 ns at fast, a seventh of the
+   shortest CALCLK half period (64 ns at 499 MHz).
 
-   With the comparators clocked, block runs of startup and startup_dc at tt, slow and fast read the
-   start-up at 226.8 to 228.0 ns and the step at READY at 0.28 to 0.34%, and from 300 ns to READY
-   the common mode stays within -0.50% to +0.58% of its final value. The largest swing is the
-   precharge's own kick a few ns after each falling CMPEN edge.
+   With the comparators clocked, block runs of startup and startup_dc at tt, slow and fast, and the
+   CI run of ea62499, read the start-up at 226.8 to 228.0 ns and the step at READY at 0.28 to 0.34%,
+   and in the block runs from 300 ns to READY the common mode stays within -0.50% to +0.58% of its
+   final value. The largest swing is the precharge's own kick a few ns after each falling CMPEN
+   edge.
 
    The comparator decks also showed that the offset depends on the state that the NOR latch holds
    from the operating point: at slow, 8 of 30 samples read about 1.3 mV apart between two netlists
@@ -574,9 +581,10 @@ The benches spent their time on steps that no figure needs
    Two runs were tried and not kept. A clock with tanh edges in place of the trapezoidal one had
    29% fewer points but only 10% less time, and it moved the I/Q balance by 0.6 dB. A run with KLU
    took 5% less time.
-   The benches of the CI run of 906f215 still add up to 428 CPU-minutes, and make test took 64
-   minutes, so eight cores cannot bring CI to 45 minutes with every bench and corner kept (Run
-   time in the design review).
+   The benches of the CI run of ea62499 add up to 329 CPU-minutes, about 41 minutes on eight cores
+   with no idle core, and make test took 47 minutes, so CI still misses the 45 minutes aimed at with
+   every bench and corner kept (Run time in the design review). The CI run of 906f215 read 428
+   CPU-minutes and 64 minutes with two make fullcal runs beside it for its last 37 minutes.
 
 The flow failed under make test's parallel jobs
    When make test started running the unit tests and both configurations side by side (make -j 3),

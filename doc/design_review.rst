@@ -48,8 +48,8 @@ signoff/pending.
      - serious
      - FAST closes an NMOS clamp from RFIN to VSS while the LO runs.
      - startup (behind 100 pF) and startup_dc (DC-coupled)
-     - met at tt, slow and fast, behind 100 pF and DC-coupled: 228 ns at most in the CI run of
-       commit bd8c378; see R3.5
+     - met at tt, slow and fast, behind 100 pF and DC-coupled, comparators clocked: 228.0 ns at
+       most in the CI run of commit ea62499; see R3.5
    * - DR5
      - A -30 dBm in-band tone leaves 4.4 mV at the output through the mute switch, so the residual
        reaches 10.4 mV.
@@ -89,8 +89,8 @@ signoff/pending.
      - serious
      - Benches start near steady state and record at most one 500 ns window.
      - minutes of each bench in the CI run (Run time, below)
-     - missed: 428 bench minutes against 400 planned and 64 minutes of CI against the 30 minute
-       aim (CI run of 906f215, table below, and R5.6)
+     - met for the bench minutes, missed for the CI time: 329 bench minutes against 400 planned,
+       and 47 minutes of CI against the 30 minute aim (CI run of ea62499, table below, and R5.6)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
@@ -178,10 +178,10 @@ signoff/pending.
        to the final value after READY, which the run shows to be final.
      - unit tests; the start-up benches prove their final value in their own runs
      - the unit tests pass; the step at READY exceeded the 1% band at slow and fast until the
-       coupling capacitors' precharge was mended (design notes); CI run of bd8c378 at tt, slow
-       and fast: settle_ns 228 ns at most and the step at READY 0.47% at most, with the source
-       behind 100 pF and DC-coupled; 1.62% at the crossing ss, 1.08 V, 85 C (listed, Crossed
-       corners)
+       coupling capacitors' precharge was mended (design notes); CI run of ea62499 at tt, slow
+       and fast, comparators clocked: settle_ns 228.0 ns at most and the step at READY 0.34% at
+       most, with the source behind 100 pF and DC-coupled; 0.41% at most at the crossings
+       (Crossed corners)
    * - R3.6
      - With DIVSEL high READY came 9.5 periods after EN, 2.43 us at 501 MHz.
      - minor
@@ -207,10 +207,10 @@ signoff/pending.
        own summing node at the code searched.
      - release, 5 fixed-seed samples at tt, the first two with codes near both ends of the range,
        capacitors precharged at mid-scale (row release_step); loops with PRE high
-     - met in the CI run of commit 906f215: the five samples settle within 8 mV in 0 to 68.8 ns
-       after READY, with peaks of 6.5 to 18.0 mV (68.8 ns and 18.0 mV on the sample with codes 59
-       and 4); loops with PRE high reads 68.0 to 69.1 degrees on the common-mode loop; startup
-       228.1 ns at slow with steps at READY of 0.40 to 0.42%. The design notes give the run with
+     - met in the CI run of commit ea62499: the five samples settle within 8 mV in 0 to 68.9 ns
+       after READY, with peaks of 6.3 to 20.0 mV (68.9 ns and 20.0 mV on the sample with codes 59
+       and 4); loops with PRE high reads 67.4 to 68.7 degrees on the common-mode loop; startup
+       228.0 ns at slow with steps at READY of 0.28 to 0.34%, comparators clocked. The design notes give the run with
        PRE held low, and runs/fullcal.md the full calibration.
    * - R4.3
      - core960 loaded the B nodes with a mute switch that no longer exists.
@@ -228,12 +228,11 @@ signoff/pending.
      - unit tests with nan, inf and -inf for each parser
      - met: the unit tests pass
    * - Kickback
-     - Each comparator reset dipped the output common mode 3 to 5.5%, the last at READY: start-up
-       1331 ns.
+     - Comparator resets dipped the common mode 3 to 5.5%, the last at READY.
      - serious
-     - 20 kOhm and 0.3 pF at each gate, and a 16/1 um dummy on CLKB behind a like filter.
-     - startup, startup_dc, comparators clocked
-     - met: 226.8 to 228.0 ns (block runs)
+     - 20 kOhm, 0.3 pF gate filters; 16/1 um dummy behind a like filter.
+     - startup, startup_dc, clocked
+     - met, CI of ea62499: 228.0 ns, step 0.34%
    * - R5.6
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
@@ -246,8 +245,8 @@ signoff/pending.
        before the short project benches, and make test runs the unit tests and both
        configurations side by side.
      - minutes of each bench in the CI run (Run time, below)
-     - open: CI of commit 906f215 took 64 minutes on 8 cores against the 45 minute aim, with
-       chip's longest run 16.6 minutes, startup 17.7 and startup_dc 17.1. This is the second
+     - open: CI of commit ea62499 took 47 minutes on 8 cores against the 45 minute aim, with
+       chip's longest run 13.2 minutes, startup 13.7 and startup_dc 13.3. This is the second
        attempt at the aim. The first, on commit ead3396, cut chip and paused the start-up clock,
        and the landing's CI of 072a260 still took 89 minutes.
 
@@ -283,12 +282,11 @@ value (design notes).
 Run time
 --------
 
-The CI run of commit 906f215 on 2026-12-21 took 64 minutes on 8 cores (make test, 3862 s, on a
-clean clone with an empty home folder). make test runs the unit tests (354 s), the drawn core's
-configuration (spec 364 s) and the receiver's configuration side by side. The receiver's rows took
-3229 s and its three planted faults 607 s after them. For the last 37 minutes two make fullcal
-runs shared the machine at the lowest scheduling priority, so they took only cycles that CI left
-idle. The minutes of each bench come from that run's folder (`python3 -m vitra.run_times
+The CI run of commit ea62499 on 2026-12-22 took 47 minutes on 8 cores (make test, 2844 s, on a
+clean clone with an empty home folder, with no other simulation on the machine). make test runs
+the unit tests (234 s), the drawn core's configuration (spec 236 s) and the receiver's
+configuration side by side. The receiver's rows took 2488 s and its three planted faults 342 s
+after them. The minutes of each bench come from that run's folder (`python3 -m vitra.run_times
 build/signoff/vitra`, which reads the time stamps of each run's command and log). The rx433 runs
 include its five mismatch samples, offset counts each of its 20 samples at each of three corners
 as a run, and runs of a planted fault are counted apart. The plan is the one made before the cuts.
@@ -303,38 +301,38 @@ as a run, and runs of a planted fault are counted apart. The plan is the one mad
      - Planned, min
    * - calibration
      - 3
-     - 4.8
-     - 14.0
+     - 4.0
+     - 11.0
      - 6
    * - calibration, fault cal_div_taps_swapped
      - 3
-     - 5.2
-     - 15.1
+     - 2.9
+     - 8.6
      - not planned
    * - chip
      - 3
-     - 16.6
-     - 43.4
+     - 13.2
+     - 36.7
      - 60
    * - comparator
      - 90
      - 0.1
-     - 8.5
+     - 8.2
      - 9
    * - dacstep
      - 3
-     - 0.9
-     - 2.4
+     - 0.7
+     - 2.0
      - 5
    * - flow
      - 1
-     - 2.7
-     - 2.7
+     - 2.2
+     - 2.2
      - 10
    * - iip3
      - 1
-     - 18.4
-     - 18.4
+     - 13.7
+     - 13.7
      - 12
    * - logic
      - 1
@@ -349,62 +347,62 @@ as a run, and runs of a planted fault are counted apart. The plan is the one mad
    * - loops
      - 3
      - 2.4
-     - 6.7
+     - 6.5
      - 4
    * - loops, fault buffer_cmfb_uncompensated
      - 3
-     - 2.9
-     - 8.4
+     - 1.5
+     - 4.4
      - not planned
    * - model915
      - 3
-     - 12.1
-     - 30.7
+     - 8.8
+     - 22.6
      - 30
    * - noise
      - 3
-     - 2.5
-     - 6.6
+     - 1.9
+     - 5.3
      - 1
    * - offset
      - 60
      - 0.8
-     - 33.7
+     - 32.9
      - 60
    * - release
      - 5
-     - 7.6
-     - 36.2
+     - 5.9
+     - 28.0
      - 40
    * - rx433
      - 8
-     - 10.6
-     - 63.6
+     - 6.8
+     - 43.7
      - 48
    * - rx960
      - 3
-     - 14.2
-     - 39.9
+     - 9.7
+     - 27.1
      - 23
    * - startup
      - 3
-     - 17.7
-     - 49.7
+     - 13.7
+     - 39.0
      - 45
    * - startup_dc
      - 3
-     - 17.1
-     - 48.0
+     - 13.3
+     - 36.8
      - 45
    * - all
      - 200
      -
-     - 428.1
+     - 328.8
      - 400
 
-chip (16.6 minutes), startup (17.7) and startup_dc (17.1) each stay within 20 minutes with eight
-runs at once. The benches add up to 428 CPU-minutes, about 54 minutes on 8 cores with no idle
-core, so the 45 minute aim cannot be met by ordering alone. The runs in CI each took about 1.4
-times as long as the same decks in block runs with fewer runs beside them (rx433 at tt: 8.4
-minutes against 6.1). Most of a run's time is the evaluation of 330 to 460 transistor models at about four Newton
-iterations a time point, and the 2fLO clock's edges set most of the points while the LO runs.
+chip (13.2 minutes), startup (13.7) and startup_dc (13.3) each stay within 15 minutes with eight
+runs at once. The benches add up to 329 CPU-minutes, about 41 minutes on 8 cores with no idle
+core. The CI run of 906f215 read 428 CPU-minutes for the same benches, none of which was cut
+since, but two make fullcal runs shared the machine for its last 37 minutes. Most of a run's time
+is the evaluation of 330 to 460 transistor models at about four Newton iterations a time point,
+and the 2fLO clock's edges set most of the points while the LO runs.

@@ -105,7 +105,7 @@ last 50 ns on both samples, read from the same record. The record's residual, av
 The calibration time, from EN until both codes are final and the gain is within 1 dB of its settled
 value, comes from the real-number model with its parameters from block runs on the extracted
 core. At 433 MHz it is 1.47 us at typical and 1.48 us at the slowest corner (CI run of commit
-906f215). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
+ea62499). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
 501 MHz to about 560 MHz (2.23 us at 501 MHz, 2.06 us at 544 MHz, model at typical, make
 datasheet on commit a513924), because the period there is up to 255.5 ns. The
 specification's 2 us holds at 433 MHz, and from about 560 MHz up.
@@ -119,61 +119,68 @@ sequence from `make fullcal`.
 ## Start-up
 
 From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
-the slowest corner, with the source behind 100 pF or DC-coupled. The LO runs until the search holds
-it, and READY restarts it with a step of at most 0.42% of the final common mode. Both figures are
-on the extracted core in the CI run of commit 906f215. The plot shows VBN,
-the DAC reference and both common modes at typical with the source behind 100 pF (bench startup).
-The I and Q common modes lie on top of each other.
+the slowest corner, with the source behind 100 pF or DC-coupled and both comparators clocked by
+CMPEN as in the receiver. Each comparator takes its inputs through 20 kOhm and 0.3 pF at each
+gate, and a dummy device behind a like filter hands back the charge that the comparator's reset
+draws, so from 300 ns to READY the common mode stays within -0.50% to +0.58% of its final value
+through every reset and strobe of the search (block runs of commit a513924 at tt, slow and fast).
+The LO runs until the search holds it, and READY restarts it. The largest step of the bias and
+the common mode at READY is 0.34% of its final value: READY starts the LO and opens the mute
+switch, and the comparators' last reset falls on the same edge. Both figures are on the extracted
+core in the CI run of commit ea62499. The plot shows VBN, the DAC reference and both common modes
+at typical with the source behind 100 pF and the comparators clocked (bench startup). The I and Q
+common modes lie on top of each other.
 
 ![Start-up from EN, typical](plot_startup.png)
 
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
-906f215 on 2026-12-21 (`signoff run signoff/rx_core.toml` and `signoff run signoff/vitra.toml`
-side by side with the unit tests; make test took 64 minutes on 8 cores). The table is that run's
+ea62499 on 2026-12-22 (`signoff run signoff/rx_core.toml` and `signoff run signoff/vitra.toml`
+side by side with the unit tests; make test took 47 minutes on 8 cores). The table is that run's
 spec/table.md with a column for the source of each figure. "Extracted core" means the
 transistors of every leaf cell, with the 4-path core as its extracted netlist and the other cells as
 schematics with estimated wire loads. The model rows take their parameters from block runs on the
 same transistors at the same corner. Worst is the worst corner, the worst of 20 (offset) or 5 (gain with
 mismatch, step at READY) fixed-seed samples, or the sigma of 30. The logic rows run once, and signoff lists them under tt. The drawn core also
 passes DRC and LVS and meets its own S11 row at 960 MHz (signoff/rx_core.toml). Both
-configurations ended SIGNOFF PASS.
+configurations ended SIGNOFF PASS. The start-up benches clock both comparators from the PRE
+source, as the receiver clocks them from CMPEN, so their rows read every reset and strobe.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.13 | dB | slow | 32.13 | 32.919 | extracted core | met |
-| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 30.073 | dB | slow | 30.073 | 31.204 | extracted core | met |
-| S11 at 433 MHz | at most -6 | -11.456 | dB | slow | -16.386 | -11.456 | extracted core | met |
-| S11 at 960 MHz | at most -6 | -7.7536 | dB | slow | -13.878 | -7.7536 | extracted core | met |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.142 | dB | fast | 20.142 | 25.167 | extracted core | met |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 18.944 | dB | fast | 18.944 | 24.166 | extracted core | met |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 228.05 | ns | slow | 226.78 | 228.05 | extracted core | met |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.078 | dB | slow | 32.078 | 32.917 | extracted core | met |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 29.988 | dB | slow | 29.988 | 31.172 | extracted core | met |
+| S11 at 433 MHz | at most -6 | -11.446 | dB | slow | -16.486 | -11.446 | extracted core | met |
+| S11 at 960 MHz | at most -6 | -7.7523 | dB | slow | -13.883 | -7.7523 | extracted core | met |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.467 | dB | fast | 20.467 | 25.444 | extracted core | met |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 19.276 | dB | fast | 19.276 | 24.415 | extracted core | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 227.98 | ns | slow | 226.76 | 227.98 | extracted core | met |
 | Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 4.8981 | mA | tt | 4.8981 | 4.8981 | extracted core | met |
-| StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.5644 | mV | fast, sigma of 30 samples | 0.96013 | 1.5644 | schematic (comparator alone) | met |
-| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.11 | dB | tt | 31.11 | 31.11 | extracted core | met |
-| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 30.358 | dB | slow | 30.358 | 31.483 | extracted core | met |
-| Phase margin of the Gm inverter's feedback loop | at least 45 | 60.37 | deg | fast | 60.37 | 60.92 | extracted core | met |
+| StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.7465 | mV | fast, sigma of 30 samples | 1.0145 | 1.7465 | schematic (comparator alone) | met |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.071 | dB | tt | 31.071 | 31.071 | extracted core | met |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 30.279 | dB | slow | 30.279 | 31.45 | extracted core | met |
+| Phase margin of the Gm inverter's feedback loop | at least 45 | 60.25 | deg | fast | 60.25 | 60.83 | extracted core | met |
 | Phase margin of the baseband buffer's differential loop | at least 45 | 70.9 | deg | tt | 70.9 | 70.9 | extracted core | met |
-| Phase margin of the baseband buffer's common-mode loop | at least 45 | 67.96 | deg | slow | 67.96 | 69.02 | extracted core | met |
-| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 | 3.6988 | mV | fast sample 8 | 0.2624 | 3.6988 | model, with DAC steps and comparator offsets from the extracted core | met |
-| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 | 1476.3 | ns | slow | 1456.3 | 1476.3 | model, with block runs on the extracted core | met |
-| Model gain against transistors at fLO 915 MHz | at most 1 | 0.3685 | dB | fast | 0.0075 | 0.3685 | model against the extracted core | met |
+| Phase margin of the baseband buffer's common-mode loop | at least 45 | 67.4 | deg | slow | 67.4 | 68.72 | extracted core | met |
+| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 | 5.2947 | mV | fast sample 10 | 0.2624 | 5.2947 | model, with DAC steps and comparator offsets from the extracted core | met |
+| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 | 1476.5 | ns | slow | 1456.5 | 1476.5 | model, with block runs on the extracted core | met |
+| Model gain against transistors at fLO 915 MHz | at most 1 | 0.2581 | dB | fast | 0.0447 | 0.2581 | model against the extracted core | met |
 | Self-checking bench around the model and reset test with no unknown output | at most 0 | 0 |  | tt | 0 | 0 | RTL in Icarus | met |
 | Worst setup slack of the routed calibration logic, slow and fast corners | at least 0 | 1.301 | ns | tt | 1.301 | 1.301 | routed logic (OpenROAD) | met |
 | Worst hold slack of the routed calibration logic, slow and fast corners | at least 0 | 0.0909 | ns | tt | 0.0909 | 0.0909 | routed logic (OpenROAD) | met |
 | Routing violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | routed logic (OpenROAD) | met |
-| DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 13.48 | dB | tt | 13.06 | 13.48 | estimate: frozen .noise on the extracted core, model gain | missed (stretch) |
-| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -3.8 | dBm | tt | -3.8 | -3.8 | extracted core | met (stretch) |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 228.12 | ns | slow | 226.84 | 228.12 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.392 | % | tt | 0.3772 | 0.392 | extracted core | met |
-| Time from READY until each channel's differential output stays within 8 mV of its final value, coupling capacitors precharged at mid-scale, fLO 433 MHz | at most 200 | 68.76 | ns | tt sample 2 | 0 | 68.76 | extracted core | met |
-| Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.694 | dB | tt sample 2 | 32.694 | 33.045 | extracted core | met |
-| DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99231 |  | fast | 0.99231 | 1.0063 | extracted core | met |
+| DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 13.55 | dB | tt | 13.1 | 13.55 | estimate: frozen .noise on the extracted core, model gain | missed (stretch) |
+| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -4.01 | dBm | tt | -4.01 | -4.01 | extracted core | met (stretch) |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 228.04 | ns | slow | 226.82 | 228.04 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.3391 | % | fast | 0.2767 | 0.3391 | extracted core | met |
+| Time from READY until each channel's differential output stays within 8 mV of its final value, coupling capacitors precharged at mid-scale, fLO 433 MHz | at most 200 | 68.89 | ns | tt sample 2 | 0 | 68.89 | extracted core | met |
+| Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.647 | dB | tt sample 2 | 32.647 | 32.978 | extracted core | met |
+| DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99268 |  | fast | 0.99268 | 1.0069 | extracted core | met |
 | Settled DAC step with the mute switch open over the step with it closed, LO held | at least 0.95, at most 1.05 | 0.99974 |  | fast | 0.99974 | 0.99999 | extracted core | met |
 | Settled DAC step at the buffer output, mute switch open, LO held, within 0.8 to 1.2 of 3.35 mV | at least 2.68, at most 4.02 | 3.1059 | mV | slow | 3.1059 | 3.4127 | extracted core | met |
-| Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 3.6988 | mV | fast sample 8 | 0.2624 | 3.6988 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.4181 | % | fast | 0.4017 | 0.4181 | extracted core | met |
+| Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 5.2843 | mV | fast sample 10 | 0.2624 | 5.2843 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.3398 | % | fast | 0.2847 | 0.3398 | extracted core | met |
 
 The model's gain against the RF offset is plotted with the transistor points of the rx433 and
 model915 benches. The S11 plot shows the model's input match around 433 and 915 MHz and the
@@ -240,9 +247,9 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 
 - The noise figure estimate misses the specification's stretch goal of 8 dB.
 - The calibration time exceeds 2 us from 501 to about 560 MHz (above).
-- At READY the differential outputs step by up to 18 mV and stay within 8 mV of their final
-  values from at most 68.8 ns after it (five fixed-seed samples at typical, codes near both ends
-  of the DAC's range on two, extracted core, CI run of 906f215). In the full calibration on
+- At READY the differential outputs step by up to 20 mV and stay within 8 mV of their final
+  values from at most 68.9 ns after it (five fixed-seed samples at typical, codes near both ends
+  of the DAC's range on two, extracted core, CI run of ea62499). In the full calibration on
   transistors (extracted core, make fullcal on commit a513924) they stay within 7.2 mV from READY
   on.
 - At ss, 1.08 V, 85 C, the first precharge of the search pulls the output common mode down by
@@ -253,4 +260,4 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
   comparators clocked, runs/crossed.md, make crossed on commit a513924).
 - The out-of-band IIP3 estimate depends on the simulator's time step: -3.8 dBm with the bench's
   20 ps maximum step and -9.2 dBm with 50 ps, at typical on the extracted core (block runs, design
-  notes). A finer step was not run.
+  notes), and -4.0 dBm with 20 ps in the CI run of ea62499. A finer step was not run.
