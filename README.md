@@ -38,11 +38,12 @@ and the step at READY is 0.34% at most. Both configurations ended SIGNOFF PASS. 
 47 minutes on 8 cores, more than the 45 minutes aimed at, and that stands open in
 signoff/pending (ci_time).
 
-The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.6 dB) misses
-the 8 dB goal. Runs at crossed corners are in runs/crossed.md (make crossed on commit a513924,
-extracted core, comparators clocked). There the first precharge of the search moves the common
-mode by more than 1% at ss, 1.08 V, 85 C, so the start-up time misses 400 ns at one of the five
-crossings (670 ns at 433 MHz), a listed miss.
+The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.6 dB, frozen
+.noise on the extracted core with the model's gain, CI run of ea62499) misses the 8 dB goal. Runs at
+crossed corners are in runs/crossed.md (make crossed on commit a513924, extracted core, comparators
+clocked). There the first precharge of the search moves the common mode by more than 1% at ss, 1.08
+V, 85 C, so the start-up time misses 400 ns at one of the five crossings (670 ns at 433 MHz), a
+listed miss.
 
 ## Running it
 

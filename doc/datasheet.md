@@ -120,16 +120,16 @@ sequence from `make fullcal`.
 
 From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
 the slowest corner, with the source behind 100 pF or DC-coupled and both comparators clocked by
-CMPEN as in the receiver. Each comparator takes its inputs through 20 kOhm and 0.3 pF at each
-gate, and a dummy device behind a like filter hands back the charge that the comparator's reset
-draws, so from 300 ns to READY the common mode stays within -0.50% to +0.58% of its final value
-through every reset and strobe of the search (block runs of commit a513924 at tt, slow and fast).
-The LO runs until the search holds it, and READY restarts it. The largest step of the bias and
-the common mode at READY is 0.34% of its final value: READY starts the LO and opens the mute
-switch, and the comparators' last reset falls on the same edge. Both figures are on the extracted
-core in the CI run of commit ea62499. The plot shows VBN, the DAC reference and both common modes
-at typical with the source behind 100 pF and the comparators clocked (bench startup). The I and Q
-common modes lie on top of each other.
+CMPEN as in the receiver. Each comparator takes its inputs through 20 kOhm and 0.3 pF at each gate,
+and a dummy device behind a like filter hands back the charge that the comparator's reset draws, so
+from 300 ns to READY the common mode stays within -0.50% to +0.58% of its final value through every
+reset and strobe of the search (block runs of commit a513924 at tt, slow and fast, extracted core).
+The LO runs until the search holds it, and READY restarts it. The largest step of the bias and the
+common mode at READY is 0.34% of its final value: READY starts the LO and opens the mute switch, and
+the comparators' last reset falls on the same edge. Both figures are on the extracted core in the CI
+run of commit ea62499. The plot shows VBN, the DAC reference and both common modes at typical with
+the source behind 100 pF and the comparators clocked (bench startup). The I and Q common modes lie
+on top of each other.
 
 ![Start-up from EN, typical](plot_startup.png)
 
