@@ -7,8 +7,9 @@ Vitra start-up from enable, source behind 100 pF, fLO 433 MHz
 .control
 set num_threads=1
 save on mute xfront.vbn xfront.xbias.vr bbip bbin bbqp bbqn
-* Stop about 105 ns after READY: 40 ns for its step to settle, then three 20 ns windows
-tran 100p 1520n
+* Stop about 195 ns after READY: 40 ns for its step to settle, then three 50 ns windows, long
+* enough to average the LO ripple out of the final value's extrapolation
+tran 100p 1610n
 wrdata startup.txt v(on) v(mute) v(xfront.vbn) v(xfront.xbias.vr) (v(bbip)+v(bbin))/2 (v(bbqp)+v(bbqn))/2
 .endc
 .end

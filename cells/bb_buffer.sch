@@ -755,8 +755,8 @@ N 760 3960 760 4220 {}
 N -900 3600 490 3600 {}
 N -900 3560 525 3560 {}
 N -900 4220 760 4220 {}
-N -980 1720 420 1720 {}
-N -980 2200 420 2200 {}
+N -980 1720 1000 1720 {}
+N -980 2200 1000 2200 {}
 C {lab_pin.sym} -980 1720 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -980 2200 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {PRE delay and series-switch gate} -980 1660 0 0 0.2 0.2 {}
@@ -851,16 +851,14 @@ N 125 1810 120 1810 {}
 N -80 1880 -80 1920 {}
 N 120 1880 120 1920 {}
 N -80 1920 120 1920 {}
-N 120 1920 180 1920 {}
+N 120 1920 320 1920 {}
 N -80 1920 -80 1960 {}
 N -80 2020 -80 2050 {}
-N -80 2110 -80 2200 {}
-N -80 2080 -75 2080 {}
-N -75 2080 -75 2130 {}
-N -75 2130 -80 2130 {}
+N -80 2110 -80 2140 {}
+N -80 2080 -65 2080 {}
 N -80 1990 -65 1990 {}
 N -65 1990 -65 2160 {}
-N -65 2160 -80 2160 {}
+N -65 2160 -65 2200 {}
 N -120 1850 -140 1850 {}
 N -140 1850 -140 1990 {}
 N -140 1990 -120 1990 {}
@@ -868,6 +866,88 @@ N -180 1920 -140 1920 {}
 C {lab_pin.sym} 80 1850 0 0 {name=l93 sig_type=std_logic lab=PREDB}
 C {lab_pin.sym} -120 2080 0 0 {name=l94 sig_type=std_logic lab=PREDB}
 C {lab_pin.sym} 180 1920 0 1 {name=l95 sig_type=std_logic lab=SERIESON}
-T {NAND, 1u nmos stack:
-MX closed after READY
-and during PRE} 10 2000 0 0 0.2 0.2 {}
+T {NAND3, 1u nmos stack
+and 1u pmos pull-ups:
+MX closed after READY,
+during PRE and while
+FASTD is low} 10 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2170 0 0 {name=MSCn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N -80 2170 -65 2170 {}
+C {lab_pin.sym} -120 2170 0 0 {name=l96 sig_type=std_logic lab=FASTD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1850 0 0 {name=MSCp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N 320 1820 320 1720 {}
+N 320 1880 320 1920 {}
+N 320 1850 325 1850 {}
+N 325 1850 325 1810 {}
+N 325 1810 320 1810 {}
+C {lab_pin.sym} 280 1850 0 0 {name=l97 sig_type=std_logic lab=FASTD}
+T {FAST release delay} 380 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 1930 0 0 {name=l98 sig_type=std_logic lab=FASTB}
+N 380 1930 420 1930 {}
+N 420 1930 420 1960 {}
+C {sg13g2_pr/rppd.sym} 420 1990 0 0 {name=RFD w=0.5u l=600u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 420 2020 480 2020 {}
+N 480 2020 480 2050 {}
+C {sg13g2_pr/cap_cmim.sym} 480 2080 0 0 {name=CFD model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+N 480 2110 480 2200 {}
+N 480 2020 560 2020 {}
+N 560 1820 560 2090 {}
+C {lab_wire.sym} 520 2020 0 0 {name=w91 lab=FASTR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1790 0 0 {name=MFEp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N 560 1760 560 1720 {}
+N 560 1790 565 1790 {}
+N 565 1790 565 1750 {}
+N 565 1750 560 1750 {}
+C {lab_pin.sym} 520 1790 0 0 {name=l99 sig_type=std_logic lab=PREDB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 2120 0 0 {name=MFEn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N 560 2150 560 2200 {}
+N 560 2120 565 2120 {}
+N 565 2120 565 2160 {}
+N 565 2160 560 2160 {}
+C {lab_pin.sym} 520 2120 0 0 {name=l100 sig_type=std_logic lab=FAST}
+T {Rf 600u, Cf 22u: FASTD stays
+low 90 to 160 ns after FAST
+falls (ff to ss), so the
+capacitors charge to their
+own summing nodes before
+the first strobe; PRED ends
+it early, FAST resets it} 960 1760 0 0 0.2 0.2 {}
+N 560 1930 660 1930 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1850 0 0 {name=MFAp l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2010 0 0 {name=MFAn l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 720 1820 720 1720 {}
+N 720 1850 725 1850 {}
+N 725 1850 725 1810 {}
+N 725 1810 720 1810 {}
+N 720 2040 720 2200 {}
+N 720 2010 725 2010 {}
+N 725 2010 725 2050 {}
+N 725 2050 720 2050 {}
+N 720 1880 720 1980 {}
+N 680 1850 660 1850 {}
+N 660 1850 660 2010 {}
+N 660 2010 680 2010 {}
+N 720 1930 800 1930 {}
+C {lab_wire.sym} 770 1930 0 0 {name=w92 lab=FASTRB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1850 0 0 {name=MFCp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2010 0 0 {name=MFCn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 860 1820 860 1720 {}
+N 860 1850 865 1850 {}
+N 865 1850 865 1810 {}
+N 865 1810 860 1810 {}
+N 860 2040 860 2200 {}
+N 860 2010 865 2010 {}
+N 865 2010 865 2050 {}
+N 865 2050 860 2050 {}
+N 860 1880 860 1980 {}
+N 820 1850 800 1850 {}
+N 800 1850 800 2010 {}
+N 800 2010 820 2010 {}
+N 860 1930 920 1930 {}
+C {lab_pin.sym} 920 1930 0 1 {name=l101 sig_type=std_logic lab=FASTD}
+T {L 1u: little current
+through the slow edge} 640 2060 0 0 0.2 0.2 {}
+T {MFE 1u: sets and
+clears FASTR only;
+MFC 1u/0.5u: sharp
+FASTD edge} 880 2080 0 0 0.2 0.2 {}
