@@ -510,7 +510,7 @@ The Rin bypass kicked the common mode
    benches. It was the comparators' reset, 3 to 5.5% of the common mode, and the start-up benches
    now clock the comparators (the comparators' reset kicked the common mode out of its band, above).
 
-The replica misses at ss, 1.08 V and 85 C (open)
+The replica misses at ss, 1.08 V and 85 C
    With the precharge in the strobe half periods, the crossed-corner run of 906f215
    (runs/crossed.md) reads a step at READY of 0.39% at ss, 1.08 V, 85 C, against 1.62% in the run
    of 9d96447. The replica's error now shows at the first precharge of the search, where each
@@ -534,12 +534,64 @@ The replica misses at ss, 1.08 V and 85 C (open)
    comparators clocked and the kickback filter of the comparators, make crossed on commit a513924
    reads the dip at ss, 1.08 V, 85 C at 1.63% (startup), 2.08% (startup_499) and 1.82%
    (startup_960), and the start-up there at 670, 672 and 557 ns. At ss, -40 C with fast passives
-   the dip is 0.98%, inside the band, and the start-up reads 226.9 ns.
+   the dip is 0.98%, inside the band, and the start-up reads 226.9 ns. The replica still errs, but
+   since the FAST release delay (the first strobe on a mismatch sample, below) each capacitor
+   reaches its own summing node before the first precharge, so the error no longer shows there:
+   block runs at ss, 1.08 V, 85 C on commit 0bf4a05 read 222.0, 192.7 and 200.3 ns for startup,
+   startup_499 and startup_960. make crossed was not run on those cells.
+
+The first strobe lifted the common mode out of its band on a mismatch sample
+   After FAST the B side of each coupling capacitor floated until the first precharge of the
+   search, so each capacitor kept its half's summing node minus the replica level, and the
+   mismatch of MNR against MNP (3.25/0.13 and 3.6/0.13 um) made that several mV. With the
+   start-up bench run on five fixed-seed samples (block run at ff, 1.32 V, 85 C, fast passives, on
+   the cells of commit 701a735), sample 4 read 608.7 ns: Y sat at +4.4 to +7.5 mV before the
+   first strobe, and there the common mode rose to +1.43% (Q) and +1.01% (I) within 10 ns, the
+   precharge's step and the strobe's charge, which the gate filters hand over in the same
+   interval. The start-up benches ran no mismatch sample, so they read 227 ns at fast.
+
+   The fix closes the series switch from FAST's fall for a while (FASTD), so each capacitor
+   charges through Rin to its own summing node while the common mode settles from FAST's release,
+   and the first precharge finds little left to move. FASTB charges CFD (cmim) through RFD (rppd,
+   0.5/600 um); MFEn resets it while FAST is high, MFEp ends the window at the first delayed PRE,
+   and the switch's gate is a NAND3 of MUTE, the delayed PRE and FASTD. Attempts:
+
+   1. CFD 33 um (scratch run): the window lasted 195 to 337 ns, and all five fast samples read
+      221.9 ns. Not kept: at 960 MHz with DIVSEL high the first strobe comes 200 ns after FAST,
+      and a window still open there would hold the switch through the search's first decision.
+   2. CFD 22 um, kept: the window lasts 91, 117 and 156 ns at ff and 85 C, tt and ss (delay deck
+      alone), so it ends before that strobe. In the first block runs the start-up read 221.9 to
+      222.0 ns on every sample at tt, slow and fast, but the nominal run at fast gave no value:
+      the final value's extrapolation read -0.235% still to come on cm_q, against 0.2%.
+   3. The extrapolation, not the circuit: in a run of that corner to 2000 ns, the means of cm_q
+      over 20 ns windows lie within -0.006% to +0.028% of its final value (the mean from 1900 to
+      2000 ns) from 40 ns after READY on, and wander by about 0.01% from one window to the next.
+      Where the first step between the window means is smaller than the second, the estimator
+      takes the slowest decay it allows (0.95 a window) and multiplies the second step by 19, so
+      0.012% read as 0.235%. Before the fix, sample 1 at fast gave no value
+      the same way (-0.30%). The start-up benches now stop 195 ns after READY and read three 50 ns
+      windows from 40 ns after it; the share of the band allowed to remain is unchanged, and a
+      50 ns window also lets the estimator see a slower tail (20 windows is 1 us).
+
+   Block runs of startup and startup_dc with five fixed-seed samples at tt, slow and fast (36
+   runs, the cells and benches of commit 0bf4a05) read 221.89 to 222.23 ns (222.23 ns on fast
+   sample 4, whose first strobe now moves the common mode by -0.38% to +0.38%) and steps at READY
+   of 0.27 to 0.33%. From 300 ns to READY the common mode stays within -0.53% to +0.66% of its
+   final value, and the extrapolation leaves at most 0.048% to come. At ss, 1.08 V, 85 C, where
+   the first precharge had dipped the common mode by 1.6 to 2.1%, block runs of the same cut
+   (runs/crossed.toml, corner ss_hot) read 222.0 ns for startup and startup_dc without mismatch
+   and 222.0 to 270.3 ns on five samples, with the common mode within -0.85% to +0.49% of final
+   from 300 ns to READY; startup_499 and startup_960 there read 192.7 and 200.3 ns without
+   mismatch. Block runs at tt on the same commit: chip reads 31.06 dB with codes 32 and 32, the
+   release bench 0 to 34.3 ns with peaks of 4.1 to 14.9 mV on its five samples, and dacstep a
+   step of 3.318 mV with the mute switch open.
 
 VBN sets the start-up time
    VBN settles at 222 ns at most corners because it kicks by more than 1% when FAST opens at 1.5
-   periods. The bias has settled by about 200 ns before that. The common mode follows FAST's
-   release at 226 to 228 ns and sets settle_ns.
+   periods. The bias has settled by about 200 ns before that. The common mode followed FAST's
+   release at 226 to 228 ns and set settle_ns. With the FAST release delay it settles at 66 to
+   222.2 ns, so VBN sets settle_ns at 221.9 to 222.0 ns, and the I common mode of one sample at
+   fast at 222.2 ns (block runs of commit 0bf4a05, five samples at each corner).
 
 The noise figure estimate read high
    The frozen-phase .noise run sees a 4 MHz signal gain of about 13 dB with one switch held on,
@@ -562,9 +614,11 @@ The benches spent their time on steps that no figure needs
      0.75 that the fit needs). On the CI run's own records the shorter window moves the gains by
      0.07 dB at most and S11 by 0.2 dB at most. rx433 at tt took 6.1 CPU-minutes against 10.5 for
      the old deck, with its gain 0.02 dB and S11 0.1 dB away (block runs of b898029's decks).
-   - The start-up benches stop 105 ns after READY and read the final value in three 20 ns windows
-     from 40 ns after it. The step at READY is over within 20 ns, and on the CI run's records the
-     settling times move by 0.07 ns and the step by 0.03 points of a percent.
+   - The start-up benches stopped 105 ns after READY and read the final value in three 20 ns
+     windows from 40 ns after it. The step at READY is over within 20 ns, and on the CI run's
+     records the settling times moved by 0.07 ns and the step by 0.03 points of a percent. The
+     20 ns windows let the LO ripple pass for a drift, so the benches now stop 195 ns after READY
+     with three 50 ns windows (the first strobe on a mismatch sample, above).
    - chip waits 50 ns after READY and fits over 190 ns, so it stops at 415 ns. On the CI run's
      records the gain moves by 0.02 dB at most. Its 20 ps maximum step is now 50 ps (31.11 dB at tt
      against 31.09 dB).

@@ -233,13 +233,19 @@ signoff/pending.
      - 20 kOhm, 0.3 pF gate filters; 16/1 um dummy behind a like filter.
      - startup, startup_dc, clocked
      - met, CI of ea62499: 228.0 ns, step 0.34%
+   * - Mismatch start-up
+     - A fast mismatch sample's first strobe and precharge lifted the common mode 1.43%: 609 ns.
+     - serious
+     - FASTD closes the series switch 91 to 156 ns after FAST.
+     - startup, startup_dc, 5 samples a corner
+     - met, block runs: 222.2 ns
    * - R5.6
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
      - serious
      - The benches keep every corner, sample and figure and drop time points that no figure
        reads (design notes, Benches): the receive path reads 60 to 250 ns without a 20 ps step
-       cap, the start-up benches stop 105 ns after READY, chip fits 50 ns after READY over 190 ns,
+       cap, the start-up benches stop 195 ns after READY, chip fits 50 ns after READY over 190 ns,
        the benches with the LO held take coarser steps, and the offset and comparator decks alter
        their sources instead of parsing the netlist again. The release and mismatch runs start
        before the short project benches, and make test runs the unit tests and both
@@ -258,7 +264,7 @@ of the specification's ranges: ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff
 85 C, and ss and ff with the resistor and capacitor corners swapped. It also runs the start-up at
 499 MHz (fLO/64) and at 960 MHz (fLO/128, no settle step), behind 100 pF. It is never part of CI.
 Its last run, on commit a513924, is runs/crossed.md, misses included. Its start-up benches clock
-both comparators from PRE, as the receiver does.
+both comparators from PRE, as the receiver does; that run had no mismatch sample of the start-up.
 
 The step at READY is 0.24 to 0.41% at every crossing. The replica's error shows at the first
 precharge of the search. What failed:
@@ -266,7 +272,10 @@ precharge of the search. What failed:
 - At ss, 1.08 V, 85 C the first precharge pulls the output common mode down by 1.63 to 2.08% for
   about 70 ns, so startup and startup_dc read 670 ns (rows startup_433 and startup_433_dc,
   400 ns), startup_499 672 ns and startup_960 557 ns. The replica that precharges the coupling
-  capacitors during FAST lies several mV from SUM there (design notes). Listed, not mended.
+  capacitors during FAST lies several mV from SUM there (design notes). Listed. On the cells of
+  commit 0bf4a05, which hold the series switches closed after FAST, block runs at this crossing
+  read 222.0 ns (startup and startup_dc), 192.7 ns (startup_499) and 200.3 ns (startup_960);
+  make crossed was not rerun on them.
 - The supply current is 6.04 mA at ff, 1.32 V, -40 C. The specification states the row at
   typical alone, where it is met; the crossed configuration applies every row at every corner.
 
@@ -399,6 +408,12 @@ as a run, and runs of a planted fault are counted apart. The plan is the one mad
      -
      - 328.8
      - 400
+
+The table is from before the start-up benches ran mismatch samples. They now run five fixed-seed
+samples at each corner besides the nominal run (18 runs each instead of 3) and stop 195 ns after
+READY instead of 105 ns. In block runs of commit 0bf4a05 with eight runs at once, their 36 runs
+took 7.6 to 10.6 minutes each and 329 minutes in all, against 75.8 in the table, so CI should
+take about 250 CPU-minutes more; no CI run has timed them yet.
 
 chip (13.2 minutes), startup (13.7) and startup_dc (13.3) each stay within 15 minutes with eight
 runs at once. The benches add up to 329 CPU-minutes, about 41 minutes on 8 cores with no idle

@@ -33,17 +33,22 @@ transistors at 915 MHz. In the search the buffers hold each coupling capacitor a
 node, so READY releases no charge stored at another code: on five fixed-seed samples at typical,
 with codes near both ends of the DAC's range on two of them, the outputs stay within 8 mV of
 their final values from at most 68.9 ns after READY. With both comparators clocked, as the
-receiver clocks them, the bias and the output common mode settle within 1% in 228 ns at most,
-and the step at READY is 0.34% at most. Both configurations ended SIGNOFF PASS. make test took
-47 minutes on 8 cores, more than the 45 minutes aimed at, and that stands open in
-signoff/pending (ci_time).
+receiver clocks them, and without mismatch, the bias and the output common mode settle within 1%
+in 228 ns at most, and the step at READY is 0.34% at most. Both configurations ended SIGNOFF PASS.
+The buffers now keep their series switches closed for a while after FAST (commit 0bf4a05), and
+block runs on those cells with five fixed-seed mismatch samples at each corner read 222.2 ns at
+most and steps of 0.33% at most, where the cells of ea62499 missed 400 ns at fast on a sample
+(608.7 ns). make test took 47 minutes on 8 cores, more than the 45 minutes aimed at, and
+that stands open in signoff/pending (ci_time).
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.6 dB, frozen
 .noise on the extracted core with the model's gain, CI run of ea62499) misses the 8 dB goal. Runs at
 crossed corners are in runs/crossed.md (make crossed on commit a513924, extracted core, comparators
-clocked). There the first precharge of the search moves the common mode by more than 1% at ss, 1.08
-V, 85 C, so the start-up time misses 400 ns at one of the five crossings (670 ns at 433 MHz), a
-listed miss.
+clocked, no mismatch). There the first precharge of the search moved the common mode by more than
+1% at ss, 1.08 V, 85 C, so the start-up time missed 400 ns at one of the five crossings (670 ns at
+433 MHz), a listed miss. On the cells of commit 0bf4a05, block runs at that crossing read 222.0 ns
+at 433 MHz without mismatch and 270.3 ns at most on five fixed-seed samples; make crossed was not
+rerun on them.
 
 ## Running it
 

@@ -67,9 +67,10 @@ rises. The sequence then runs by itself:
 1. The bias starts and FAST closes the RFIN clamp and the buffers' bias paths. CALCLK starts from
    reset, so its first rising edge comes half a period after EN.
 2. FAST opens when the enable synchroniser completes, 1.5 periods after EN. With DIVSEL low one
-   settle step follows. The LO is then held (LOEN low) and MUTE shorts the buffer inputs on the
-   B-node side of the coupling capacitors, so the search sees the offset of the circuit that will
-   run after READY.
+   settle step follows. For 91 to 156 ns after FAST opens the buffers' series switches stay
+   closed, so each coupling capacitor charges to its own summing node before the search. The LO is
+   then held (LOEN low) and MUTE shorts the buffer inputs on the B-node side of the coupling
+   capacitors, so the search sees the offset of the circuit that will run after READY.
 3. The search sets bit 5 down to bit 0 of both codes, one bit per period. The code changes on the
    rising edge of CALCLK and the comparators are strobed in its low phase. About 3 ns after each
    strobe, CMPEN also ties each coupling capacitor of the buffers between the held B node and its
@@ -93,7 +94,8 @@ while the receiver is off.
 
 The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
 in co-simulation, on the extracted core and a fixed-seed mismatch sample (make fullcal on commit
-a513924, whose circuit is that of the results below, runs/fullcal.md). READY rises 1406 ns after
+a513924, whose circuit is that of the results below, before the FAST release delay,
+runs/fullcal.md). READY rises 1406 ns after
 EN and the first strobe comes at 593 ns. The outputs move when FAST opens, in each strobe's low
 half period while the coupling capacitors are tied to their summing nodes, and when READY starts
 the LO and opens the mute switch. From READY on they stay within 7.2 mV of the mean of the run's
@@ -107,29 +109,32 @@ value, comes from the real-number model with its parameters from block runs on t
 core. At 433 MHz it is 1.47 us at typical and 1.48 us at the slowest corner (CI run of commit
 ea62499). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
 501 MHz to about 560 MHz (2.23 us at 501 MHz, 2.06 us at 544 MHz, model at typical, make
-datasheet on commit a513924), because the period there is up to 255.5 ns. The
+datasheet on commit 0bf4a05), because the period there is up to 255.5 ns. The
 specification's 2 us holds at 433 MHz, and from about 560 MHz up.
 
 ![Calibration time over the band, model](plot_calibration_time.png)
 
 The plots in this datasheet are drawn by doc/plot_datasheet.py from the runs of `make datasheet`
-on commit a513924 at typical conditions (offset at all three corners), and the calibration
-sequence from `make fullcal`.
+on commit 0bf4a05 at typical conditions (offset at all three corners), and the calibration
+sequence from `make fullcal` on commit a513924.
 
 ## Start-up
 
-From EN, the bias and the baseband common mode settle within 1% of their final value in 228 ns at
-the slowest corner, with the source behind 100 pF or DC-coupled and both comparators clocked by
-CMPEN as in the receiver. Each comparator takes its inputs through 20 kOhm and 0.3 pF at each gate,
+From EN, the bias and the baseband common mode settle within 1% of their final value in 222.2 ns at
+most, at tt, slow and fast, with the source behind 100 pF or DC-coupled and both comparators
+clocked by CMPEN as in the receiver, without mismatch and on five fixed-seed mismatch samples at
+each corner (block runs of startup and startup_dc, 36 runs, on the cells of commit 0bf4a05,
+extracted core). From FAST's fall the buffers' series switches stay closed for 91 to 156 ns
+(FASTD), so each coupling capacitor charges through Rin to its own summing node before the first
+precharge of the search. Each comparator takes its inputs through 20 kOhm and 0.3 pF at each gate,
 and a dummy device behind a like filter hands back the charge that the comparator's reset draws, so
-from 300 ns to READY the common mode stays within -0.50% to +0.58% of its final value through every
-reset and strobe of the search (block runs of commit a513924 at tt, slow and fast, extracted core).
-The LO runs until the search holds it, and READY restarts it. The largest step of the bias and the
-common mode at READY is 0.34% of its final value: READY starts the LO and opens the mute switch, and
-the comparators' last reset falls on the same edge. Both figures are on the extracted core in the CI
-run of commit ea62499. The plot shows VBN, the DAC reference and both common modes at typical with
-the source behind 100 pF and the comparators clocked (bench startup). The I and Q common modes lie
-on top of each other.
+from 300 ns to READY the common mode stays within -0.53% to +0.66% of its final value through every
+reset and strobe of the search (the same runs). The LO runs until the search holds it, and READY
+restarts it. The largest step of the bias and the common mode at READY is 0.33% of its final value
+in the same runs: READY starts the LO and opens the mute switch, and the comparators' last reset
+falls on the same edge. The plot shows VBN, the DAC reference and both common modes at typical with
+the source behind 100 pF and the comparators clocked (bench startup, make datasheet on commit
+0bf4a05). The I and Q common modes lie on top of each other.
 
 ![Start-up from EN, typical](plot_startup.png)
 
@@ -137,7 +142,8 @@ on top of each other.
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
 ea62499 on 2026-12-22 (`signoff run signoff/rx_core.toml` and `signoff run signoff/vitra.toml`
-side by side with the unit tests; make test took 47 minutes on 8 cores). The table is that run's
+side by side with the unit tests; make test took 47 minutes on 8 cores), before the FAST release
+delay of the baseband buffer (commit 0bf4a05) changed the cells. The table is that run's
 spec/table.md with a column for the source of each figure. "Extracted core" means the
 transistors of every leaf cell, with the 4-path core as its extracted netlist and the other cells as
 schematics with estimated wire loads. The model rows take their parameters from block runs on the
@@ -155,7 +161,7 @@ source, as the receiver clocks them from CMPEN, so their rows read every reset a
 | S11 at 960 MHz | at most -6 | -7.7523 | dB | slow | -13.883 | -7.7523 | extracted core | met |
 | Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.467 | dB | fast | 20.467 | 25.444 | extracted core | met |
 | Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 19.276 | dB | fast | 19.276 | 24.415 | extracted core | met |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 227.98 | ns | slow | 226.76 | 227.98 | extracted core | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 227.98 | ns | slow | 226.76 | 227.98 | extracted core, no mismatch | met |
 | Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 4.8981 | mA | tt | 4.8981 | 4.8981 | extracted core | met |
 | StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.7465 | mV | fast, sigma of 30 samples | 1.0145 | 1.7465 | schematic (comparator alone) | met |
 | Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.071 | dB | tt | 31.071 | 31.071 | extracted core | met |
@@ -172,15 +178,23 @@ source, as the receiver clocks them from CMPEN, so their rows read every reset a
 | Routing violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | routed logic (OpenROAD) | met |
 | DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 13.55 | dB | tt | 13.1 | 13.55 | estimate: frozen .noise on the extracted core, model gain | missed (stretch) |
 | Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -4.01 | dBm | tt | -4.01 | -4.01 | extracted core | met (stretch) |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 228.04 | ns | slow | 226.82 | 228.04 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.3391 | % | fast | 0.2767 | 0.3391 | extracted core | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 228.04 | ns | slow | 226.82 | 228.04 | extracted core, no mismatch | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.3391 | % | fast | 0.2767 | 0.3391 | extracted core, no mismatch | met |
 | Time from READY until each channel's differential output stays within 8 mV of its final value, coupling capacitors precharged at mid-scale, fLO 433 MHz | at most 200 | 68.89 | ns | tt sample 2 | 0 | 68.89 | extracted core | met |
 | Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.647 | dB | tt sample 2 | 32.647 | 32.978 | extracted core | met |
 | DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99268 |  | fast | 0.99268 | 1.0069 | extracted core | met |
 | Settled DAC step with the mute switch open over the step with it closed, LO held | at least 0.95, at most 1.05 | 0.99974 |  | fast | 0.99974 | 0.99999 | extracted core | met |
 | Settled DAC step at the buffer output, mute switch open, LO held, within 0.8 to 1.2 of 3.35 mV | at least 2.68, at most 4.02 | 3.1059 | mV | slow | 3.1059 | 3.4127 | extracted core | met |
 | Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 5.2843 | mV | fast sample 10 | 0.2624 | 5.2843 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.3398 | % | fast | 0.2847 | 0.3398 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.3398 | % | fast | 0.2847 | 0.3398 | extracted core, no mismatch | met |
+
+The four start-up rows above were read without mismatch, on the cells before the FAST release
+delay. The rows that read the same start-up and step at READY on five fixed-seed mismatch samples
+at each corner (startup_433_mismatch, startup_433_dc_mismatch, startup_release_mismatch and
+startup_release_dc_mismatch) came after that run, so no CI run has read them yet. Block runs of
+startup and startup_dc on the cells of commit 0bf4a05 at tt, slow and fast, without mismatch and
+on five samples each, read 221.89 to 222.23 ns (at most 400) and steps at READY of 0.267 to 0.329%
+(at most 1), every one met (Start-up, above).
 
 The model's gain against the RF offset is plotted with the transistor points of the rx433 and
 model915 benches. The S11 plot shows the model's input match around 433 and 915 MHz and the
@@ -252,12 +266,16 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
   of the DAC's range on two, extracted core, CI run of ea62499). In the full calibration on
   transistors (extracted core, make fullcal on commit a513924) they stay within 7.2 mV from READY
   on.
-- At ss, 1.08 V, 85 C, the first precharge of the search pulls the output common mode down by
-  1.6 to 2.1% for about 70 ns, so the start-up time reads 670 ns (startup and startup_dc), 672 ns
-  (startup_499) and 557 ns (startup_960) against 400 ns. The supply current at ff, 1.32 V, -40 C
-  is 6.04 mA, where the specification states it at typical. Every other crossing meets the
-  start-up rows, and the step at READY is at most 0.41% at every crossing (extracted core,
-  comparators clocked, runs/crossed.md, make crossed on commit a513924).
+- The crossed corners were last run by make crossed on commit a513924 (runs/crossed.md,
+  extracted core, comparators clocked, no mismatch), before the FAST release delay. There, at ss,
+  1.08 V, 85 C, the first precharge of the search pulled the output common mode down by 1.6 to
+  2.1% for about 70 ns, so the start-up read 670 ns (startup and startup_dc), 672 ns
+  (startup_499) and 557 ns (startup_960) against 400 ns; every other crossing met the start-up
+  rows without mismatch, and the step at READY was at most 0.41% at every crossing. On the cells
+  of commit 0bf4a05, block runs at ss, 1.08 V, 85 C read 222.0 ns for startup and startup_dc
+  without mismatch, 222.0 to 270.3 ns on five fixed-seed samples, and 192.7 and 200.3 ns for
+  startup_499 and startup_960; the other crossings were not rerun on these cells. The supply
+  current at ff, 1.32 V, -40 C is 6.04 mA, where the specification states it at typical.
 - The out-of-band IIP3 estimate depends on the simulator's time step: -3.8 dBm with the bench's
   20 ps maximum step and -9.2 dBm with 50 ps, at typical on the extracted core (block runs, design
   notes), and -4.0 dBm with 20 ps in the CI run of ea62499. A finer step was not run.
