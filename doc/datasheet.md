@@ -94,13 +94,13 @@ while the receiver is off.
 
 The plot shows a full calibration on transistors at 433 MHz and typical conditions, with the logic
 in co-simulation, on the extracted core and a fixed-seed mismatch sample (make fullcal on commit
-a513924, whose circuit is that of the results below, before the FAST release delay,
-runs/fullcal.md). READY rises 1406 ns after
-EN and the first strobe comes at 593 ns. The outputs move when FAST opens, in each strobe's low
-half period while the coupling capacitors are tied to their summing nodes, and when READY starts
-the LO and opens the mute switch. From READY on they stay within 7.2 mV of the mean of the run's
-last 50 ns on both samples, read from the same record. The record's residual, averaged 150 to
-450 ns after READY, is 2.7 and 2.2 mV on its two samples.
+0bf4a05, runs/fullcal.md). READY rises 1406 ns after EN and the first strobe comes at 593 ns.
+The codes end at 32 and 29 on the first sample and 32 and 32 on the second. The outputs move when
+FAST opens, in each strobe's low half period while the coupling capacitors are tied to their
+summing nodes, and when READY starts the LO and opens the mute switch. From READY on they stay
+within 4.8 mV of the mean of the run's last 50 ns on both samples, read from the same record.
+The record's residual, averaged 150 to 450 ns after READY, is 2.7 and 3.2 mV on its two
+samples.
 
 ![Full calibration on transistors](plot_calibration.png)
 
@@ -116,7 +116,7 @@ specification's 2 us holds at 433 MHz, and from about 560 MHz up.
 
 The plots in this datasheet are drawn by doc/plot_datasheet.py from the runs of `make datasheet`
 on commit 0bf4a05 at typical conditions (offset at all three corners), and the calibration
-sequence from `make fullcal` on commit a513924.
+sequence from `make fullcal` on the same commit.
 
 ## Start-up
 
@@ -264,7 +264,7 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 - At READY the differential outputs step by up to 20 mV and stay within 8 mV of their final
   values from at most 68.9 ns after it (five fixed-seed samples at typical, codes near both ends
   of the DAC's range on two, extracted core, CI run of ea62499). In the full calibration on
-  transistors (extracted core, make fullcal on commit a513924) they stay within 7.2 mV from READY
+  transistors (extracted core, make fullcal on commit 0bf4a05) they stay within 4.8 mV from READY
   on.
 - The crossed corners were last run by make crossed on commit a513924 (runs/crossed.md,
   extracted core, comparators clocked, no mismatch), before the FAST release delay. There, at ss,
