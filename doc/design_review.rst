@@ -89,8 +89,8 @@ signoff/pending.
      - serious
      - Benches start near steady state and record at most one 500 ns window.
      - minutes of each bench in the CI run (Run time, below)
-     - met for the bench minutes, missed for the CI time: 329 bench minutes against 400 planned,
-       and 47 minutes of CI against the 30 minute aim (CI run of ea62499, table below, and R5.6)
+     - missed: 426 bench minutes against 400 planned, with the start-up's mismatch samples,
+       and 59 minutes of CI against the 30 minute aim (CI run of bf6f943, table below, and R5.6)
    * - DR11
      - vlnggen reorders ports, so a miswired vitra_cal could still pass the function rows.
      - minor
@@ -238,7 +238,7 @@ signoff/pending.
      - serious
      - FASTD closes the series switch 91 to 156 ns after FAST.
      - startup, startup_dc, 5 samples a corner
-     - met, block runs: 222.2 ns
+     - met, CI of bf6f943: 222.2 ns
    * - R5.6
      - The bench table left no room in CI: 58 to 90 minutes, with chip and the start-up benches
        started last.
@@ -251,10 +251,11 @@ signoff/pending.
        before the short project benches, and make test runs the unit tests and both
        configurations side by side.
      - minutes of each bench in the CI run (Run time, below)
-     - open: CI of commit ea62499 took 47 minutes on 8 cores against the 45 minute aim, with
-       chip's longest run 13.2 minutes, startup 13.7 and startup_dc 13.3. This is the second
-       attempt at the aim. The first, on commit ead3396, cut chip and paused the start-up clock,
-       and the landing's CI of 072a260 still took 89 minutes.
+     - open: CI of commit bf6f943 took 59 minutes on 8 cores against the 45 minute aim, with
+       chip's longest run 6.1 minutes, startup 9.0 and startup_dc 10.0, the start-up benches
+       now with five samples at each corner. CI of ea62499, before those samples, took 47
+       minutes. This is the second attempt at the aim. The first, on commit ead3396, cut chip and
+       paused the start-up clock, and the landing's CI of 072a260 still took 89 minutes.
 
 Crossed corners
 ---------------
@@ -291,14 +292,14 @@ value (design notes).
 Run time
 --------
 
-The CI run of commit ea62499 on 2026-12-22 took 47 minutes on 8 cores (make test, 2844 s, on a
+The CI run of commit bf6f943 on 2026-12-22 took 59 minutes on 8 cores (make test, 3523 s, on a
 clean clone with an empty home folder, with no other simulation on the machine). make test runs
-the unit tests (234 s), the drawn core's configuration (spec 236 s) and the receiver's
-configuration side by side. The receiver's rows took 2488 s and its three planted faults 342 s
+the unit tests (117 s), the drawn core's configuration (spec 129 s) and the receiver's
+configuration side by side. The receiver's rows took 3192 s and its three planted faults 323 s
 after them. The minutes of each bench come from that run's folder (`python3 -m vitra.run_times
 build/signoff/vitra`, which reads the time stamps of each run's command and log). The rx433 runs
-include its five mismatch samples, offset counts each of its 20 samples at each of three corners
-as a run, and runs of a planted fault are counted apart. The plan is the one made before the cuts.
+include its five mismatch samples, the start-up benches five samples at each corner, offset
+counts each of its 20 samples at each of three corners as a run, and runs of a planted fault are counted apart. The plan is the one made before the cuts.
 
 .. list-table::
    :header-rows: 1
@@ -310,38 +311,38 @@ as a run, and runs of a planted fault are counted apart. The plan is the one mad
      - Planned, min
    * - calibration
      - 3
-     - 4.0
-     - 11.0
+     - 1.8
+     - 5.2
      - 6
    * - calibration, fault cal_div_taps_swapped
      - 3
-     - 2.9
-     - 8.6
+     - 2.8
+     - 8.0
      - not planned
    * - chip
      - 3
-     - 13.2
-     - 36.7
+     - 6.1
+     - 16.4
      - 60
    * - comparator
      - 90
-     - 0.1
-     - 8.2
+     - 0.0
+     - 3.9
      - 9
    * - dacstep
      - 3
-     - 0.7
-     - 2.0
+     - 0.5
+     - 1.5
      - 5
    * - flow
      - 1
-     - 2.2
-     - 2.2
+     - 0.9
+     - 0.9
      - 10
    * - iip3
      - 1
-     - 13.7
-     - 13.7
+     - 6.7
+     - 6.7
      - 12
    * - logic
      - 1
@@ -355,69 +356,64 @@ as a run, and runs of a planted fault are counted apart. The plan is the one mad
      - not planned
    * - loops
      - 3
-     - 2.4
-     - 6.5
+     - 0.9
+     - 2.7
      - 4
    * - loops, fault buffer_cmfb_uncompensated
      - 3
      - 1.5
-     - 4.4
+     - 4.3
      - not planned
    * - model915
      - 3
-     - 8.8
-     - 22.6
+     - 4.1
+     - 10.8
      - 30
    * - noise
      - 3
-     - 1.9
-     - 5.3
+     - 0.9
+     - 2.4
      - 1
    * - offset
      - 60
-     - 0.8
-     - 32.9
+     - 0.3
+     - 15.3
      - 60
    * - release
      - 5
-     - 5.9
-     - 28.0
+     - 3.6
+     - 17.4
      - 40
    * - rx433
      - 8
-     - 6.8
-     - 43.7
+     - 3.8
+     - 27.6
      - 48
    * - rx960
      - 3
-     - 9.7
-     - 27.1
+     - 4.8
+     - 13.4
      - 23
    * - startup
-     - 3
-     - 13.7
-     - 39.0
+     - 18
+     - 9.0
+     - 139.7
      - 45
    * - startup_dc
-     - 3
-     - 13.3
-     - 36.8
+     - 18
+     - 10.0
+     - 149.2
      - 45
    * - all
-     - 200
+     - 230
      -
-     - 328.8
+     - 425.6
      - 400
 
-The table is from before the start-up benches ran mismatch samples. They now run five fixed-seed
-samples at each corner besides the nominal run (18 runs each instead of 3) and stop 195 ns after
-READY instead of 105 ns. In block runs of commit 0bf4a05 with eight runs at once, their 36 runs
-took 7.6 to 10.6 minutes each and 329 minutes in all, against 75.8 in the table, so CI should
-take about 250 CPU-minutes more; no CI run has timed them yet.
-
-chip (13.2 minutes), startup (13.7) and startup_dc (13.3) each stay within 15 minutes with eight
-runs at once. The benches add up to 329 CPU-minutes, about 41 minutes on 8 cores with no idle
-core. The CI run of 906f215 read 428 CPU-minutes for the same benches, none of which was cut
-since, but two make fullcal runs shared the machine for its last 37 minutes. Most of a run's time
+The start-up benches run five fixed-seed samples at each corner besides the nominal run (18
+runs each, against 3 in the CI run of ea62499) and stop 195 ns after READY instead of 105 ns, so
+together they take 289 CPU-minutes, against 75.8 in that run. chip (6.1 minutes), startup
+(9.0) and startup_dc (10.0) each stay within 15 minutes with eight runs at once. The benches add
+up to 426 CPU-minutes, about 53 minutes on 8 cores with no idle core. Most of a run's time
 is the evaluation of 330 to 460 transistor models at about four Newton iterations a time point,
 and the 2fLO clock's edges set most of the points while the LO runs.

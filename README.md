@@ -24,22 +24,21 @@ SystemVerilog remove the baseband offset within 2 us of enable.
 
 The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, the calibration
 sequence with its timing, and the results of every row with its source and the run that made it.
-In short, in the CI run of commit ea62499, on the extracted core at the slow, typical and fast
-corners, the receiver gives at least 29.9 dB of gain at 433 and 960 MHz, S11 of -7.7 dB or
+In short, in the CI run of commit bf6f943, on the extracted core at the slow, typical and fast
+corners, the receiver gives at least 29.9 dB of gain at 433 and 960 MHz, S11 of -7.6 dB or
 below, at least 19.2 dB of rejection at fLO+50 MHz, and 4.9 mA at typical. Its calibration leaves
-at most 5.3 mV of residual offset on 20 fixed-seed samples at each corner, and the model puts the
-calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.26 dB of the
+at most 4.9 mV of residual offset on 20 fixed-seed samples at each corner, and the model puts the
+calibration time at 1.46 to 1.48 us at 433 MHz. The model's gain lies within 0.27 dB of the
 transistors at 915 MHz. In the search the buffers hold each coupling capacitor at its own summing
 node, so READY releases no charge stored at another code: on five fixed-seed samples at typical,
 with codes near both ends of the DAC's range on two of them, the outputs stay within 8 mV of
-their final values from at most 68.9 ns after READY. With both comparators clocked, as the
-receiver clocks them, and without mismatch, the bias and the output common mode settle within 1%
-in 228 ns at most, and the step at READY is 0.34% at most. Both configurations ended SIGNOFF PASS.
-The buffers now keep their series switches closed for a while after FAST (commit 0bf4a05), and
-block runs on those cells with five fixed-seed mismatch samples at each corner read 222.2 ns at
-most and steps of 0.33% at most, where the cells of ea62499 missed 400 ns at fast on a sample
-(608.7 ns). make test took 47 minutes on 8 cores, more than the 45 minutes aimed at, and
-that stands open in signoff/pending (ci_time).
+their final values from at most 34.4 ns after READY. After FAST the buffers keep their series
+switches closed for 91 to 156 ns, so that the first strobe of the search leaves the common mode
+in its band on every mismatch sample. With both comparators clocked, as the receiver clocks them,
+the bias and the output common mode settle within 1% in 222.3 ns at most and the step at READY
+is 0.33% at most, without mismatch and on five fixed-seed samples at each corner. Both
+configurations ended SIGNOFF PASS. make test took 59 minutes on 8 cores, more than the 45
+minutes aimed at, and that stands open in signoff/pending (ci_time).
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.6 dB, frozen
 .noise on the extracted core with the model's gain, CI run of ea62499) misses the 8 dB goal. Runs at

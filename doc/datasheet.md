@@ -141,60 +141,59 @@ the source behind 100 pF and the comparators clocked (bench startup, make datash
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
-ea62499 on 2026-12-22 (`signoff run signoff/rx_core.toml` and `signoff run signoff/vitra.toml`
-side by side with the unit tests; make test took 47 minutes on 8 cores), before the FAST release
-delay of the baseband buffer (commit 0bf4a05) changed the cells. The table is that run's
+bf6f943 on 2026-12-22 (`signoff run signoff/rx_core.toml` and `signoff run signoff/vitra.toml`
+side by side with the unit tests; make test took 59 minutes on 8 cores). The table is that run's
 spec/table.md with a column for the source of each figure. "Extracted core" means the
 transistors of every leaf cell, with the 4-path core as its extracted netlist and the other cells as
 schematics with estimated wire loads. The model rows take their parameters from block runs on the
 same transistors at the same corner. Worst is the worst corner, the worst of 20 (offset) or 5 (gain with
-mismatch, step at READY) fixed-seed samples, or the sigma of 30. The logic rows run once, and signoff lists them under tt. The drawn core also
+mismatch, step at READY, start-up with mismatch) fixed-seed samples, or the sigma of 30. The logic rows run once, and signoff lists them under tt. The drawn core also
 passes DRC and LVS and meets its own S11 row at 960 MHz (signoff/rx_core.toml). Both
 configurations ended SIGNOFF PASS. The start-up benches clock both comparators from the PRE
 source, as the receiver clocks them from CMPEN, so their rows read every reset and strobe.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.078 | dB | slow | 32.078 | 32.917 | extracted core | met |
-| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 29.988 | dB | slow | 29.988 | 31.172 | extracted core | met |
-| S11 at 433 MHz | at most -6 | -11.446 | dB | slow | -16.486 | -11.446 | extracted core | met |
-| S11 at 960 MHz | at most -6 | -7.7523 | dB | slow | -13.883 | -7.7523 | extracted core | met |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.467 | dB | fast | 20.467 | 25.444 | extracted core | met |
-| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 19.276 | dB | fast | 19.276 | 24.415 | extracted core | met |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 227.98 | ns | slow | 226.76 | 227.98 | extracted core, no mismatch | met |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 433 MHz | at least 20 | 32.065 | dB | slow | 32.065 | 32.938 | extracted core | met |
+| Differential baseband gain, RF at fLO+4 MHz, fLO 960 MHz | at least 20 | 29.999 | dB | slow | 29.999 | 31.175 | extracted core | met |
+| S11 at 433 MHz | at most -6 | -11.391 | dB | slow | -16.498 | -11.391 | extracted core | met |
+| S11 at 960 MHz | at most -6 | -7.6553 | dB | slow | -13.912 | -7.6553 | extracted core | met |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 433 MHz | at least 15 | 20.482 | dB | fast | 20.482 | 25.432 | extracted core | met |
+| Tone at fLO+50 MHz below the fLO+4 MHz gain, fLO 960 MHz | at least 15 | 19.279 | dB | fast | 19.279 | 24.411 | extracted core | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz | at most 400 | 222.01 | ns | slow | 221.89 | 222.01 | extracted core, no mismatch | met |
 | Supply current at typical, 1.2 V, 27 C, fLO 960 MHz | at most 6 | 4.8981 | mA | tt | 4.8981 | 4.8981 | extracted core | met |
 | StrongARM comparator input offset, sigma over fixed-seed mismatch | at most 2.5 | 1.7465 | mV | fast, sigma of 30 samples | 1.0145 | 1.7465 | schematic (comparator alone) | met |
-| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.071 | dB | tt | 31.071 | 31.071 | extracted core | met |
-| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 30.279 | dB | slow | 30.279 | 31.45 | extracted core | met |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz, typical | at least 20 | 31.059 | dB | tt | 31.059 | 31.059 | extracted core | met |
+| Whole receiver with two calibration steps, differential gain at fLO 868 MHz | at least 20 | 30.281 | dB | slow | 30.281 | 31.456 | extracted core | met |
 | Phase margin of the Gm inverter's feedback loop | at least 45 | 60.25 | deg | fast | 60.25 | 60.83 | extracted core | met |
 | Phase margin of the baseband buffer's differential loop | at least 45 | 70.9 | deg | tt | 70.9 | 70.9 | extracted core | met |
 | Phase margin of the baseband buffer's common-mode loop | at least 45 | 67.4 | deg | slow | 67.4 | 68.72 | extracted core | met |
-| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 | 5.2947 | mV | fast sample 10 | 0.2624 | 5.2947 | model, with DAC steps and comparator offsets from the extracted core | met |
-| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 | 1476.5 | ns | slow | 1456.5 | 1476.5 | model, with block runs on the extracted core | met |
-| Model gain against transistors at fLO 915 MHz | at most 1 | 0.2581 | dB | fast | 0.0447 | 0.2581 | model against the extracted core | met |
+| Residual differential offset after calibration, per channel, model on transistor DAC step and comparator offset | at most 8 | 4.9138 | mV | fast sample 6 | 0.1532 | 4.9138 | model, with DAC steps and comparator offsets from the extracted core | met |
+| Enable to both codes final with gain within 1 dB of settled, fLO 433 MHz, model | at most 2000 | 1476.4 | ns | slow | 1456.3 | 1476.4 | model, with block runs on the extracted core | met |
+| Model gain against transistors at fLO 915 MHz | at most 1 | 0.2617 | dB | fast | 0.0416 | 0.2617 | model against the extracted core | met |
 | Self-checking bench around the model and reset test with no unknown output | at most 0 | 0 |  | tt | 0 | 0 | RTL in Icarus | met |
 | Worst setup slack of the routed calibration logic, slow and fast corners | at least 0 | 1.301 | ns | tt | 1.301 | 1.301 | routed logic (OpenROAD) | met |
 | Worst hold slack of the routed calibration logic, slow and fast corners | at least 0 | 0.0909 | ns | tt | 0.0909 | 0.0909 | routed logic (OpenROAD) | met |
 | Routing violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | routed logic (OpenROAD) | met |
 | DSB noise figure, estimate from .noise with switches frozen per phase | at most 8 | 13.55 | dB | tt | 13.1 | 13.55 | estimate: frozen .noise on the extracted core, model gain | missed (stretch) |
-| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -4.01 | dBm | tt | -4.01 | -4.01 | extracted core | met (stretch) |
-| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 228.04 | ns | slow | 226.82 | 228.04 | extracted core, no mismatch | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.3391 | % | fast | 0.2767 | 0.3391 | extracted core, no mismatch | met |
-| Time from READY until each channel's differential output stays within 8 mV of its final value, coupling capacitors precharged at mid-scale, fLO 433 MHz | at most 200 | 68.89 | ns | tt sample 2 | 0 | 68.89 | extracted core | met |
-| Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.647 | dB | tt sample 2 | 32.647 | 32.978 | extracted core | met |
+| Out-of-band IIP3, tones at fLO+12 and fLO+22 MHz, typical | at least -18 | -4 | dBm | tt | -4 | -4 | extracted core | met (stretch) |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled | at most 400 | 222.01 | ns | slow | 221.9 | 222.01 | extracted core, no mismatch | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled | at most 1 | 0.3175 | % | fast | 0.2739 | 0.3175 | extracted core, no mismatch | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source behind 100 pF, fixed-seed mismatch | at most 400 | 222.23 | ns | fast sample 4 | 221.89 | 222.23 | extracted core | met |
+| Enable to bias and baseband common mode within 1% of final, fLO 433 MHz, source DC-coupled, fixed-seed mismatch | at most 400 | 222.01 | ns | slow sample 1 | 221.89 | 222.01 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF, fixed-seed mismatch | at most 1 | 0.3285 | % | fast sample 1 | 0.2713 | 0.3285 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source DC-coupled, fixed-seed mismatch | at most 1 | 0.3263 | % | fast sample 1 | 0.267 | 0.3263 | extracted core | met |
+| Time from READY until each channel's differential output stays within 8 mV of its final value, coupling capacitors precharged at mid-scale, fLO 433 MHz | at most 200 | 34.34 | ns | tt sample 2 | 0 | 34.34 | extracted core | met |
+| Differential baseband gain of the weaker channel, RF at fLO+4 MHz, fLO 433 MHz, fixed-seed mismatch | at least 20 | 32.659 | dB | tt sample 2 | 32.659 | 32.993 | extracted core | met |
 | DAC step at the buffer output fully settled over the step 74 ns after the code change, mute switch closed and LO held as in the search | at least 0.9, at most 1.1 | 0.99268 |  | fast | 0.99268 | 1.0069 | extracted core | met |
 | Settled DAC step with the mute switch open over the step with it closed, LO held | at least 0.95, at most 1.05 | 0.99974 |  | fast | 0.99974 | 0.99999 | extracted core | met |
 | Settled DAC step at the buffer output, mute switch open, LO held, within 0.8 to 1.2 of 3.35 mV | at least 2.68, at most 4.02 | 3.1059 | mV | slow | 3.1059 | 3.4127 | extracted core | met |
-| Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 5.2843 | mV | fast sample 10 | 0.2624 | 5.2843 | extracted core | met |
-| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.3398 | % | fast | 0.2847 | 0.3398 | extracted core, no mismatch | met |
+| Residual differential offset after calibration, per channel, the model's codes applied on transistors with the mute switch open | at most 8 | 4.9195 | mV | fast sample 6 | 0.1532 | 4.9195 | extracted core | met |
+| Largest step of bias and baseband common mode at READY, from its final value, fLO 433 MHz, source behind 100 pF | at most 1 | 0.3181 | % | fast | 0.2747 | 0.3181 | extracted core, no mismatch | met |
 
-The four start-up rows above were read without mismatch, on the cells before the FAST release
-delay. The rows that read the same start-up and step at READY on five fixed-seed mismatch samples
-at each corner (startup_433_mismatch, startup_433_dc_mismatch, startup_release_mismatch and
-startup_release_dc_mismatch) came after that run, so no CI run has read them yet. Block runs of
-startup and startup_dc on the cells of commit 0bf4a05 at tt, slow and fast, without mismatch and
-on five samples each, read 221.89 to 222.23 ns (at most 400) and steps at READY of 0.267 to 0.329%
-(at most 1), every one met (Start-up, above).
+The start-up rows marked "no mismatch" run the nominal devices; the rows that end in "fixed-seed
+mismatch" read the same start-up and step at READY on five samples at each corner, 222.23 ns and
+0.329% at worst, the same figures as the block runs of commit 0bf4a05 (Start-up, above).
 
 The model's gain against the RF offset is plotted with the transistor points of the rx433 and
 model915 benches. The S11 plot shows the model's input match around 433 and 915 MHz and the
