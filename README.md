@@ -41,7 +41,7 @@ configurations ended SIGNOFF PASS. make test took 59 minutes on 8 cores, more th
 minutes aimed at, and that stands open in signoff/pending (ci_time).
 
 The noise figure is a stretch row that gates nothing, and its estimate (13.1 to 13.6 dB, frozen
-.noise on the extracted core with the model's gain, CI run of ea62499) misses the 8 dB goal. Runs at
+.noise on the extracted core with the model's gain, CI run of bf6f943) misses the 8 dB goal. Runs at
 crossed corners are in runs/crossed.md (make crossed on commit a513924, extracted core, comparators
 clocked, no mismatch). There the first precharge of the search moved the common mode by more than
 1% at ss, 1.08 V, 85 C, so the start-up time missed 400 ns at one of the five crossings (670 ns at

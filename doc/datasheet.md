@@ -107,7 +107,7 @@ samples.
 The calibration time, from EN until both codes are final and the gain is within 1 dB of its settled
 value, comes from the real-number model with its parameters from block runs on the extracted
 core. At 433 MHz it is 1.47 us at typical and 1.48 us at the slowest corner (CI run of commit
-ea62499). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
+bf6f943). Over the band it follows the CALCLK period, and with DIVSEL high it exceeds 2 us from
 501 MHz to about 560 MHz (2.23 us at 501 MHz, 2.06 us at 544 MHz, model at typical, make
 datasheet on commit 0bf4a05), because the period there is up to 255.5 ns. The
 specification's 2 us holds at 433 MHz, and from about 560 MHz up.
@@ -260,9 +260,9 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
 
 - The noise figure estimate misses the specification's stretch goal of 8 dB.
 - The calibration time exceeds 2 us from 501 to about 560 MHz (above).
-- At READY the differential outputs step by up to 20 mV and stay within 8 mV of their final
-  values from at most 68.9 ns after it (five fixed-seed samples at typical, codes near both ends
-  of the DAC's range on two, extracted core, CI run of ea62499). In the full calibration on
+- At READY the differential outputs step by up to 14.9 mV and stay within 8 mV of their final
+  values from at most 34.3 ns after it (five fixed-seed samples at typical, codes near both ends
+  of the DAC's range on two, extracted core, CI run of bf6f943). In the full calibration on
   transistors (extracted core, make fullcal on commit 0bf4a05) they stay within 4.8 mV from READY
   on.
 - The crossed corners were last run by make crossed on commit a513924 (runs/crossed.md,
@@ -277,4 +277,4 @@ read from one level is therefore pessimistic, and the stretch goal of -18 dBm is
   current at ff, 1.32 V, -40 C is 6.04 mA, where the specification states it at typical.
 - The out-of-band IIP3 estimate depends on the simulator's time step: -3.8 dBm with the bench's
   20 ps maximum step and -9.2 dBm with 50 ps, at typical on the extracted core (block runs, design
-  notes), and -4.0 dBm with 20 ps in the CI run of ea62499. A finer step was not run.
+  notes), and -4.0 dBm with 20 ps in the CI run of bf6f943. A finer step was not run.
